@@ -1,0 +1,2 @@
+class ParameterError(ValueError):
+    """A primitive parameter outside its bound; the message is one line naming both."""

@@ -1,0 +1,327 @@
+"""The finger row: fingers on shared diffusion, their straps, dummies, and stacks of rows."""
+
+from dataclasses import dataclass
+
+from . import tech
+from .errors import ParameterError
+from .layout import Layout
+from .schematic import Device
+
+# vertical plan of a row, in its own coordinates with the gates pointing up
+SD_CONTACT_Y0 = tech.DIFF_ENCLOSE_LICON_ONE_SIDE
+LI_PAST_CONTACT = tech.LI_ENCLOSE_LICON_ONE_SIDE
+GATE_LI_GAP = tech.LI_SPACE  # from the top of the diffusion contacts' li to the gate pad's li
+END_COLUMN = 290
+INNER_COLUMN = tech.LICON + 2 * tech.LICON_TO_GATE
+STRIP = tech.VIA1  # as wide as a via, so that metal1 runs past the via along its whole edge
+TRACK = tech.VIA1
+TRACK_PITCH = tech.VIA1 + tech.M2_SPACE + 0
+JUMPER_PITCH = tech.VIA1 + tech.M1_SPACE + 0
+GROUP_GAP = 300
+
+
+@dataclass(frozen=True)
+class Slot:
+    """A run of fingers of one device, with its source at both ends when the count is even."""
+
+    device: str
+    fingers: int
+    gate: str
+    source: str
+    drain: str
+
+
+def check_device(device_type: str, w: int, l: int):
+    kind = tech.DEVICES.get(device_type)
+    if kind is None:
+        raise ParameterError(
+            f"device type {device_type!r} is not one of {', '.join(sorted(tech.DEVICES))}"
+        )
+    if w < kind.min_w:
+        raise ParameterError(f"w {w / 1000:g} um is under the least width {kind.min_w / 1000:g} um of {device_type}")
+    if l < kind.min_l:
+        raise ParameterError(f"l {l / 1000:g} um is under the least length {kind.min_l / 1000:g} um of {device_type}")
+    if w % tech.GRID or l % tech.GRID:
+        raise ParameterError(f"w and l must lie on the {tech.GRID} nm grid")
+    return kind
+
+
+class FingerRow:
+    """One row of fingers on a shared diffusion, with dummies at both ends.
+
+    Adjacent slots share their border diffusion where its net is the same; elsewhere an off
+    dummy finger separates them.
+    """
+
+    def __init__(self, device_type, w, l, slots, dummy_gate, dummies=1):
+        self.kind = check_device(device_type, w, l)
+        if dummies < 1:
+            raise ParameterError(f"dummies {dummies} is under the least count 1 per end")
+        if not slots:
+            raise ParameterError("slots must hold at least one slot")
+        for slot in slots:
+            if slot.fingers < 1:
+                raise ParameterError(f"fingers {slot.fingers} of device {slot.device} is under 1")
+        self.device_type = device_type
+        self.w, self.l = w, l
+        self.slots = list(slots)
+        self.dummy_gate = dummy_gate
+        self.dummies = dummies
+        self.columns, self.gates = self._sequence()
+
+    def _sequence(self):
+        columns: list[str] = []
+        gates: list[tuple[str, str | None]] = []  # (gate net, device or None for a dummy)
+        for slot in self.slots:
+            nets = [slot.source if k % 2 == 0 else slot.drain for k in range(slot.fingers + 1)]
+            if columns and columns[-1] != nets[0]:
+                gates.append((self.dummy_gate, None))
+                columns.append(nets[0])
+            elif not columns:
+                columns.append(nets[0])
+            for net in nets[1:]:
+                gates.append((slot.gate, slot.device))
+                columns.append(net)
+        head, tail = columns[0], columns[-1]
+        columns = [head] * self.dummies + columns + [tail] * self.dummies
+        gates = [(self.dummy_gate, None)] * self.dummies + gates + [(self.dummy_gate, None)] * self.dummies
+        return columns, gates
+
+    # geometry, x from the left end of the diffusion
+
+    def column_spans(self):
+        spans = []
+        x = 0
+        for index in range(len(self.columns)):
+            width = END_COLUMN if index in (0, len(self.columns) - 1) else INNER_COLUMN
+            spans.append((x, x + width))
+            x += width + (self.l if index < len(self.gates) else 0)
+        return spans
+
+    def gate_spans(self):
+        return [(x1, x1 + self.l) for (_, x1) in self.column_spans()[:-1]]
+
+    def width(self):
+        return self.column_spans()[-1][1]
+
+    def column_centres(self):
+        spans = self.column_spans()
+        centres = []
+        for index, (x0, x1) in enumerate(spans):
+            if index == 0:
+                centres.append(x1 - tech.LICON_TO_GATE - tech.LICON // 2)
+            elif index == len(spans) - 1:
+                centres.append(x0 + tech.LICON_TO_GATE + tech.LICON // 2)
+            else:
+                centres.append((x0 + x1) // 2)
+        return centres
+
+    def gate_pad_y(self):
+        """Bottom and top of the gate contact, above the diffusion."""
+        li_top = self.w - SD_CONTACT_Y0 + LI_PAST_CONTACT
+        y0 = li_top + GATE_LI_GAP + LI_PAST_CONTACT
+        return y0, y0 + tech.LICON
+
+    def height_above(self):
+        """Top of the gate pad's li, the highest shape of the row itself."""
+        return self.gate_pad_y()[1] + LI_PAST_CONTACT + 10
+
+    def draw(self, sd_reach, gate_reach):
+        """Shapes with the gates pointing up; strips run down to -sd_reach, stubs up to gate_reach."""
+        kind = self.kind
+        w = self.w
+        rects = []
+        add = lambda layer, x0, y0, x1, y1: rects.append((layer, x0, y0, x1, y1))
+        width = self.width()
+        add(kind.diff, 0, 0, width, w)
+
+        pad0, pad1 = self.gate_pad_y()
+        for gx0, gx1 in self.gate_spans():
+            add("poly", gx0, -tech.POLY_ENDCAP, gx1, pad1 + tech.POLY_ENCLOSE_LICON_ONE_SIDE)
+            add(kind.channel, gx0, 0, gx1, w)
+            cx = (gx0 + gx1) // 2
+            h = tech.LICON // 2
+            add("polycont", cx - h, pad0, cx + h, pad1)
+            add("locali", cx - h, pad0 - LI_PAST_CONTACT, cx + h, self.height_above())
+            add("viali", cx - h, pad0, cx + h, pad1)
+            s = STRIP // 2
+            add("metal1", cx - s, pad0 - tech.M1_ENCLOSE_MCON_ONE_SIDE, cx + s, gate_reach)
+
+        for cx in self.column_centres():
+            h = tech.LICON // 2
+            c0, c1 = SD_CONTACT_Y0, w - SD_CONTACT_Y0
+            add(kind.diff_contact, cx - h, c0, cx + h, c1)
+            add("locali", cx - h, c0 - LI_PAST_CONTACT, cx + h, c1 + LI_PAST_CONTACT)
+            add("viali", cx - h, c0, cx + h, c1)
+            s = STRIP // 2
+            add("metal1", cx - s, -sd_reach, cx + s, c1 + tech.M1_ENCLOSE_MCON_ONE_SIDE)
+        return rects
+
+    def devices(self, body):
+        """Schematic devices: one per slot, and the dummies grouped by their nets."""
+        found = []
+        for slot in self.slots:
+            found.append(
+                Device(slot.device, self.device_type, self.w, self.l, slot.fingers,
+                       slot.drain, slot.gate, slot.source, body)
+            )
+        dummies = {}
+        for index, (gate, device) in enumerate(self.gates):
+            if device is None:
+                left, right = sorted((self.columns[index], self.columns[index + 1]))
+                dummies[(left, gate, right)] = dummies.get((left, gate, right), 0) + 1
+        return found, dummies
+
+
+def merge_devices(devices, dummy_groups, device_type, w, l, body):
+    """Devices of several rows: fingers of one device added, dummies named in net order."""
+    merged: dict[str, Device] = {}
+    for device in devices:
+        if device.name in merged:
+            old = merged[device.name]
+            if (old.d, old.g, old.s) != (device.d, device.g, device.s):
+                raise ParameterError(f"device {device.name} has different nets in two rows")
+            merged[device.name] = Device(old.name, old.model, old.w, old.l, old.m + device.m,
+                                         old.d, old.g, old.s, old.b)
+        else:
+            merged[device.name] = device
+    totals = {}
+    for group in dummy_groups:
+        for key, count in group.items():
+            totals[key] = totals.get(key, 0) + count
+    result = list(merged.values())
+    for index, key in enumerate(sorted(totals), start=1):
+        d, g, s = key
+        result.append(Device(f"DUMMY{index}", device_type, w, l, totals[key], d, g, s, body))
+    return result
+
+
+@dataclass
+class Track:
+    net: str
+    group: int
+    y0: int
+    y1: int
+
+
+class RowStack:
+    """One row with its gates up, or two rows with their gates facing each other.
+
+    Diffusion tracks lie beyond each row and gate tracks between the rows, each row with its own
+    bands, all on metal2 and all of one length. A net on more than one band is joined by a metal1
+    jumper beside the rows, except the tied net, which the guard ring joins.
+    """
+
+    def __init__(self, rows, sd_orders, gate_orders, tied, jumpers_left=(), jumpers_right=()):
+        if len(rows) not in (1, 2):
+            raise ParameterError(f"rows {len(rows)} is not 1 or 2")
+        widths = {row.width() for row in rows}
+        if len(widths) != 1:
+            raise ParameterError("rows of a stack must be of one width")
+        if len(sd_orders) != len(rows) or len(gate_orders) != len(rows):
+            raise ParameterError("a stack needs one diffusion and one gate track order for each row")
+        self.rows = rows
+        self.sd_orders = [list(order) for order in sd_orders]
+        self.gate_orders = [list(order) for order in gate_orders]
+        self.tied = tied
+        self.jumpers_left = list(jumpers_left)
+        self.jumpers_right = list(jumpers_right)
+        for index, row in enumerate(rows):
+            missing = set(row.columns) - set(self.sd_orders[index])
+            if missing:
+                raise ParameterError(f"diffusion nets {sorted(missing)} of row {index} have no track")
+            missing = {g for g, _ in row.gates} - set(self.gate_orders[index])
+            if missing:
+                raise ParameterError(f"gate nets {sorted(missing)} of row {index} have no track")
+
+    def draw(self, layout: Layout):
+        """Paint the stack with the first row's diffusion starting at y = 0; return the tracks.
+
+        Bands are numbered upwards: 0 diffusion and 1 gates of the first row, then 2 gates and
+        3 diffusion of the second, mirrored row.
+        """
+        rows = self.rows
+        tracks: list[Track] = []
+
+        def band(nets, group, start, upward):
+            for index, net in enumerate(nets):
+                if upward:
+                    y0 = start + index * TRACK_PITCH
+                else:
+                    y0 = start - TRACK - index * TRACK_PITCH
+                tracks.append(Track(net, group, y0, y0 + TRACK))
+
+        def extent(group):
+            own = [t for t in tracks if t.group == group]
+            return min(t.y0 for t in own), max(t.y1 for t in own)
+
+        extra = tech.VIA1_EXTRA_ONE_SIDE
+        band(self.sd_orders[0], 0, -GROUP_GAP, upward=False)
+        band(self.gate_orders[0], 1, rows[0].height_above() + GROUP_GAP, upward=True)
+        row0 = rows[0].draw(sd_reach=-extent(0)[0] + extra, gate_reach=extent(1)[1] + extra)
+        for rect in row0:
+            layout.add(*rect)
+        placements = [(rows[0], False, 0, 1)]
+
+        if len(rows) == 2:
+            gates_top = extent(1)[1] + GROUP_GAP + (len(self.gate_orders[1]) - 1) * TRACK_PITCH + TRACK
+            band(self.gate_orders[1], 2, gates_top, upward=False)
+            # the second row is mirrored: its own y maps to top - y
+            top = gates_top + GROUP_GAP + rows[1].height_above()
+            band(self.sd_orders[1], 3, top + GROUP_GAP, upward=True)
+            row1 = rows[1].draw(sd_reach=extent(3)[1] + extra - top,
+                                gate_reach=top - extent(2)[0] + extra)
+            for layer, x0, y0, x1, y1 in row1:
+                layout.add(layer, x0, top - y1, x1, top - y0)
+            placements.append((rows[1], True, 3, 2))
+
+        # jumper columns beside the rows
+        width = rows[0].width()
+        jumper_x = {}
+        for index, net in enumerate(self.jumpers_left):
+            x1 = -tech.M1_SPACE - 30 - index * JUMPER_PITCH
+            jumper_x.setdefault(net, []).append((x1 - tech.VIA1, x1))
+        for index, net in enumerate(self.jumpers_right):
+            x0 = width + tech.M1_SPACE + 30 + index * JUMPER_PITCH
+            jumper_x.setdefault(net, []).append((x0, x0 + tech.VIA1))
+        spans = [span for net_spans in jumper_x.values() for span in net_spans]
+        strip_half = STRIP // 2
+        x_min = min([rows[0].column_centres()[0] - strip_half] + [s[0] for s in spans]) - extra
+        x_max = max([rows[0].column_centres()[-1] + strip_half] + [s[1] for s in spans]) + extra
+        for track in tracks:
+            layout.add("metal2", x_min, track.y0, x_max, track.y1)
+
+        # vias from strips and stubs onto their own tracks
+        for row, flipped, sd_group, gate_group in placements:
+            for net, cx in zip(row.columns, row.column_centres()):
+                for track in tracks:
+                    if track.group == sd_group and track.net == net:
+                        _via(layout, cx, track)
+            for (net, _), (gx0, gx1) in zip(row.gates, row.gate_spans()):
+                for track in tracks:
+                    if track.group == gate_group and track.net == net:
+                        _via(layout, (gx0 + gx1) // 2, track)
+
+        for net, net_spans in jumper_x.items():
+            own = [t for t in tracks if t.net == net]
+            if len({t.group for t in own}) < 2:
+                raise ParameterError(f"jumper for net {net} joins fewer than two bands")
+            y0 = min(t.y0 for t in own) - extra
+            y1 = max(t.y1 for t in own) + extra
+            for x0, x1 in net_spans:
+                layout.add("metal1", x0, y0, x1, y1)
+                for track in own:
+                    layout.add("via1", x0, track.y0, x1, track.y1)
+
+        bands = {}
+        for track in tracks:
+            bands.setdefault(track.net, set()).add(track.group)
+        for net, groups in bands.items():
+            if len(groups) > 1 and net not in jumper_x and net != self.tied:
+                raise ParameterError(f"net {net} lies on {len(groups)} bands and has no jumper")
+        return tracks, (x_min, x_max)
+
+
+def _via(layout, cx, track):
+    h = tech.VIA1 // 2
+    layout.add("via1", cx - h, track.y0, cx + h, track.y1)

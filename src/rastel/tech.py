@@ -1,0 +1,87 @@
+"""SKY130 rule values used by the drawing code, in nanometres on the 5 nm grid."""
+
+from dataclasses import dataclass
+
+GRID = 5
+
+# poly
+POLY_WIDTH = 150
+POLY_SPACE = 210
+POLY_ENDCAP = 130  # poly past diffusion at a gate end
+
+# diffusion and contacts
+DIFF_PAST_GATE = 250
+LICON = 170
+LICON_TO_GATE = 55
+DIFF_ENCLOSE_LICON = 40
+DIFF_ENCLOSE_LICON_ONE_SIDE = 60
+POLY_ENCLOSE_LICON = 50
+POLY_ENCLOSE_LICON_ONE_SIDE = 80
+POLY_LICON_TO_DIFF = 190
+TAP_ENCLOSE_LICON = 60
+
+# local interconnect
+LI_WIDTH = 170
+LI_SPACE = 170
+LI_ENCLOSE_LICON_ONE_SIDE = 80
+LI_MIN_AREA = 56100  # nm2
+
+# mcon and metal1
+MCON = 170
+M1_WIDTH = 140
+M1_SPACE = 140
+M1_ENCLOSE_MCON = 30
+M1_ENCLOSE_MCON_ONE_SIDE = 60
+M1_MIN_AREA = 83000  # nm2
+
+# via1 as Magic draws it: the 150 nm cut with its 55 nm border of metal1 and metal2
+VIA1 = 260
+VIA1_EXTRA_ONE_SIDE = 30  # to reach 85 nm of enclosure on one side
+M2_WIDTH = 140
+M2_SPACE = 140
+
+# wells and taps
+NWELL_ENCLOSE_DIFF = 180
+NWELL_ENCLOSE_TAP = 180
+DIFF_TO_TAP = 400  # kept wider than the rule so that rings clear every device
+
+
+@dataclass(frozen=True)
+class DeviceKind:
+    """A kit device that a signed-off cell may hold, with the Magic types that draw it."""
+
+    name: str
+    polarity: str  # "n" or "p"
+    min_l: int
+    min_w: int
+    channel: str
+    diff: str
+    diff_contact: str
+    thick_oxide: bool = False
+
+
+DEVICES = {
+    "nfet_01v8_lvt": DeviceKind("nfet_01v8_lvt", "n", 350, 420, "nfetlvt", "ndiff", "ndiffc"),
+    "pfet_01v8_lvt": DeviceKind("pfet_01v8_lvt", "p", 350, 420, "pfetlvt", "pdiff", "pdiffc"),
+    "nfet_03v3_nvt": DeviceKind(
+        "nfet_03v3_nvt", "n", 500, 420, "nnfet", "mvndiff", "mvndiffc", thick_oxide=True
+    ),
+}
+
+# ring taps by kind: tap diffusion, its contact, the well it needs
+RING_KINDS = {
+    "ptap": ("psubdiff", "psubdiffcont", None),
+    "ntap": ("nsubdiff", "nsubdiffcont", "nwell"),
+}
+
+RING_WIDTH = 290
+
+
+def snap(value_nm: float) -> int:
+    """Round a length to the manufacturing grid."""
+    return int(round(value_nm / GRID)) * GRID
+
+
+def um(value: float) -> int:
+    """Micrometres to grid-snapped nanometres."""
+    return snap(value * 1000)
