@@ -1,0 +1,22 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+CONFIG = signoff/gated_comparator.toml
+
+# the views are always written from this checkout's source, also in a copy with a planted fault
+RASTEL = PYTHONPATH=src $(PYTHON) -m rastel
+
+.PHONY: build test signoff setup
+
+build:
+	$(RASTEL) build -j $(JOBS)
+
+test:
+	PYTHONPATH=src $(PYTHON) -m pytest -q
+	$(MAKE) build
+
+signoff:
+	signoff run $(CONFIG)
+
+setup:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	mkdir -p "$$HOME/.xschem"
