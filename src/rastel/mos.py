@@ -11,12 +11,14 @@ from .schematic import Device
 SD_CONTACT_Y0 = tech.DIFF_ENCLOSE_LICON_ONE_SIDE
 LI_PAST_CONTACT = tech.LI_ENCLOSE_LICON_ONE_SIDE
 GATE_LI_GAP = tech.LI_SPACE  # from the top of the diffusion contacts' li to the gate pad's li
-END_COLUMN = 290
+END_COLUMN = 290  # over DIFF_PAST_GATE, with room for the contact and its enclosure
 INNER_COLUMN = tech.LICON + 2 * tech.LICON_TO_GATE
 STRIP = tech.VIA1  # as wide as a via, so that metal1 runs past the via along its whole edge
 TRACK = tech.VIA1
-TRACK_PITCH = tech.VIA1 + tech.M2_SPACE + 0
-JUMPER_PITCH = tech.VIA1 + tech.M1_SPACE + 0
+TRACK_PITCH = tech.VIA1 + tech.M2_SPACE
+JUMPER_PITCH = tech.VIA1 + tech.M1_SPACE
+JUMPER_GAP = tech.M1_SPACE + 30  # from the outermost diffusion strip
+LI_AREA_MARGIN = 10  # lifts the gate pad's li above the least area
 GROUP_GAP = 300
 
 
@@ -124,11 +126,15 @@ class FingerRow:
 
     def height_above(self):
         """Top of the gate pad's li, the highest shape of the row itself."""
-        return self.gate_pad_y()[1] + LI_PAST_CONTACT + 10
+        return self.gate_pad_y()[1] + LI_PAST_CONTACT + LI_AREA_MARGIN
 
     def draw(self, sd_reach, gate_reach):
         """Shapes with the gates pointing up; strips run down to -sd_reach, stubs up to gate_reach."""
         kind = self.kind
+        if kind.thick_oxide:
+            raise ParameterError(
+                f"device type {kind.name} needs the thick-oxide rules, which the drawing code does not hold yet"
+            )
         w = self.w
         rects = []
         add = lambda layer, x0, y0, x1, y1: rects.append((layer, x0, y0, x1, y1))
@@ -279,10 +285,10 @@ class RowStack:
         width = rows[0].width()
         jumper_x = {}
         for index, net in enumerate(self.jumpers_left):
-            x1 = -tech.M1_SPACE - 30 - index * JUMPER_PITCH
+            x1 = -JUMPER_GAP - index * JUMPER_PITCH
             jumper_x.setdefault(net, []).append((x1 - tech.VIA1, x1))
         for index, net in enumerate(self.jumpers_right):
-            x0 = width + tech.M1_SPACE + 30 + index * JUMPER_PITCH
+            x0 = width + JUMPER_GAP + index * JUMPER_PITCH
             jumper_x.setdefault(net, []).append((x0, x0 + tech.VIA1))
         spans = [span for net_spans in jumper_x.values() for span in net_spans]
         strip_half = STRIP // 2

@@ -43,7 +43,7 @@ M2_SPACE = 140
 # wells and taps
 NWELL_ENCLOSE_DIFF = 180
 NWELL_ENCLOSE_TAP = 180
-DIFF_TO_TAP = 400  # kept wider than the rule so that rings clear every device
+RING_CLEARANCE = 400  # from the devices' bounding box to the ring, wider than any rule
 
 
 @dataclass(frozen=True)
@@ -74,7 +74,7 @@ RING_KINDS = {
     "ntap": ("nsubdiff", "nsubdiffcont", "nwell"),
 }
 
-RING_WIDTH = 290
+RING_WIDTH = LICON + 2 * TAP_ENCLOSE_LICON
 
 
 def snap(value_nm: float) -> int:
@@ -85,3 +85,14 @@ def snap(value_nm: float) -> int:
 def um(value: float) -> int:
     """Micrometres to grid-snapped nanometres."""
     return snap(value * 1000)
+
+
+def on_grid(value: float, name: str) -> int:
+    """A parameter in micrometres as nanometres; a value off the grid is refused, never rounded."""
+    from .errors import ParameterError
+
+    nanometres = value * 1000
+    snapped = snap(nanometres)
+    if abs(nanometres - snapped) > 1e-6:
+        raise ParameterError(f"{name} {value:g} um is off the {GRID} nm grid")
+    return snapped

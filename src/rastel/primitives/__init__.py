@@ -42,11 +42,11 @@ class Primitive:
         layout = Layout(self.name)
         tracks, _ = self.stack().draw(layout)
         bbox = layout.bbox()
-        clearance = tech.DIFF_TO_TAP
+        clearance = tech.RING_CLEARANCE
         if self.inner is None:
             inner = (bbox[0] - clearance, bbox[1] - clearance, bbox[2] + clearance, bbox[3] + clearance)
         else:
-            inner = tuple(tech.um(v) for v in self.inner)
+            inner = tuple(tech.on_grid(v, "ring inner box") for v in self.inner)
         ring = GuardRing(self.ring_kind, inner, self.body)
         ring.check_encloses(bbox, clearance)
         ring.draw(layout)

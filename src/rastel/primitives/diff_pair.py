@@ -50,7 +50,7 @@ class DiffPair(Primitive):
         }
         patterns = [pattern] if rows == 1 else [pattern, mirrored(pattern)]
         self.rows = [
-            FingerRow(device_type, tech.um(w), tech.um(l), [slot[c] for c in p], self.body, dummies)
+            FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"), [slot[c] for c in p], self.body, dummies)
             for p in patterns
         ]
         self.inner = inner

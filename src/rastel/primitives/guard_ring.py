@@ -37,7 +37,7 @@ class GuardRing:
         w = self.width
         return x0 - w, y0 - w, x1 + w, y1 + w
 
-    def check_encloses(self, bbox, clearance=tech.DIFF_TO_TAP):
+    def check_encloses(self, bbox, clearance=tech.RING_CLEARANCE):
         x0, y0, x1, y1 = self.inner
         need = (bbox[0] - clearance, bbox[1] - clearance, bbox[2] + clearance, bbox[3] + clearance)
         if x0 > need[0] or y0 > need[1] or x1 < need[2] or y1 < need[3]:
@@ -96,9 +96,9 @@ class GuardRing:
             layout.add("via1", centre - half, track.y0, centre + half, track.y1)
 
     def port_rect(self):
-        ox0, oy0, _, iy0 = self.outer[0], self.outer[1], None, self.inner[1]
+        """A piece of the ring's lower side, where its net's port label sits."""
         x0 = self.inner[0]
-        return x0, oy0, x0 + tech.VIA1, iy0
+        return x0, self.outer[1], x0 + tech.VIA1, self.inner[1]
 
 
 class GuardedDevice(Primitive):
@@ -116,7 +116,7 @@ class GuardedDevice(Primitive):
             raise ParameterError(f"ring kind {kind} cannot tie the body of {device_type}")
         nets = {"d": "D", "g": "G", "s": "S", **(nets or {})}
         self.nets = nets
-        self.row = FingerRow(device_type, tech.um(w), tech.um(l),
+        self.row = FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"),
                              [Slot("M", fingers, nets["g"], nets["s"], nets["d"])],
                              dummy_gate=self.body, dummies=dummies)
         self.inner = inner

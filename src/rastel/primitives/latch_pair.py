@@ -30,7 +30,7 @@ class LatchPair(Primitive):
             "A": Slot("A", per_slot, n["db"], n["sa"], n["da"]),
             "B": Slot("B", per_slot, n["da"], n["sb"], n["db"]),
         }
-        self.rows = [FingerRow(device_type, tech.um(w), tech.um(l), [slot[c] for c in pattern],
+        self.rows = [FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"), [slot[c] for c in pattern],
                                self.body, dummies)]
         self.inner = inner
 

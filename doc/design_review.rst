@@ -1,0 +1,134 @@
+Design review findings
+======================
+
+The plan of the first release was reviewed before any design work. The table below restates findings 1 to 14 of that review and names the test or run of this project that covers each one. A finding marked "not yet" has no covering test or run here, because the comparator, its benches, the sizing study or the fault it needs is not built.
+
+.. list-table:: Plan review
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered in this project
+   * - 1
+     - The standby limit and the delay shares of a clock buffer and output stage cannot both be met.
+     - With ``CLK`` low, the pull-ups of the last clock inverter and of the outputs are off across 1.2 V. Long devices are too slow, and at L = 0.35 um they leak 1.6 uA to 6 uA at ff, 85 C.
+     - high
+     - The clock buffer and output stage are removed. ``CLK`` drives the tail and reset gates, and the latch nodes are the outputs.
+     - Not yet (no sizing study, standby bench or decision bench).
+   * - 2
+     - The energy budget does not close at the starting sizes.
+     - The latch and the clocked gates alone took 106 fJ at ff, 85 C, before any output stage or ``cload``.
+     - high
+     - The energy row counts the charge from ``CLK`` as well as from ``VDD``. The shares are set from hand netlists without an output stage, and the sizing study cuts the clock charge first.
+     - Not yet (no decision bench or energy cross-check).
+   * - 3
+     - The delay split does not close on the plan's own latch figure.
+     - The latch alone took 455 ps at ss, 85 C against its 430 ps share.
+     - high
+     - The delay is measured to the falling latch node with ``cload``, with a 500 ps share on the schematic. The double-tail comparator is the fallback.
+     - Not yet (no decision bench or sizing study).
+   * - 4
+     - A narrowed latch device cannot fail any offset row.
+     - Narrowing one NMOS latch device from 2 um to 1 um moved the systematic offset by 2.9 mV, well inside the sigma rows.
+     - high
+     - A binding ``offset_systematic`` row of ±2 mV at every corner is added, and the fault is aimed at it.
+     - Not yet (the ``shrink_latch_device`` fault is not planted).
+   * - 5
+     - A project row and the second fault could never be listed as pending.
+     - ``gate_errors`` fails while the comparator has no layout, and ``delete_guard_ring`` had no locked row, so every run would end in a sign-off failure.
+     - high
+     - Both get locked pending rows, and a cell or fault enters the configuration with the part it tests.
+     - Signoff's lock and faults checks in every CI run. ``signoff/pending`` holds only rows of the locked list, some of them dropped, and the ``delete_guard_ring`` fault entered the configuration in the same change as ``diff_pair_n``.
+   * - 6
+     - The gating bench judges the decision at the clock edge instead of the sampling instant.
+     - The node crosses the trip level about 40 ps into the avalanche, and the decision settles 80 ps to 130 ps after the edge, so a working comparator shows errors.
+     - high
+     - The decision is judged against the node at the edge plus the measured aperture, and edges near the trip level are left out and counted. Case 1 of the second review changes which edges are left out.
+     - Not yet (no gating bench).
+   * - 7
+     - The clock stopped high draws 1.3 uA at ff, 85 C.
+     - With ``CLK`` held high after a decision, one latch PMOS and three reset PMOS are off across the supply.
+     - medium
+     - Standby is defined with the clock stopped low. The held-high current is a stretch row and is stated in the datasheet.
+     - Not yet (no standby bench).
+   * - 8
+     - ``make build`` did nothing where a fault was planted.
+     - With a ``build`` folder present and no rule for it, make has nothing to do, so a patched copy keeps the clean views.
+     - medium
+     - ``build`` is a phony target that rewrites every view from source.
+     - Covered. ``build`` is a phony Makefile target, and ``rastel build`` of every cell first empties ``build/tcl``, ``build/mag``, ``build/gds``, ``build/xschem`` and ``build/netlist``. Signoff's faults check applies ``tests/faults/delete_guard_ring.patch`` to a copy, runs ``make build`` there and must see DRC fail.
+   * - 9
+     - The CI time budget left out the noise bench's decisions and the single core given to each fault.
+     - A 5 % noise repeatability needed 2000 decisions (up to 27 min), and 80 offset runs of a fault took 10.7 min on one core.
+     - medium
+     - The noise bench uses 400 decisions with a 25 ps sample time and prints its standard error against a 0.75 mV design target. The narrowed-latch fault needs 6 runs.
+     - Not yet (no noise bench or narrowed-latch fault).
+   * - 10
+     - Halving a latch device is not sure to fail ``offset_systematic``.
+     - Halving one NMOS latch device moved the offset by -1.9 mV at ff, 85 C, so a clean offset of +1.0 mV would stay inside ±2 mV.
+     - high
+     - The fault narrows the device to the least width, and the study records its shift at every corner beside the clean offset.
+     - Not yet (the ``shrink_latch_device`` fault is not planted).
+   * - 11
+     - The 2 mV systematic row needs a capacitance match that the floorplan could not give.
+     - 0.2 fF more on one input-pair drain moved the offset by 1.9 mV to 3.1 mV. A mirror maps each net of a one-row ABBA pair onto itself, and the latch cross-straps cross.
+     - high
+     - A two-row common-centroid input pair, matched straps of equal length and crossings, a tested script that fails on a difference over 0.1 fF in the extracted netlist, and a 0.3 fF load-match tolerance.
+     - Partly, by drawing. ``diff_pair_n`` is drawn in two rows, ABBA over BAAB, with every metal2 track of one length and the A and B jumpers of one length, and ``tests/test_rows.py`` checks the track and jumper lengths. The extracted capacitance balance script is not yet written.
+   * - 12
+     - The clock part of the energy row depended on an undefined integration window.
+     - The same run read 27.6 fJ, 3.4 fJ or -0.03 fJ from ``CLK`` depending on the window.
+     - medium
+     - The positive part of the ``CLK`` source current is integrated over whole cycles.
+     - Not yet (no decision bench or energy cross-check).
+   * - 13
+     - No hand sizing met the delay and energy shares together.
+     - The fast sizing (437 ps at ss, -40 C) spent 89 fJ, and the frugal one (84 fJ) took 521 ps.
+     - medium
+     - The shares are restated, and the trade is the first task of the sizing study, which cuts the clock charge first.
+     - Not yet (no sizing study).
+   * - 14
+     - The first round's fixes still named the removed output stage.
+     - The fixes of findings 2 and 3 gave output-stage shares and the native-pair alternative.
+     - medium
+     - Findings 2 and 3 are rewritten to match the plan.
+     - No test. The finding concerns the text of the review table only.
+
+Second review
+-------------
+
+Four more cases were found later by reading the plan and the specification, with no simulation. Each one held for the plan as written. Case 3 is structural, because with one source net the sources of both sides are one node.
+
+.. list-table:: Second review
+   :header-rows: 1
+   :widths: 4 20 28 28 20
+
+   * - No.
+     - Case
+     - Failing case
+     - Fix
+     - Status and coverage
+   * - 1
+     - The gating bench leaves out exactly the edges where an error can occur.
+     - An edge is left out when the node came within 10 mV of ``vref`` at any time between the edge and the sampling instant. Every edge with a crossing in that window is therefore dropped.
+     - Leave out only the edges where the node is within 10 mV of ``vref`` at the sampling instant itself, and take the aperture from the SPAD's own falling waveform.
+     - Not built yet. The rule is carried in the pending rows ``rastel:bench:gating`` and ``gated_comparator:spec:gate_errors``.
+   * - 2
+     - The noise figure holds only the input pair.
+     - The noise of the latch and of the reset switches is never added. Shares of 0.74 mV and 0.75 mV give 1.05 mV by root sum of squares, which is over the 1 mV limit.
+     - Add the latch and reset-switch share, referred to the input, by root sum of squares before ``sigma_mv`` is printed.
+     - Not built yet. The rule is carried in the pending row ``gated_comparator:spec:noise_sigma``.
+   * - 3
+     - A ``LatchPair`` with one shared source shorts ``P`` to ``Q`` in the StrongARM.
+     - The NMOS latch pair stands on the two drains of the input pair, so one source net joins them.
+     - Give ``LatchPair`` separate source ports ``SA`` and ``SB``, and place an off dummy with its gate on the body net between the A and B fingers where the sources differ.
+     - Fixed. ``latch_pair_n`` and ``latch_pair_p`` are drawn so, and ``tests/test_rows.py`` checks the separation. Signoff's LVS of ``latch_pair_n`` compares it with a schematic in which ``SA`` and ``SB`` are separate ports.
+   * - 4
+     - The allowed 0.3 fF load mismatch alone can exceed the 2 mV systematic-offset row.
+     - 1 fF on one output moved the offset by 4.4 mV to 7.6 mV in the plan's hand netlist, so 0.3 fF can move it by up to 2.3 mV.
+     - State a load match of 0.1 fF, hold the extracted offset with equal loads within 1.2 mV, and run the offset bench with 0.1 fF added to each output in turn.
+     - Not built yet. The rule is carried in the pending row ``gated_comparator:spec:offset_systematic``.

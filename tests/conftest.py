@@ -1,0 +1,25 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rastel.cli import magicrc
+
+
+@pytest.fixture(scope="session")
+def repository():
+    return Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def magic():
+    def run(script: Path, cwd: Path) -> str:
+        assert shutil.which("magic"), "magic is not on PATH"
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=600,
+                                stdin=subprocess.DEVNULL)
+        assert result.returncode == 0, result.stdout + result.stderr
+        return result.stdout
+
+    return run
