@@ -101,7 +101,7 @@ The plan of the first release was reviewed before any design work. The table bel
 Second review
 -------------
 
-Four more cases were found later by reading the plan and the specification, with no simulation. Each one held for the plan as written. Case 3 is structural, because with one source net the sources of both sides are one node.
+Four more cases were found later by reading the plan and the specification, with no simulation. Each one held for the plan as written. Case 3 was then run as a short transient, and cases 1, 2 and 4 concern benches that are not built yet. Case 3 is structural, because with one source net the sources of both sides are one node.
 
 .. list-table:: Second review
    :header-rows: 1
@@ -126,7 +126,7 @@ Four more cases were found later by reading the plan and the specification, with
      - A ``LatchPair`` with one shared source shorts ``P`` to ``Q`` in the StrongARM.
      - The NMOS latch pair stands on the two drains of the input pair, so one source net joins them.
      - Give ``LatchPair`` separate source ports ``SA`` and ``SB``, and place an off dummy with its gate on the body net between the A and B fingers where the sources differ.
-     - Fixed. ``latch_pair_n`` and ``latch_pair_p`` are drawn so, and ``tests/test_rows.py`` checks the separation. Signoff's LVS of ``latch_pair_n`` compares it with a schematic in which ``SA`` and ``SB`` are separate ports.
+     - Fixed. ``latch_pair_n`` and ``latch_pair_p`` are drawn so, and ``tests/test_rows.py`` checks the separation. Signoff's LVS of ``latch_pair_n`` compares it with a schematic in which ``SA`` and ``SB`` are separate ports. The case was shown by ``bash benches/checks/run_latch_sources.sh`` (tt, 27 C, 10 mV input, the cells' schematic netlists of commit 7071fc4): with the sources split, ``OUTP`` stood 1199.7 mV above ``OUTN`` 1.5 ns after the clock edge, and with one source net the two outputs differed by 0.0001 mV. ``tests/test_latch_sources.py`` repeats that run in every CI run.
    * - 4
      - The allowed 0.3 fF load mismatch alone can exceed the 2 mV systematic-offset row.
      - 1 fF on one output moved the offset by 4.4 mV to 7.6 mV in the plan's hand netlist, so 0.3 fF can move it by up to 2.3 mV.
