@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from rastel.cli import magicrc
+from rastel.tech import kit_file
 
 
 @pytest.fixture(scope="session")
@@ -16,7 +16,7 @@ def repository():
 def magic():
     def run(script: Path, cwd: Path) -> str:
         assert shutil.which("magic"), "magic is not on PATH"
-        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit_file("magic", "sky130A.magicrc")), str(script)]
         result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=600,
                                 stdin=subprocess.DEVNULL)
         assert result.returncode == 0, result.stdout + result.stderr

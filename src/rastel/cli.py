@@ -1,28 +1,17 @@
 """The rastel command: build the views of catalogued cells, or list them."""
 
 import argparse
-import os
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import catalogue, schematic
+from . import catalogue, schematic, tech
 from .errors import ParameterError
 
 VIEWS = ("tcl", "mag", "gds", "xschem", "netlist")
 MAGIC_TIMEOUT = 600
-
-
-def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set, so the kit's Magic set-up cannot be found")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise RuntimeError(f"no Magic set-up at {path}")
-    return path
 
 
 def build_cell(name, out: Path):
@@ -52,7 +41,7 @@ def build_primitive(primitive, out: Path):
         (out / view).mkdir(parents=True, exist_ok=True)
     tcl = out / "tcl" / f"{name}.tcl"
     tcl.write_text(layout.to_tcl(mag_dir=str(out / "mag"), gds_dir=str(out / "gds")))
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl)]
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.kit_file("magic", "sky130A.magicrc")), str(tcl)]
     try:
         run = subprocess.run(command, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
                              stdin=subprocess.DEVNULL)

@@ -1,10 +1,11 @@
 """The xschem symbol and schematic writer."""
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import tech
 
 
 @dataclass(frozen=True)
@@ -231,22 +232,12 @@ def _subckt_ports(text: str, cell: str) -> list[str] | None:
     return None
 
 
-def _rcfile() -> Path:
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise RuntimeError("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        raise RuntimeError(f"no xschem rcfile {rcfile}")
-    return rcfile
-
-
 def _xschem_command(schematic: Path, out_dir: Path) -> list[str]:
     # lvs_netlist writes the top level as a .subckt and gives each kit device one line of
     # L, W, nf and m. The --tcl script runs after the rcfile, so the library path append holds.
     setup = ("set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; "
              f"append XSCHEM_LIBRARY_PATH {{:{schematic.parent}}}")
-    return ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(_rcfile()), "--tcl", setup,
+    return ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(tech.kit_file("xschem", "xschemrc")), "--tcl", setup,
             "-o", str(out_dir), str(schematic)]
 
 

@@ -77,6 +77,20 @@ RING_KINDS = {
 RING_WIDTH = LICON + 2 * TAP_ENCLOSE_LICON
 
 
+def kit_file(*parts: str):
+    """A set-up file of the sky130A kit under $PDK_ROOT; a missing root or file is an error."""
+    import os
+    from pathlib import Path
+
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's set-up files cannot be found")
+    path = Path(root, "sky130A", "libs.tech", *parts)
+    if not path.is_file():
+        raise RuntimeError(f"no kit file {path}")
+    return path
+
+
 def snap(value_nm: float) -> int:
     """Round a length to the manufacturing grid."""
     return int(round(value_nm / GRID)) * GRID
