@@ -104,3 +104,10 @@ def test_missing_schematic_is_an_error(tmp_path):
     with pytest.raises(RuntimeError) as caught:
         netlist("absent", tmp_path, tmp_path / "netlist")
     assert "\n" not in str(caught.value)
+
+
+def test_missing_symbol_is_an_error(tmp_path):
+    write_views("nosym", PINS, DEVICES, tmp_path / "xschem")
+    (tmp_path / "xschem" / "nosym.sym").unlink()
+    with pytest.raises(RuntimeError, match="no symbol"):
+        netlist("nosym", tmp_path / "xschem", tmp_path / "netlist")

@@ -172,7 +172,7 @@ def schematic_text(cell: str, pins: list[Pin], devices: list[Device]) -> str:
         lines.append(f"C {{{symbol}}} 40 {40 * index - 40} 0 0 {{name=p{index} lab={pin.name}}}")
 
     # one kit instance per device, each terminal wired to a net label. The fingers go in
-    # mult with nf=1, since the sign-off LVS multiplies by m and ignores nf.
+    # mult with nf=1, because the sign-off LVS multiplies a device by m alone.
     label = 0
     for column, device in enumerate(devices):
         x = 300 + DEVICE_PITCH * column
@@ -273,7 +273,9 @@ def netlist(cell: str, sch_dir, out_dir) -> Path:
         raise RuntimeError(f"netlist {result_path} has no .subckt {cell} line")
     # xschem falls back to the schematic's pin order if it misses the symbol
     symbol = sch_dir / f"{cell}.sym"
-    if symbol.is_file() and ports != _symbol_pins(symbol):
+    if not symbol.is_file():
+        raise RuntimeError(f"no symbol {symbol}, so the port order of {result_path} cannot be checked")
+    if ports != _symbol_pins(symbol):
         raise RuntimeError(f"netlist {result_path} has ports {' '.join(ports)}; "
                            f"symbol {symbol} has {' '.join(_symbol_pins(symbol))}")
     return result_path

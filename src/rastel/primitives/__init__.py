@@ -18,6 +18,12 @@ class Primitive:
             raise ParameterError(f"cell name {name!r} must be letters, digits and underscores")
         self.name = name
 
+    def take_polarity(self, device_type):
+        """A PMOS sits in an n-well tied to VDD by an ntap ring; an NMOS in a ptap ring on VSS."""
+        kind = tech.DEVICES.get(device_type)
+        if kind is not None and kind.polarity == "p":
+            self.ring_kind, self.body = "ntap", "VDD"
+
     def stack(self):
         raise NotImplementedError
 
@@ -40,7 +46,7 @@ class Primitive:
         from .guard_ring import GuardRing
 
         layout = Layout(self.name)
-        tracks, _ = self.stack().draw(layout)
+        tracks, (x_min, _) = self.stack().draw(layout)
         bbox = layout.bbox()
         clearance = tech.RING_CLEARANCE
         if self.inner is None:
@@ -64,6 +70,5 @@ class Primitive:
             if not own:
                 raise ParameterError(f"pin {pin.name} of {self.name} has no track")
             track = own[0]
-            x0 = min(r.x0 for r in layout.rects if r.layer == "metal2" and r.y0 == track.y0)
-            layout.add_port(pin.name, "metal2", x0, track.y0, x0 + tech.VIA1, track.y1, pin.direction)
+            layout.add_port(pin.name, "metal2", x_min, track.y0, x_min + tech.VIA1, track.y1, pin.direction)
         return layout

@@ -4,6 +4,7 @@ from .. import tech
 from ..errors import ParameterError
 from ..layout import Layout
 from ..mos import FingerRow, RowStack, Slot
+from ..schematic import Pin
 from . import Primitive
 
 
@@ -122,7 +123,6 @@ class GuardedDevice(Primitive):
         self.inner = inner
 
     def pins(self):
-        from ..schematic import Pin
         return [Pin(self.nets["d"], "inout"), Pin(self.nets["g"], "in"),
                 Pin(self.nets["s"], "inout"), Pin(self.body, "inout")]
 

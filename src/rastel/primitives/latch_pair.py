@@ -18,9 +18,7 @@ class LatchPair(Primitive):
     def __init__(self, name, device_type="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB",
                  dummies=1, nets=None, inner=None):
         super().__init__(name)
-        kind = tech.DEVICES.get(device_type)
-        if kind is not None and kind.polarity == "p":
-            self.ring_kind, self.body = "ntap", "VDD"
+        self.take_polarity(device_type)
         per_slot = pattern_slots(pattern, 1, fingers, "so that each slot has its source at both ends")
         self.nets = {"da": "DA", "db": "DB", "sa": "SA", "sb": "SB", **(nets or {})}
         n = self.nets
