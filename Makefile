@@ -18,5 +18,4 @@ signoff:
 	signoff run $(CONFIG)
 
 setup:
-	$(PYTHON) -m pip install --quiet -e '.[test]'
-	mkdir -p "$$HOME/.xschem"
+	PYTHON=$(PYTHON) bash scripts/setup

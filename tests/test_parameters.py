@@ -3,7 +3,7 @@ from functools import partial
 
 import pytest
 
-from rastel.cli import build_primitive
+from rastel import build
 from rastel.errors import ParameterError
 from rastel.primitives.diff_pair import DiffPair
 from rastel.primitives.guard_ring import GuardedDevice
@@ -35,6 +35,13 @@ RINGED = {
 }
 
 NEEDED = re.compile(r"must hold at least \(([^)]*)\)")
+
+
+def build_primitive(primitive, folder):
+    """The refusal that rastel.build gives, as a list of its one line."""
+    with pytest.raises(ParameterError) as caught:
+        build(primitive, folder)
+    return [str(caught.value)]
 
 
 def refusal(make):

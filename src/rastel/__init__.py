@@ -1,3 +1,11 @@
 """Parameterised SKY130 analog primitives drawn as Magic Tcl, with xschem views."""
 
 __version__ = "0.1.0"
+
+from .errors import ParameterError
+from .primitives.diff_pair import DiffPair
+from .primitives.guard_ring import GuardedDevice, GuardRing
+from .primitives.latch_pair import LatchPair
+from .views import BuildError, build
+
+__all__ = ["BuildError", "DiffPair", "GuardRing", "GuardedDevice", "LatchPair", "ParameterError", "build"]

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from . import tech
 from .errors import ParameterError
 from .layout import Layout
+from .parameters import check_row_length, count, row_length
 from .schematic import Device
 
 # vertical plan of a row, in its own coordinates with the gates pointing up
@@ -33,6 +34,10 @@ class Slot:
     drain: str
 
 
+def _last_net(slot):
+    return slot.source if slot.fingers % 2 == 0 else slot.drain
+
+
 def check_device(device_type: str, w: int, l: int):
     kind = tech.DEVICES.get(device_type)
     if kind is None:
@@ -57,13 +62,16 @@ class FingerRow:
 
     def __init__(self, device_type, w, l, slots, dummy_gate, dummies=1):
         self.kind = check_device(device_type, w, l)
-        if dummies < 1:
+        if count(dummies, "dummies") < 1:
             raise ParameterError(f"dummies {dummies} is under the least count 1 per end")
         if not slots:
             raise ParameterError("slots must hold at least one slot")
         for slot in slots:
-            if slot.fingers < 1:
+            if count(slot.fingers, f"fingers of device {slot.device}") < 1:
                 raise ParameterError(f"fingers {slot.fingers} of device {slot.device} is under 1")
+        shared = [_last_net(a) == b.source for a, b in zip(slots, slots[1:])]
+        check_row_length(row_length([s.fingers for s in slots], shared, dummies, l),
+                         f"a row of {sum(s.fingers for s in slots)} fingers")
         self.device_type = device_type
         self.w, self.l = w, l
         self.slots = list(slots)

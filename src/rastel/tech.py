@@ -104,8 +104,9 @@ def um(value: float) -> int:
 def on_grid(value: float, name: str) -> int:
     """A parameter in micrometres as nanometres; a value off the grid is refused, never rounded."""
     from .errors import ParameterError
+    from .parameters import number
 
-    nanometres = value * 1000
+    nanometres = number(value, name) * 1000
     snapped = snap(nanometres)
     if abs(nanometres - snapped) > 1e-6:
         raise ParameterError(f"{name} {value:g} um is off the {GRID} nm grid")

@@ -1,22 +1,46 @@
 """Primitives: each writes its layout, symbol and schematic from one set of parameters."""
 
-from .. import tech
+from .. import parameters, tech
 from ..errors import ParameterError
 from ..layout import Layout
 from ..mos import merge_devices
 
+# kinds of the parameters that several primitives share
+COMMON_KINDS = {
+    "name": parameters.cell_name,
+    "device_type": parameters.text,
+    "w": parameters.number,
+    "l": parameters.number,
+    "fingers": parameters.count,
+    "rows": parameters.count,
+    "dummies": parameters.count,
+    "pattern": parameters.text,
+    "kind": parameters.text,
+    "inner": parameters.box,
+}
+
 
 class Primitive:
-    """A cell drawn inside its own guard ring; subclasses give the rows, pins and ring."""
+    """A cell drawn inside its own guard ring; subclasses give the rows, pins and ring.
+
+    Every argument of a subclass's constructor is checked by the kind that `kinds` (or
+    COMMON_KINDS) gives it before the constructor's body runs, so a new primitive inherits the
+    type checks by naming its parameters.
+    """
 
     ring_kind = "ptap"
     body = "VSS"
     inner = None  # ring inner box in um, or None to fit the devices
+    kinds = {}
+
+    def __init_subclass__(cls, **keywords):
+        super().__init_subclass__(**keywords)
+        init = cls.__dict__.get("__init__")
+        if init is not None:
+            cls.__init__ = parameters.checked(init, {**COMMON_KINDS, **cls.kinds}, cls.__name__)
 
     def __init__(self, name):
-        if not name or not name.replace("_", "").isalnum():
-            raise ParameterError(f"cell name {name!r} must be letters, digits and underscores")
-        self.name = name
+        self.name = parameters.cell_name(name, "cell name")
 
     def take_polarity(self, device_type):
         """A PMOS sits in an n-well tied to VDD by an ntap ring; an NMOS in a ptap ring on VSS."""

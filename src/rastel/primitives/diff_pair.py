@@ -1,6 +1,6 @@
 """Differential pair: A and B interdigitated on one shared source."""
 
-from .. import tech
+from .. import parameters, tech
 from ..errors import ParameterError
 from ..mos import FingerRow, RowStack, Slot
 from ..schematic import Pin
@@ -32,6 +32,8 @@ def mirrored(pattern):
 
 class DiffPair(Primitive):
     """Two matched devices on one source; with two rows the second row swaps A and B."""
+
+    kinds = {"nets": parameters.nets(("ga", "gb", "da", "db", "s"))}
 
     def __init__(self, name, device_type="nfet_01v8_lvt", w=0.75, l=0.35, fingers=8, rows=2,
                  pattern="ABBA", dummies=1, nets=None, inner=None):

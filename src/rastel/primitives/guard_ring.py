@@ -1,6 +1,6 @@
 """Tap rings that tie the body of everything they enclose."""
 
-from .. import tech
+from .. import parameters, tech
 from ..errors import ParameterError
 from ..layout import Layout
 from ..mos import FingerRow, RowStack, Slot
@@ -104,6 +104,8 @@ class GuardRing:
 
 class GuardedDevice(Primitive):
     """One transistor of a few fingers with a dummy at each end, inside a tap ring."""
+
+    kinds = {"nets": parameters.nets(("d", "g", "s"))}
 
     def __init__(self, name, kind, device_type="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2,
                  dummies=1, nets=None, inner=None):

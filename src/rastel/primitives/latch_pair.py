@@ -1,6 +1,6 @@
 """Cross-coupled pair: each gate strap crosses to the other side's drain inside the cell."""
 
-from .. import tech
+from .. import parameters, tech
 from ..errors import ParameterError
 from ..mos import FingerRow, RowStack, Slot
 from ..schematic import Pin
@@ -14,6 +14,8 @@ class LatchPair(Primitive):
     Each side has its own source port, because the NMOS pair of a StrongARM stands on the input
     pair's two drains. Where the sources differ, an off dummy separates the A and B fingers.
     """
+
+    kinds = {"nets": parameters.nets(("da", "db", "sa", "sb"))}
 
     def __init__(self, name, device_type="nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB",
                  dummies=1, nets=None, inner=None):

@@ -1,0 +1,127 @@
+"""Kinds of primitive parameters, each checked for its type before anything is drawn."""
+
+import functools
+import inspect
+import math
+import re
+
+from .errors import ParameterError
+
+ROW_LIMIT = 1_000_000  # nm; a longer row is refused before its fingers are laid out
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+
+
+def _what(value):
+    if isinstance(value, bool):
+        return "a boolean"
+    if isinstance(value, str):
+        return "text"
+    if isinstance(value, float):
+        return "a fraction" if value != int(value) else "a number with a decimal point"
+    if isinstance(value, int):
+        return "a whole number"
+    return f"a {type(value).__name__}"
+
+
+def number(value, name):
+    """A length in um: an int or a float, never a boolean or text."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParameterError(f"{name} {value!r} must be a length in um, not {_what(value)}")
+    if not math.isfinite(value):
+        raise ParameterError(f"{name} {value!r} must be a finite length in um")
+    return value
+
+
+def count(value, name):
+    """A whole count: an int, never a fraction, a float, a boolean or text."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ParameterError(f"{name} {value!r} must be a whole count, not {_what(value)}")
+    return value
+
+
+def text(value, name):
+    if not isinstance(value, str):
+        raise ParameterError(f"{name} {value!r} must be text, not {_what(value)}")
+    return value
+
+
+def cell_name(value, name):
+    text(value, name)
+    if not NAME.match(value):
+        raise ParameterError(f"{name} {value!r} must be letters, digits and underscores, not starting with a digit")
+    return value
+
+
+def box(value, name):
+    """None, or four lengths in um (x0, y0, x1, y1)."""
+    if value is None:
+        return None
+    if isinstance(value, (str, bytes)) or not isinstance(value, (list, tuple)) or len(value) != 4:
+        raise ParameterError(f"{name} {value!r} must be four lengths in um (x0, y0, x1, y1)")
+    return tuple(number(item, name) for item in value)
+
+
+def nets(keys):
+    """A checker of a mapping from some of the given terminal keys to net names."""
+
+    def check(value, name):
+        if value is None:
+            return {}
+        if not isinstance(value, dict):
+            raise ParameterError(f"{name} {value!r} must map terminals ({', '.join(keys)}) to net names")
+        for key, net in value.items():
+            if key not in keys:
+                raise ParameterError(f"{name} has no terminal {key!r}; it takes {', '.join(keys)}")
+            if not isinstance(net, str) or not NAME.match(net):
+                raise ParameterError(f"{name} {key} = {net!r} must be a net name of letters, digits and underscores")
+        return dict(value)
+
+    check.keys = tuple(keys)
+    return check
+
+
+def checked(init, kinds, label):
+    """Wrap a constructor so that every argument is bound and checked by its kind first."""
+    signature = inspect.signature(init)
+    names = [p for p in signature.parameters if p != "self"]
+    unkinded = [p for p in names if p not in kinds]
+    if unkinded:
+        raise TypeError(f"{label} gives no kind for its parameters {', '.join(unkinded)}")
+
+    @functools.wraps(init)
+    def wrapper(self, *args, **keywords):
+        try:
+            bound = signature.bind(self, *args, **keywords)
+        except TypeError as error:
+            unknown = [key for key in keywords if key not in names]
+            if unknown:
+                raise ParameterError(
+                    f"{label} has no parameter {unknown[0]!r}; it takes {', '.join(names)}"
+                ) from None
+            raise ParameterError(f"{label}: {error}") from None
+        bound.apply_defaults()
+        for key in names:
+            bound.arguments[key] = kinds[key](bound.arguments[key], key)
+        return init(*bound.args, **bound.kwargs)
+
+    return wrapper
+
+
+def row_length(fingers, borders_shared, dummies, l):
+    """Length in nm of a finger row before it is laid out.
+
+    fingers lists each slot's finger count, borders_shared tells for each pair of neighbouring
+    slots whether they share their border diffusion (otherwise an off dummy separates them).
+    """
+    from .mos import END_COLUMN, INNER_COLUMN
+
+    gates = sum(fingers) + 2 * dummies + sum(1 for shared in borders_shared if not shared)
+    columns = gates + 1
+    return 2 * END_COLUMN + (columns - 2) * INNER_COLUMN + gates * l
+
+
+def check_row_length(length, what="row"):
+    if length > ROW_LIMIT:
+        raise ParameterError(
+            f"{what} would be {length / 1000:g} um long, over the {ROW_LIMIT / 1000:g} um limit"
+        )

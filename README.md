@@ -4,14 +4,66 @@ rastel draws parameterised SKY130 analog primitives (differential pairs, cross-c
 
 ## Getting started
 
-On a fresh machine with the tools below, these two commands set up the package and build every view, then run the tests:
+On a machine that has the sky130A kit under `$PDK_ROOT` and the `signoff` command, these two commands install the tools and the package, build every view, and run the tests:
 
 ```
 make setup build
 make test
 ```
 
-`make build` (also plain `make`) writes every cell from source into `build/`: the Tcl script (`build/tcl`), Magic's layout (`build/mag`, `build/gds`), the xschem symbol and schematic (`build/xschem`) and the netlist that xschem writes from the schematic (`build/netlist`). `make test` runs pytest and then `make build`. `rastel list` names the catalogued cells, and `rastel build CELL ... -j N` builds some of them.
+`make setup` runs `scripts/setup`, the same install step that CI runs. It installs the Debian package of each missing tool (Magic, xschem, netgen, ngspice, KLayout and make), with `sudo` when it is not run as root, then installs the package and its test dependencies with pip and makes `$HOME/.xschem`. It exits with status 1 when `signoff` or the kit is missing, because neither can be installed from here. On a machine without `make`, run `bash scripts/setup` first.
+
+`make build` (also plain `make`) writes every cell from source into `build/`: the Tcl script (`build/tcl`), Magic's layout (`build/mag`, `build/gds`), the xschem symbol and schematic (`build/xschem`) and the netlist that xschem writes from the schematic (`build/netlist`). `make test` runs pytest and then `make build`. `rastel list` names the catalogued cells, and `rastel build CELL ... -j N` builds some of them. One build holds its build folder at a time, so a second build started into the same folder waits for the first.
+
+## Cells of your own sizes
+
+A team draws its own sizes without touching the catalogue. A cells file lists each cell as a table with a `name`, a `primitive` (`guard_ring`, `diff_pair` or `latch_pair`) and the primitive's parameters, as in `examples/cells.toml`:
+
+```toml
+# two cells of a team's own sizes, built with: rastel build --cells examples/cells.toml
+
+[[cell]]
+name = "team_pair_n"
+primitive = "diff_pair"
+device_type = "nfet_01v8_lvt"
+w = 1.0
+l = 0.5
+fingers = 8
+rows = 2
+pattern = "ABBA"
+nets = {ga = "INP", gb = "INN", da = "P", db = "Q", s = "TAIL"}
+
+[[cell]]
+name = "team_latch_p"
+primitive = "latch_pair"
+device_type = "pfet_01v8_lvt"
+w = 2.0
+l = 0.35
+fingers = 4
+pattern = "ABBA"
+```
+
+This command writes every view of both cells into `build/`, under the same parameter checks as the catalogued cells:
+
+```
+rastel build --cells examples/cells.toml
+```
+
+A wrong parameter, an unknown key or primitive, or a file that is not TOML stops the command with one line and status 1, before any file is written. From Python, `rastel.build(primitive, out)` writes every view of one primitive object and returns their paths.
+
+The cells can be signed off for DRC, LVS and extraction in a configuration of the team's own, such as `signoff/team_cells.toml`:
+
+```toml
+kind = "analog"
+kit = "sky130"
+
+[library]
+cells = ["team_pair_n", "team_latch_p"]
+layout = "build/gds/{cell}.gds"
+schematic = "build/netlist/{cell}.spice"
+```
+
+`signoff run signoff/team_cells.toml --only drawn` runs those checks. It ends `SIGNOFF PARTIAL`, because a configuration without specification rows has nothing for the other checks to judge.
 
 ## Tools
 
@@ -45,5 +97,7 @@ The parameters and ports of each primitive are in `doc/primitives.md`. The proje
 | `xschem/` | the generated symbols and schematics of the signed-off cells, committed and compared with a fresh build by sign-off |
 | `signoff/` | the sign-off configuration, the copied limits file and the open items |
 | `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/` |
+| `examples/` | a cells file of a team's own sizes |
+| `scripts/setup` | the install step of `make setup` and CI |
 | `doc/` | reference manual and review table |
 | `.ci/run` | CI: installs what it uses, runs `make test` and the whole sign-off, and prints `signoff/pending` |

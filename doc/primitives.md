@@ -37,11 +37,26 @@ The schematic holds one kit instance per device, with its fingers as `mult` and 
 
 ## Parameter checks
 
-A wrong parameter raises `ParameterError` while the primitive is made or drawn, before any file of that cell is written. The message is one line that names the parameter and its bound. `rastel build` prints it as `rastel: CELL: message` and exits with status 1. The code makes these refusals:
+A wrong parameter raises `ParameterError` while the primitive is made or drawn, before any file of that cell is written. The message is one line that names the parameter and its bound. `rastel build` prints it as `rastel: CELL: message` and exits with status 1.
+
+Every argument of a primitive's constructor is checked for its type before the constructor runs, by the kind that `Primitive.kinds` or `primitives.COMMON_KINDS` gives it. A primitive class whose constructor has a parameter of no kind is refused with a `TypeError` when the class is defined, so a new primitive cannot skip the checks.
+
+| Kind | Parameters | Accepted | Refused |
+|---|---|---|---|
+| length | `w`, `l` | an integer or a decimal number of um | text, a boolean, a list, an infinite value |
+| count | `fingers`, `rows`, `dummies` | an integer | a fraction, a number with a decimal point (8.0), a boolean, text |
+| text | `device_type`, `pattern`, `kind` | a string | a number, a list |
+| cell name | `name` | letters, digits and underscores, not starting with a digit | anything else |
+| nets | `nets` | a table from the primitive's terminal keys to net names | a string, an unknown terminal key, a net that is no name |
+| box | `inner` | four lengths in um | fewer or more items, text, an item that is no length |
+| any | | | a keyword that the primitive does not take |
+
+A row that would be longer than 1000 um is refused before its fingers are laid out. Its length is counted from the slots' finger counts, the off dummies between slots whose borders differ and the end dummies, so that a mistyped count (ten million fingers, say) fails at once. The code makes these refusals of range as well:
 
 | Parameter | Refused when | Checked in |
 |---|---|---|
-| cell name | empty, or holding a character other than a letter, digit or underscore | `Primitive` |
+| cell name | empty, or holding a character other than a letter, digit or underscore, or starting with a digit | `parameters.cell_name` |
+| row length | over 1000 um | `FingerRow` |
 | device type | not `nfet_01v8_lvt`, `pfet_01v8_lvt` or `nfet_03v3_nvt` | `mos.check_device` |
 | W per finger | under 0.42 um | `mos.check_device` |
 | device type, at layout | `nfet_03v3_nvt`, whose thick-oxide rules the drawing code does not hold | `FingerRow.draw` |
@@ -225,9 +240,10 @@ The build needs `PDK_ROOT` to name the folder that holds `sky130A`, with `magic`
 | `rastel list` | prints every catalogued cell with its primitive |
 | `rastel build [CELL ...] [-j N]` | writes every view of the named cells, or of every cell when none is named, building N cells at once (1 by default) |
 | `rastel build -o DIR` | writes the views under DIR instead of `build` |
+| `rastel build --cells FILE` | writes every view of the cells that a cells file lists (see below) |
 | `make build` | a phony target that runs `rastel build` on every cell, with one job per processor |
 
-A build without cell names first empties `build/tcl`, `build/mag`, `build/gds`, `build/xschem` and `build/netlist`, so that no stale view survives. The command exits with status 1 when any cell has a problem. These files are written for each cell:
+A build without cell names first empties `build/tcl`, `build/mag`, `build/gds`, `build/xschem` and `build/netlist`, so that no stale view survives. A build holds its folder through the lock file `.rastel-build.lock` in it, and a second build into the same folder waits until the first has finished. Two builds that wrote one folder at once could each delete or rewrite a netlist that the other had just written and was about to read (seen as `xschem wrote no netlist` and as a netlist with no `.subckt` line). The command exits with status 1 when any cell has a problem. These files are written for each cell:
 
 | File | Contents |
 |---|---|
@@ -238,6 +254,31 @@ A build without cell names first empties `build/tcl`, `build/mag`, `build/gds`, 
 | `build/xschem/CELL.sym` | the xschem symbol |
 | `build/xschem/CELL.sch` | the xschem schematic |
 | `build/netlist/CELL.spice` | the netlist that xschem writes from the schematic, with the cell as a `.subckt` |
+
+## Drawing your own sizes
+
+The catalogue holds the signed-off cells. Other sizes are drawn without editing it, from Python or from a cells file.
+
+From Python, a primitive object is made with its parameters and handed to `rastel.build`, which writes every view under the given folder and returns their paths by view (`tcl`, `mag`, `gds`, `symbol`, `schematic`, `netlist`):
+
+```python
+import rastel
+
+pair = rastel.DiffPair("pair_w1", "nfet_01v8_lvt", w=1.0, l=0.5, fingers=8, rows=2, pattern="ABBA")
+views = rastel.build(pair, "build")
+```
+
+A wrong parameter raises `ParameterError` before any file is written, and a tool that fails raises `rastel.BuildError`, whose `problems` lists each line.
+
+A cells file is a TOML file of `[[cell]]` tables. Each table gives the cell's `name`, its `primitive` and any of that primitive's parameters by their constructor names. The primitive kinds are these:
+
+| `primitive` | Class | Parameters |
+|---|---|---|
+| `guard_ring` | `GuardedDevice` | `name`, `kind`, `device_type`, `w`, `l`, `fingers`, `dummies`, `nets`, `inner` |
+| `diff_pair` | `DiffPair` | `name`, `device_type`, `w`, `l`, `fingers`, `rows`, `pattern`, `dummies`, `nets`, `inner` |
+| `latch_pair` | `LatchPair` | `name`, `device_type`, `w`, `l`, `fingers`, `pattern`, `dummies`, `nets`, `inner` |
+
+`rastel build --cells FILE [-o DIR] [-j N]` builds every cell of the file. Every cell is made and drawn in memory first, so a file with one wrong cell writes nothing. The command exits with status 1 and one line when the file is missing or is not TOML, holds a key other than `cell` at its top, lists no cell, gives a cell no name or no primitive, names an unknown primitive or an unknown parameter, lists a name twice, or gives a parameter of the wrong type or range. `examples/cells.toml` is such a file, and `tests/test_library_use.py` builds it.
 
 ## The thick-oxide device
 
