@@ -5,7 +5,10 @@ CONFIG = signoff/gated_comparator.toml
 # the views are always written from this checkout's source, also in a copy with a planted fault
 RASTEL = PYTHONPATH=src $(PYTHON) -m rastel
 
-.PHONY: build test signoff setup
+# a Python with the klayout module, for the layout pictures
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+.PHONY: build test signoff setup pictures
 
 build:
 	$(RASTEL) build -j $(JOBS)
@@ -19,3 +22,6 @@ signoff:
 
 setup:
 	PYTHON=$(PYTHON) bash scripts/setup
+
+pictures: build
+	$(KLAYOUT_PYTHON) scripts/layout_png.py doc/pictures build/gds/*.gds

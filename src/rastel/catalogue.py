@@ -1,8 +1,20 @@
 """The signed-off cells, each a name bound to a primitive and its parameters."""
 
+from .primitives.current_mirror import CurrentMirror
+from .primitives.device_array import DeviceArray
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardedDevice
 from .primitives.latch_pair import LatchPair
+
+
+def device(name, fingers, d, g, s):
+    return {"name": name, "fingers": fingers, "d": d, "g": g, "s": s}
+
+
+# three devices: two on one source, one on its own source behind an off dummy
+ARRAY = [device("A", 2, "DA", "GA", "S"), device("B", 4, "DB", "GB", "S"), device("C", 2, "DC", "GC", "SC")]
+# odd finger counts, which turn source and drain over, and a diode-connected device
+ARRAY_ODD = [device("A", 1, "DA", "GA", "S"), device("B", 3, "DB", "GB", "S"), device("C", 2, "DC", "DC", "S")]
 
 CELLS = {
     "guard_ring_ptap": lambda: GuardedDevice("guard_ring_ptap", "ptap", "nfet_01v8_lvt", w=1.0, l=0.35, fingers=2),
@@ -10,6 +22,31 @@ CELLS = {
     "diff_pair_n": lambda: DiffPair("diff_pair_n", "nfet_01v8_lvt", w=0.75, l=0.35, fingers=8, rows=2, pattern="ABBA"),
     "latch_pair_n": lambda: LatchPair("latch_pair_n", "nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB"),
     "latch_pair_p": lambda: LatchPair("latch_pair_p", "pfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB"),
+    "guard_ring_dnw": lambda: DeviceArray(
+        "guard_ring_dnw", "nfet_01v8_lvt", w=1.0, l=0.35, ring="dnw",
+        devices=[device("A", 2, "DA", "GA", "S"), device("B", 2, "DB", "GB", "S")]),
+    "device_array_n": lambda: DeviceArray("device_array_n", "nfet_01v8_lvt", w=1.0, l=0.35, devices=ARRAY),
+    "device_array_p": lambda: DeviceArray("device_array_p", "pfet_01v8_lvt", w=1.0, l=0.35, devices=ARRAY),
+    "current_mirror_n": lambda: CurrentMirror("current_mirror_n", "nfet_01v8_lvt", w=1.0, l=1.0, fingers=2,
+                                              ratios=[1, 2]),
+    "current_mirror_p": lambda: CurrentMirror("current_mirror_p", "pfet_01v8_lvt", w=1.0, l=1.0, fingers=2,
+                                              ratios=[1, 2]),
+    # further sizes of every primitive
+    "guard_ring_ptap_w2": lambda: GuardedDevice("guard_ring_ptap_w2", "ptap", "nfet_01v8_lvt", w=2.0, l=0.5,
+                                                fingers=4),
+    "guard_ring_dnw_odd": lambda: DeviceArray("guard_ring_dnw_odd", "nfet_01v8_lvt", w=2.0, l=0.5, ring="dnw",
+                                              devices=ARRAY_ODD),
+    "device_array_n_long": lambda: DeviceArray("device_array_n_long", "nfet_01v8_lvt", w=0.5, l=1.0,
+                                               devices=ARRAY_ODD, dummies=2),
+    "current_mirror_n_1to4": lambda: CurrentMirror("current_mirror_n_1to4", "nfet_01v8_lvt", w=1.0, l=1.0,
+                                                   fingers=2, ratios=[1, 4]),
+    "current_mirror_p_1to1to2": lambda: CurrentMirror("current_mirror_p_1to1to2", "pfet_01v8_lvt", w=1.0, l=1.0,
+                                                      fingers=4, ratios=[1, 1, 2]),
+    "diff_pair_n_single_row": lambda: DiffPair("diff_pair_n_single_row", "nfet_01v8_lvt", w=1.0, l=0.35,
+                                               fingers=4, rows=1, pattern="ABBA"),
+    "diff_pair_p": lambda: DiffPair("diff_pair_p", "pfet_01v8_lvt", w=1.0, l=0.35, fingers=8, rows=2, pattern="ABBA"),
+    "latch_pair_n_wide": lambda: LatchPair("latch_pair_n_wide", "nfet_01v8_lvt", w=2.0, l=0.35, fingers=4,
+                                           pattern="ABBA"),
 }
 
 

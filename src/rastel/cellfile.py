@@ -4,6 +4,8 @@ import tomllib
 from pathlib import Path
 
 from .errors import ParameterError
+from .primitives.current_mirror import CurrentMirror
+from .primitives.device_array import DeviceArray
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardedDevice
 from .primitives.latch_pair import LatchPair
@@ -12,6 +14,8 @@ PRIMITIVES = {
     "guard_ring": GuardedDevice,
     "diff_pair": DiffPair,
     "latch_pair": LatchPair,
+    "device_array": DeviceArray,
+    "current_mirror": CurrentMirror,
 }
 
 

@@ -45,6 +45,10 @@ def text(value, name):
     return value
 
 
+def optional_text(value, name):
+    return None if value is None else text(value, name)
+
+
 def cell_name(value, name):
     text(value, name)
     if not NAME.match(value):
@@ -125,3 +129,44 @@ def check_row_length(length, what="row"):
         raise ParameterError(
             f"{what} would be {length / 1000:g} um long, over the {ROW_LIMIT / 1000:g} um limit"
         )
+
+
+DEVICE_KEYS = ("name", "fingers", "d", "g", "s")
+
+
+def device_list(value, name):
+    """A list of devices, each a table of a name, a finger count and its d, g and s nets."""
+    if isinstance(value, (str, bytes, dict)) or not isinstance(value, (list, tuple)) or not value:
+        raise ParameterError(f"{name} must be a list of one or more devices, each with {', '.join(DEVICE_KEYS)}")
+    devices = []
+    for index, device in enumerate(value, start=1):
+        where = f"{name} {index}"
+        if not isinstance(device, dict):
+            raise ParameterError(f"{where} {device!r} must be a table of {', '.join(DEVICE_KEYS)}")
+        missing = [key for key in DEVICE_KEYS if key not in device]
+        unknown = [key for key in device if key not in DEVICE_KEYS]
+        if missing or unknown:
+            wrong = f"lacks {missing[0]!r}" if missing else f"has no key {unknown[0]!r}"
+            raise ParameterError(f"{where} {wrong}; a device takes {', '.join(DEVICE_KEYS)}")
+        for key in ("name", "d", "g", "s"):
+            text(device[key], f"{where} {key}")
+            if not NAME.match(device[key]):
+                raise ParameterError(f"{where} {key} {device[key]!r} must be letters, digits and underscores")
+        count(device["fingers"], f"{where} fingers")
+        devices.append(dict(device))
+    return devices
+
+
+def ratios(value, name):
+    """Mirror ratios as a list of whole counts or as text such as '1:1:2'."""
+    if isinstance(value, str):
+        parts = value.split(":")
+        if len(parts) < 2 or not all(part.isdigit() for part in parts):
+            raise ParameterError(f"{name} {value!r} must be whole counts joined by colons, such as '1:2'")
+        value = [int(part) for part in parts]
+    if not isinstance(value, (list, tuple)) or len(value) < 2:
+        raise ParameterError(f"{name} {value!r} must list the reference and at least one output")
+    counts = [count(item, name) for item in value]
+    if min(counts) < 1:
+        raise ParameterError(f"{name} {':'.join(map(str, counts))} holds a count under 1")
+    return counts

@@ -45,6 +45,13 @@ NWELL_ENCLOSE_DIFF = 180
 NWELL_ENCLOSE_TAP = 180
 RING_CLEARANCE = 400  # from the devices' bounding box to the ring, wider than any rule
 
+# deep n-well
+DNW_WIDTH = 3000
+NWELL_OVER_DNW_INSIDE = 1030  # n-well ring over the deep n-well's edge, inside and outside
+NWELL_OVER_DNW_OUTSIDE = 400
+PTAP_TO_NWELL = 130
+DNW_GAP = 500  # undrawn p region between the inner p-tap ring and the n-well ring
+
 
 @dataclass(frozen=True)
 class DeviceKind:
@@ -72,6 +79,7 @@ DEVICES = {
 RING_KINDS = {
     "ptap": ("psubdiff", "psubdiffcont", None),
     "ntap": ("nsubdiff", "nsubdiffcont", "nwell"),
+    "dnw": ("psubdiff", "psubdiffcont", "dnwell"),  # inner ring; the n-well ring around it is an ntap's
 }
 
 RING_WIDTH = LICON + 2 * TAP_ENCLOSE_LICON

@@ -4,6 +4,7 @@ from .. import parameters, tech
 from ..errors import ParameterError
 from ..layout import Layout
 from ..mos import merge_devices
+from ..schematic import Pin
 
 # kinds of the parameters that several primitives share
 COMMON_KINDS = {
@@ -17,7 +18,13 @@ COMMON_KINDS = {
     "pattern": parameters.text,
     "kind": parameters.text,
     "inner": parameters.box,
+    "well": parameters.box,
+    "ring": parameters.optional_text,
 }
+
+
+RING_BODY = {"ptap": "VSS", "ntap": "VDD", "dnw": "VPW"}
+DNW_NET = "VDNW"
 
 
 class Primitive:
@@ -30,7 +37,9 @@ class Primitive:
 
     ring_kind = "ptap"
     body = "VSS"
+    well_net = None  # the deep n-well's net of a dnw ring
     inner = None  # ring inner box in um, or None to fit the devices
+    well = None  # deep n-well box in um of a dnw ring, or None to fit the rings
     kinds = {}
 
     def __init_subclass__(cls, **keywords):
@@ -42,11 +51,32 @@ class Primitive:
     def __init__(self, name):
         self.name = parameters.cell_name(name, "cell name")
 
+    def take_ring(self, kind, device_type):
+        """Choose the ring and the body nets; with no kind, the device's polarity chooses.
+
+        A PMOS sits in an n-well tied to VDD by an ntap ring, an NMOS in a ptap ring on VSS or,
+        in a dnw ring, on the isolated p-well VPW inside the deep n-well VDNW.
+        """
+        device = tech.DEVICES.get(device_type)
+        polarity = device.polarity if device is not None else "n"
+        if kind is None:
+            kind = "ntap" if polarity == "p" else "ptap"
+        if kind not in tech.RING_KINDS:
+            raise ParameterError(f"ring kind {kind!r} is not one of {', '.join(sorted(tech.RING_KINDS))}")
+        if (polarity == "p") != (kind == "ntap"):
+            raise ParameterError(f"ring kind {kind} cannot tie the body of {device_type}")
+        self.ring_kind = kind
+        self.body = RING_BODY[kind]
+        self.well_net = DNW_NET if kind == "dnw" else None
+
     def take_polarity(self, device_type):
-        """A PMOS sits in an n-well tied to VDD by an ntap ring; an NMOS in a ptap ring on VSS."""
-        kind = tech.DEVICES.get(device_type)
-        if kind is not None and kind.polarity == "p":
-            self.ring_kind, self.body = "ntap", "VDD"
+        self.take_ring(None, device_type)
+
+    def ring_pins(self):
+        pins = [Pin(self.body, "inout")]
+        if self.well_net:
+            pins.append(Pin(self.well_net, "inout"))
+        return pins
 
     def stack(self):
         raise NotImplementedError
@@ -77,7 +107,8 @@ class Primitive:
             inner = (bbox[0] - clearance, bbox[1] - clearance, bbox[2] + clearance, bbox[3] + clearance)
         else:
             inner = tuple(tech.on_grid(v, "ring inner box") for v in self.inner)
-        ring = GuardRing(self.ring_kind, inner, self.body)
+        well = None if self.well is None else tuple(tech.on_grid(v, "well") for v in self.well)
+        ring = GuardRing(self.ring_kind, inner, self.body, well_net=self.well_net, well=well)
         ring.check_encloses(bbox, clearance)
         ring.draw(layout)
         for track in tracks:
@@ -88,7 +119,10 @@ class Primitive:
             if pin.name == self.body:
                 x0, y0, x1, y1 = ring.port_rect()
                 layout.add_port(pin.name, "metal1", x0, y0, x1, y1, pin.direction,
-                                "ground" if self.body == "VSS" else "power")
+                                "power" if self.body == "VDD" else "ground")
+                continue
+            if pin.name == self.well_net:
+                layout.add_port(pin.name, "metal1", *ring.well_port_rect(), pin.direction, "power")
                 continue
             own = [t for t in tracks if t.net == pin.name]
             if not own:

@@ -58,7 +58,7 @@ class DiffPair(Primitive):
     def pins(self):
         n = self.nets
         return [Pin(n["ga"], "in"), Pin(n["gb"], "in"), Pin(n["da"], "inout"), Pin(n["db"], "inout"),
-                Pin(n["s"], "inout"), Pin(self.body, "inout")]
+                Pin(n["s"], "inout")] + self.ring_pins()
 
     def stack(self):
         n = self.nets

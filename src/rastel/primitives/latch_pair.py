@@ -39,7 +39,7 @@ class LatchPair(Primitive):
         pins = [Pin(n["da"], "inout"), Pin(n["db"], "inout"), Pin(n["sa"], "inout")]
         if n["sb"] != n["sa"]:
             pins.append(Pin(n["sb"], "inout"))
-        return pins + [Pin(self.body, "inout")]
+        return pins + self.ring_pins()
 
     def stack(self):
         n = self.nets

@@ -1,6 +1,6 @@
 # rastel
 
-rastel draws parameterised SKY130 analog primitives (differential pairs, cross-coupled latch pairs and guard rings so far, with current mirrors, device arrays and a deep-n-well ring to follow) as Magic Tcl, and writes an xschem symbol and schematic for each from the same parameters. Every primitive is painted by rastel's own code inside its own tap ring. No kit device generator or kit cell is used. The first release proves the library on a gated dynamic comparator that samples a SPAD quench node in time gates for lifetime counting.
+rastel draws parameterised SKY130 analog primitives (dummy-flanked device arrays, current mirrors, differential pairs, cross-coupled latch pairs, and guard rings of p-tap, n-tap and deep n-well) as Magic Tcl, and writes an xschem symbol and schematic for each from the same parameters. Every primitive is painted by rastel's own code inside its own tap ring. No kit device generator or kit cell is used. The first release proves the library on a gated dynamic comparator that samples a SPAD quench node in time gates for lifetime counting.
 
 ## Getting started
 
@@ -17,7 +17,7 @@ make test
 
 ## Cells of your own sizes
 
-A team draws its own sizes without touching the catalogue. A cells file lists each cell as a table with a `name`, a `primitive` (`guard_ring`, `diff_pair` or `latch_pair`) and the primitive's parameters, as in `examples/cells.toml`:
+A team draws its own sizes without touching the catalogue. A cells file lists each cell as a table with a `name`, a `primitive` (`guard_ring`, `device_array`, `current_mirror`, `diff_pair` or `latch_pair`) and the primitive's parameters, as in `examples/cells.toml`:
 
 ```toml
 # two cells of a team's own sizes, built with: rastel build --cells examples/cells.toml
@@ -79,13 +79,17 @@ schematic = "build/netlist/{cell}.spice"
 
 ## Signed-off cells
 
+Every cell below passes DRC, LVS and extraction by itself in `signoff run signoff/gated_comparator.toml`. Their sizes, finger orders and pictures are in `doc/primitives.md`.
+
 | Cell | Primitive | Contents |
 |---|---|---|
-| `guard_ring_ptap` | `GuardedDevice`, ptap ring | one nfet_01v8_lvt of 2 fingers, 1/0.35 um each, with a dummy at each end |
-| `guard_ring_ntap` | `GuardedDevice`, ntap ring | one pfet_01v8_lvt of 2 fingers, 1/0.35 um each, with a dummy at each end |
+| `guard_ring_ptap`, `guard_ring_ntap` | `GuardedDevice` | one nfet_01v8_lvt (pfet_01v8_lvt) of 2 fingers, 1/0.35 um each, in a p-tap (n-tap) ring |
+| `guard_ring_dnw` | `DeviceArray`, dnw ring | two nfet_01v8_lvt of 2 fingers, 1/0.35 um each, in a p-well isolated by a deep n-well |
+| `device_array_n`, `device_array_p` | `DeviceArray` | three devices of 2, 4 and 2 fingers, 1/0.35 um each, two on one source and one on its own |
+| `current_mirror_n`, `current_mirror_p` | `CurrentMirror` | a 1:2 mirror of 2 fingers per unit, 1/1 um each, as B A B |
 | `diff_pair_n` | `DiffPair` | nfet_01v8_lvt, 8 fingers of 0.75/0.35 um per side, ABBA over BAAB in two rows |
-| `latch_pair_n` | `LatchPair` | nfet_01v8_lvt, 2 fingers of 1/0.35 um per side, separate sources |
-| `latch_pair_p` | `LatchPair` | pfet_01v8_lvt, 2 fingers of 1/0.35 um per side, separate sources |
+| `latch_pair_n`, `latch_pair_p` | `LatchPair` | 2 fingers of 1/0.35 um per side, separate sources |
+| `guard_ring_ptap_w2`, `guard_ring_dnw_odd`, `device_array_n_long`, `current_mirror_n_1to4`, `current_mirror_p_1to1to2`, `diff_pair_n_single_row`, `diff_pair_p`, `latch_pair_n_wide` | each primitive | further sizes, so that no primitive is signed off at one size only |
 
 The parameters and ports of each primitive are in `doc/primitives.md`. The project's table of the plan review's findings is `doc/design_review.rst`.
 
@@ -99,5 +103,6 @@ The parameters and ports of each primitive are in `doc/primitives.md`. The proje
 | `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/` |
 | `examples/` | a cells file of a team's own sizes |
 | `scripts/setup` | the install step of `make setup` and CI |
+| `scripts/layout_png.py` | KLayout pictures of built layouts, run by `make pictures` into `doc/pictures` |
 | `doc/` | reference manual and review table |
 | `.ci/run` | CI: installs what it uses, runs `make test` and the whole sign-off, and prints `signoff/pending` |

@@ -45,10 +45,12 @@ Every argument of a primitive's constructor is checked for its type before the c
 |---|---|---|---|
 | length | `w`, `l` | an integer or a decimal number of um | text, a boolean, a list, an infinite value |
 | count | `fingers`, `rows`, `dummies` | an integer | a fraction, a number with a decimal point (8.0), a boolean, text |
-| text | `device_type`, `pattern`, `kind` | a string | a number, a list |
+| text | `device_type`, `pattern`, `kind`, `ring` | a string (`ring`, and a mirror's `pattern`, may also be left out) | a number, a list |
 | cell name | `name` | letters, digits and underscores, not starting with a digit | anything else |
 | nets | `nets` | a table from the primitive's terminal keys to net names | a string, an unknown terminal key, a net that is no name |
-| box | `inner` | four lengths in um | fewer or more items, text, an item that is no length |
+| box | `inner`, `well` | four lengths in um | fewer or more items, text, an item that is no length |
+| devices | `devices` | a list of tables of `name`, `fingers`, `d`, `g` and `s` | a string, a table, an empty list, a table lacking a key or holding another, a count or name of the wrong type |
+| ratios | `ratios` | a list of whole counts, or text of whole counts joined by colons (`1:2`) | fewer than two counts, a fraction, text of another form |
 | any | | | a keyword that the primitive does not take |
 
 A row that would be longer than 1000 um is refused before its fingers are laid out. Its length is counted from the slots' finger counts, the off dummies between slots whose borders differ and the end dummies, so that a mistyped count (ten million fingers, say) fails at once. The code makes these refusals of range as well:
@@ -68,8 +70,16 @@ A row that would be longer than 1000 um is refused before its fingers are laid o
 | pattern | empty, holding a letter other than A and B, or holding unequal counts of A and B | `diff_pair.pattern_slots` |
 | fingers per side | under 1, or not dividing into an even count for each A slot of the pattern over all rows | `diff_pair.pattern_slots` |
 | nets `da` and `db` of a `LatchPair` | equal | `LatchPair` |
-| ring kind | not `ptap` or `ntap` | `GuardRing`, `GuardedDevice` |
-| ring kind of a `GuardedDevice` | `ptap` with a PMOS, or `ntap` with an NMOS | `GuardedDevice` |
+| ring kind | not `ptap`, `ntap` or `dnw` | `Primitive.take_ring`, `GuardRing` |
+| ring kind | `ptap` or `dnw` with a PMOS, or `ntap` with an NMOS | `Primitive.take_ring` |
+| deep n-well box | given with a ring other than `dnw` | `DeviceArray`, `GuardRing` |
+| deep n-well box | not holding the p-tap ring, 0.13 um and the n-well's 1.03 um inside its edge (the message gives the least box), or under 3 um wide | `GuardRing` |
+| dnw gap | under 0.13 um | `GuardRing` |
+| devices of a `DeviceArray` | not a list of tables, a table lacking `name`, `fingers`, `d`, `g` or `s` or holding another key, a name listed twice or starting with `DUMMY`, drain and source on one net, a net on `VDNW` | `parameters.device_list`, `DeviceArray` |
+| ratios of a `CurrentMirror` | not two or more whole counts of at least 1, more than eight outputs, or a common factor | `parameters.ratios`, `CurrentMirror` |
+| fingers per unit of a `CurrentMirror` | not even, or not a multiple of 4 when two or more ratios are odd (the ratio does not fit the fingers) | `current_mirror.default_pattern` |
+| pattern of a `CurrentMirror` | a letter that is no device's, a device with no slot, slot counts out of ratio, an odd finger count per slot, or an output's centroid off the reference's | `current_mirror.check_pattern` |
+| nets of a `CurrentMirror` | an output key beyond the ratio's outputs, two equal nets, or a ring net | `CurrentMirror` |
 | ring width | under 0.29 um | `GuardRing` |
 | ring inner box | empty | `GuardRing` |
 | ring inner box | not holding every shape of the stack with 0.4 um clearance (the message gives the least box) | `GuardRing.check_encloses` |
@@ -85,20 +95,36 @@ A row that would be longer than 1000 um is refused before its fingers are laid o
 
 `GuardRing` draws a tap ring of one kind around an inner box and ties it on metal1 to its net. A `ptap` ring is p+ tap diffusion in the substrate. An `ntap` ring is n+ tap diffusion in an n-well that reaches 0.18 um beyond the ring's outer edge, so the well also holds the inner box. The tap runs on all four sides, with contacts and viali along each side that stop 0.1 um short of the corners, and local interconnect and metal1 run all round.
 
-The `dnw` kind (a deep n-well around an isolated p-well) is not built yet. `GuardRing` refuses it as an unknown kind, and the cell `guard_ring_dnw` does not exist.
+A `dnw` ring isolates an NMOS from the substrate, in the manner of the vertical p-well/deep-n-well SPAD with its guard ring in A Multi-Parametric Microwave-Optical Biomolecular Sensor (section 3.2). From the inside out it holds these parts:
+
+| Part | Drawn as | Net |
+|---|---|---|
+| inner ring | p+ tap ring on the p-well that the deep n-well isolates, tying the devices' body | `VPW` |
+| gap | 0.5 um (`tech.DNW_GAP`) with no diffusion or well drawn, at least the 0.13 um from p+ tap to n-well | |
+| n-well ring | n-well from 1.03 um inside the deep n-well's edge to 0.4 um outside it (nwell.5a) | `VDNW` |
+| n-tap ring | n+ tap ring of 0.29 um centred in the n-well ring | `VDNW` |
+| deep n-well | one box under all of it, at least 3 um wide (dnwell.2) | `VDNW` |
+
+Magic's extraction gives the devices inside a `dnw` ring the body `VPW`, apart from `VDNW` and from the substrate outside, which the cell does not tap (seen in `signoff extract signoff/gated_comparator.toml guard_ring_dnw`, where the substrate appears only as the node `untied_substrate` of wiring capacitances). No device is drawn on `VDNW`, so its port is the ring's alone.
 
 `GuardRing` is drawn by `Primitive.layout` and is not a cell by itself. Its lengths are in nanometres.
 
 | Parameter | Meaning | Unit | Default | Bound |
 |---|---|---|---|---|
-| `kind` | `ptap` or `ntap` | | required | refused otherwise |
+| `kind` | `ptap`, `ntap` or `dnw` | | required | refused otherwise |
 | `inner` | inner box (x0, y0, x1, y1) | nm | required | must not be empty, and must hold the stack with 0.4 um clearance |
-| `net` | net of the ring | | required | |
+| `net` | net of the ring that ties the body | | required | |
 | `width` | width of each side | nm | 290 | at least 290 |
+| `well_net` | net of the deep n-well, `dnw` only | | required for `dnw` | must differ from `net` |
+| `gap` | gap between the p-tap ring and the n-well ring, `dnw` only | nm | 500 | at least 130 |
+| `well` | deep n-well box, `dnw` only | nm | fitted with `gap` | must hold the p-tap ring, 0.13 um and the 1.03 um of n-well inside its edge (the message gives the least box), and be 3 um wide |
 
 | Port | Direction | Meaning |
 |---|---|---|
-| ring net (`VSS` or `VDD`) | inout | the body port of the primitive that holds the ring, labelled on the ring's metal1 with use `ground` for `VSS` and `power` otherwise |
+| ring net (`VSS`, `VDD` or `VPW`) | inout | the body port of the primitive that holds the ring, labelled on the ring's metal1 with use `power` for `VDD` and `ground` otherwise |
+| `VDNW` | inout | the deep n-well, labelled on the n-tap ring's metal1 with use `power`, `dnw` only |
+
+Every primitive takes its ring from its device type: `ntap` with body `VDD` for a PMOS, and `ptap` with body `VSS` for an NMOS. `DeviceArray` and `CurrentMirror` take a `ring` parameter that may also name `dnw` for an NMOS, and `GuardedDevice` takes its `kind`. A ring that cannot tie the body of the device type is refused.
 
 ## GuardedDevice
 
@@ -107,7 +133,7 @@ The `dnw` kind (a deep n-well around an isolated p-well) is not built yet. `Guar
 | Parameter | Meaning | Unit | Default | Bound |
 |---|---|---|---|---|
 | `name` | cell name | | required | letters, digits and underscores |
-| `kind` | ring kind, `ptap` (body `VSS`) or `ntap` (body `VDD`) | | required | `ptap` for an NMOS, `ntap` for a PMOS |
+| `kind` | ring kind, `ptap` (body `VSS`), `ntap` (body `VDD`) or `dnw` (body `VPW`, well `VDNW`) | | required | `ptap` or `dnw` for an NMOS, `ntap` for a PMOS |
 | `device_type` | kit device | | `nfet_01v8_lvt` | one of the three device types |
 | `w` | W per finger | um | 1.0 | at least 0.42 |
 | `l` | L | um | 0.35 | at least the device's least L |
@@ -121,7 +147,8 @@ The `dnw` kind (a deep n-well around an isolated p-well) is not built yet. `Guar
 | 1 | `D` | inout | drain |
 | 2 | `G` | in | gate |
 | 3 | `S` | inout | source |
-| 4 | `VSS` or `VDD` | inout | body and ring, also the gate of the dummies |
+| 4 | `VSS`, `VDD` or `VPW` | inout | body and ring, also the gate of the dummies |
+| 5 | `VDNW` | inout | deep n-well, with a `dnw` ring only |
 
 ## DiffPair
 
@@ -173,6 +200,61 @@ The `dnw` kind (a deep n-well around an isolated p-well) is not built yet. `Guar
 | 4 | `SB` | inout | source of B (left out when it is the same net as `SA`) |
 | 5 | `VSS` or `VDD` | inout | body and ring, also the gate of the dummies |
 
+## DeviceArray
+
+`DeviceArray` draws several devices of one type in one finger row, in the order they are listed, each with its own finger count and nets, and dummies at both ends. Neighbouring devices share their border diffusion where its net is the same, and an off dummy on the body net separates them where it is not. A device with an odd finger count ends on its drain, so the next device starts after an off dummy unless its source is on that net. Each diffusion net has one metal2 track below the row and each gate net one above it. A net that is both a gate and a diffusion net, such as the drain of a diode-connected device, is joined by a metal1 jumper on the left.
+
+| Parameter | Meaning | Unit | Default | Bound |
+|---|---|---|---|---|
+| `name` | cell name | | required | letters, digits and underscores |
+| `device_type` | kit device | | `nfet_01v8_lvt` | one of the three device types |
+| `w` | W per finger | um | 1.0 | at least 0.42 |
+| `l` | L | um | 0.35 | at least the device's least L |
+| `devices` | list of tables with `name`, `fingers`, `d`, `g` and `s` | | required | at least one; names distinct and not starting with `DUMMY`; drain and source on different nets; no net `VDNW` |
+| `dummies` | dummies per end | | 1 | at least 1 |
+| `ring` | ring kind | | by polarity | `ptap` or `dnw` for an NMOS, `ntap` for a PMOS |
+| `inner` | ring inner box (x0, y0, x1, y1) | um | fitted | must hold the stack with 0.4 um clearance |
+| `well` | deep n-well box of a `dnw` ring | um | fitted | only with `dnw`; see `GuardRing` |
+
+The ports are every net of the devices in the order they first appear (drain, gate and source of each device in turn), then the body and, with a `dnw` ring, `VDNW`. A net that is only ever a gate is an input, and every other net is `inout`. A device's source or drain may be the body net, which is then tied to the ring.
+
+## CurrentMirror
+
+`CurrentMirror` draws a diode-connected reference and one or more outputs in one row, on one source. Each unit of the ratio is `fingers` fingers. The devices are cut into slots of one even finger count, each with its source at both ends, so the whole row shares one source diffusion and holds no dummy inside it. The default slot order is a palindrome, so that every output's centroid lies on the reference's. A unit is one slot when at most one device has an odd unit count, and that device takes the centre; otherwise every unit is split into two slots, which needs `fingers` to be a multiple of 4. The left half spreads each device's slots as evenly as it can (a smooth weighted round robin).
+
+| Ratios | Fingers per unit | Slot order |
+|---|---|---|
+| 1:2 | 2 | B A B |
+| 1:4 | 2 | B B A B B |
+| 1:1 | 4 | A B B A |
+| 2:3 | 2 | A B B B A |
+| 1:1:2 | 4 | C A B C C B A C |
+
+A given `pattern` is checked instead: its letters must be the devices' (A for the reference, then B, C and so on), its slot counts must stand in the ratio, every slot must hold an even finger count, and every output's centroid must lie on the reference's, compared exactly as fractions of slot positions. The reference's drain is joined to the gates by a metal1 jumper on the left.
+
+| Parameter | Meaning | Unit | Default | Bound |
+|---|---|---|---|---|
+| `name` | cell name | | required | letters, digits and underscores |
+| `device_type` | kit device | | `nfet_01v8_lvt` | one of the three device types |
+| `w` | W per finger | um | 1.0 | at least 0.42 |
+| `l` | L | um | 1.0 | at least the device's least L |
+| `fingers` | fingers per unit | | 2 | even; a multiple of 4 when two or more ratios are odd |
+| `ratios` | reference first, then each output, as a list or as text such as `1:1:2` | | `1:2` | whole counts of at least 1, two to nine of them, with no common factor |
+| `pattern` | slot order | | the palindrome above | as described above |
+| `dummies` | dummies per end | | 1 | at least 1 |
+| `ring` | ring kind | | by polarity | as for `DeviceArray` |
+| `nets` | names for the nets `ref`, `s`, `out1`, `out2` and so on | | `REF`, `S`, `OUT1`, ... | all different, none on the ring's nets |
+| `inner` | ring inner box (x0, y0, x1, y1) | um | fitted | must hold the stack with 0.4 um clearance |
+
+| Order | Port | Direction | Meaning |
+|---|---|---|---|
+| 1 | `REF` | inout | drain and gate of the reference, gate of every output |
+| 2 ... | `OUT1`, `OUT2`, ... | inout | drain of each output |
+| next | `S` | inout | shared source |
+| last | `VSS`, `VDD` or `VPW`, then `VDNW` with a `dnw` ring | inout | body and ring, also the gate of the dummies |
+
+The schematic lists the reference as `MREF` and the outputs as `MOUT1`, `MOUT2` and so on.
+
 ## Finger row classes
 
 The primitives above are built from three classes in `mos.py`. They work in nanometres and have no ports of their own. The nets of their slots and the body net become the metal2 tracks that carry the primitive's ports.
@@ -211,25 +293,129 @@ The primitives above are built from three classes in `mos.py`. They work in nano
 
 ## Signed-off cells
 
-The cells in `src/rastel/catalogue.py` are listed below. Every cell has one dummy at each end of each row.
+The cells in `src/rastel/catalogue.py` are listed below, with the fingers of each device summed over its rows. The first ten carry the names that the plan fixes. The others are further sizes of each primitive, so that every primitive is signed off at more than one size.
 
-| Cell | Primitive | Device | W per finger | L | Fingers | Rows | Pattern | Ring | Ports in order |
-|---|---|---|---|---|---|---|---|---|---|
-| `guard_ring_ptap` | `GuardedDevice` | nfet_01v8_lvt | 1.0 um | 0.35 um | 2 | 1 | one device | ptap | `D G S VSS` |
-| `guard_ring_ntap` | `GuardedDevice` | pfet_01v8_lvt | 1.0 um | 0.35 um | 2 | 1 | one device | ntap | `D G S VDD` |
-| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 0.75 um | 0.35 um | 8 per side | 2 | ABBA over BAAB | ptap | `GA GB DA DB S VSS` |
-| `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1.0 um | 0.35 um | 2 per side | 1 | AB | ptap | `DA DB SA SB VSS` |
-| `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 1.0 um | 0.35 um | 2 per side | 1 | AB | ntap | `DA DB SA SB VDD` |
+| Cell | Primitive | Device | W per finger | L | Devices and fingers | Rows | Ring | Ports in order |
+|---|---|---|---|---|---|---|---|---|
+| `guard_ring_ptap` | `GuardedDevice` | nfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ptap | `D G S VSS` |
+| `guard_ring_ntap` | `GuardedDevice` | pfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ntap | `D G S VDD` |
+| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 0.75 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
+| `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ptap | `DA DB SA SB VSS` |
+| `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
+| `guard_ring_dnw` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | dnw | `DA GA S DB GB VPW VDNW` |
+| `device_array_n` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 4, C 2 | 1 | ptap | `DA GA S DB GB DC GC SC VSS` |
+| `device_array_p` | `DeviceArray` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 4, C 2 | 1 | ntap | `DA GA S DB GB DC GC SC VDD` |
+| `current_mirror_n` | `CurrentMirror` | nfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ptap | `REF OUT1 S VSS` |
+| `current_mirror_p` | `CurrentMirror` | pfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ntap | `REF OUT1 S VDD` |
+| `guard_ring_ptap_w2` | `GuardedDevice` | nfet_01v8_lvt | 2 um | 0.5 um | M 4 | 1 | ptap | `D G S VSS` |
+| `guard_ring_dnw_odd` | `DeviceArray` | nfet_01v8_lvt | 2 um | 0.5 um | A 1, B 3, C 2 | 1 | dnw | `DA GA S DB GB DC VPW VDNW` |
+| `device_array_n_long` | `DeviceArray` | nfet_01v8_lvt | 0.5 um | 1 um | A 1, B 3, C 2 | 1 | ptap | `DA GA S DB GB DC VSS` |
+| `current_mirror_n_1to4` | `CurrentMirror` | nfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 8 | 1 | ptap | `REF OUT1 S VSS` |
+| `current_mirror_p_1to1to2` | `CurrentMirror` | pfet_01v8_lvt | 1 um | 1 um | REF 4, OUT1 4, OUT2 8 | 1 | ntap | `REF OUT1 OUT2 S VDD` |
+| `diff_pair_n_single_row` | `DiffPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 4, B 4 | 1 | ptap | `GA GB DA DB S VSS` |
+| `diff_pair_p` | `DiffPair` | pfet_01v8_lvt | 1 um | 0.35 um | A 8, B 8 | 2 | ntap | `GA GB DA DB S VDD` |
+| `latch_pair_n_wide` | `LatchPair` | nfet_01v8_lvt | 2 um | 0.35 um | A 4, B 4 | 1 | ptap | `DA DB SA SB VSS` |
 
-The gates of each row follow in this order, where d is a dummy:
+The gates of each row follow in this order, where d is a dummy. `tests/test_manual.py` writes both tables from the catalogue and fails when a row differs from this page.
 
 | Cell | First row | Second row |
 |---|---|---|
-| `guard_ring_ptap`, `guard_ring_ntap` | d M M d | |
+| `guard_ring_ptap` | d M M d |  |
+| `guard_ring_ntap` | d M M d |  |
 | `diff_pair_n` | d A A B B B B A A d | d B B A A A A B B d |
-| `latch_pair_n`, `latch_pair_p` | d A A d B B d | |
+| `latch_pair_n` | d A A d B B d |  |
+| `latch_pair_p` | d A A d B B d |  |
+| `guard_ring_dnw` | d A A B B d |  |
+| `device_array_n` | d A A B B B B d C C d |  |
+| `device_array_p` | d A A B B B B d C C d |  |
+| `current_mirror_n` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
+| `current_mirror_p` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
+| `guard_ring_ptap_w2` | d M M M M d |  |
+| `guard_ring_dnw_odd` | d A d B B B d C C d |  |
+| `device_array_n_long` | d d A d B B B d C C d d |  |
+| `current_mirror_n_1to4` | d OUT1 OUT1 OUT1 OUT1 REF REF OUT1 OUT1 OUT1 OUT1 d |  |
+| `current_mirror_p_1to1to2` | d OUT2 OUT2 REF REF OUT1 OUT1 OUT2 OUT2 OUT2 OUT2 OUT1 OUT1 REF REF OUT2 OUT2 d |  |
+| `diff_pair_n_single_row` | d A A B B B B A A d |  |
+| `diff_pair_p` | d A A B B B B A A d | d B B A A A A B B d |
+| `latch_pair_n_wide` | d A A d B B B B d A A d |  |
 
-CI runs `signoff run signoff/gated_comparator.toml`, which checks that the five catalogued cells pass DRC, LVS and extraction. The same configuration compares the committed views in `xschem/` with those in `build/xschem/`.
+CI runs `signoff run signoff/gated_comparator.toml`, which checks that every catalogued cell passes DRC, LVS and extraction by itself. The same configuration compares the committed views in `xschem/` with those in `build/xschem/`.
+
+### Layouts
+
+Each picture was made by KLayout from the cell's built GDS, with the kit's layer colours, by `make pictures`, which runs `$PYTHON_EXE scripts/layout_png.py doc/pictures build/gds/*.gds` after `make build`. Every picture is 400 pixels wide.
+
+![guard_ring_ptap](pictures/guard_ring_ptap.png)
+
+`guard_ring_ptap`
+
+![guard_ring_ntap](pictures/guard_ring_ntap.png)
+
+`guard_ring_ntap`
+
+![diff_pair_n](pictures/diff_pair_n.png)
+
+`diff_pair_n`
+
+![latch_pair_n](pictures/latch_pair_n.png)
+
+`latch_pair_n`
+
+![latch_pair_p](pictures/latch_pair_p.png)
+
+`latch_pair_p`
+
+![guard_ring_dnw](pictures/guard_ring_dnw.png)
+
+`guard_ring_dnw`
+
+![device_array_n](pictures/device_array_n.png)
+
+`device_array_n`
+
+![device_array_p](pictures/device_array_p.png)
+
+`device_array_p`
+
+![current_mirror_n](pictures/current_mirror_n.png)
+
+`current_mirror_n`
+
+![current_mirror_p](pictures/current_mirror_p.png)
+
+`current_mirror_p`
+
+![guard_ring_ptap_w2](pictures/guard_ring_ptap_w2.png)
+
+`guard_ring_ptap_w2`
+
+![guard_ring_dnw_odd](pictures/guard_ring_dnw_odd.png)
+
+`guard_ring_dnw_odd`
+
+![device_array_n_long](pictures/device_array_n_long.png)
+
+`device_array_n_long`
+
+![current_mirror_n_1to4](pictures/current_mirror_n_1to4.png)
+
+`current_mirror_n_1to4`
+
+![current_mirror_p_1to1to2](pictures/current_mirror_p_1to1to2.png)
+
+`current_mirror_p_1to1to2`
+
+![diff_pair_n_single_row](pictures/diff_pair_n_single_row.png)
+
+`diff_pair_n_single_row`
+
+![diff_pair_p](pictures/diff_pair_p.png)
+
+`diff_pair_p`
+
+![latch_pair_n_wide](pictures/latch_pair_n_wide.png)
+
+`latch_pair_n_wide`
 
 ## Building
 
@@ -277,6 +463,8 @@ A cells file is a TOML file of `[[cell]]` tables. Each table gives the cell's `n
 | `guard_ring` | `GuardedDevice` | `name`, `kind`, `device_type`, `w`, `l`, `fingers`, `dummies`, `nets`, `inner` |
 | `diff_pair` | `DiffPair` | `name`, `device_type`, `w`, `l`, `fingers`, `rows`, `pattern`, `dummies`, `nets`, `inner` |
 | `latch_pair` | `LatchPair` | `name`, `device_type`, `w`, `l`, `fingers`, `pattern`, `dummies`, `nets`, `inner` |
+| `device_array` | `DeviceArray` | `name`, `device_type`, `w`, `l`, `devices`, `dummies`, `ring`, `inner`, `well` |
+| `current_mirror` | `CurrentMirror` | `name`, `device_type`, `w`, `l`, `fingers`, `ratios`, `pattern`, `dummies`, `ring`, `nets`, `inner` |
 
 `rastel build --cells FILE [-o DIR] [-j N]` builds every cell of the file. Every cell is made and drawn in memory first, so a file with one wrong cell writes nothing. The command exits with status 1 and one line when the file is missing or is not TOML, holds a key other than `cell` at its top, lists no cell, gives a cell no name or no primitive, names an unknown primitive or an unknown parameter, lists a name twice, or gives a parameter of the wrong type or range. `examples/cells.toml` is such a file, and `tests/test_library_use.py` builds it.
 
