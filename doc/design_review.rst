@@ -18,19 +18,19 @@ The plan of the first release was reviewed before any design work. The table bel
      - With ``CLK`` low, the pull-ups of the last clock inverter and of the outputs are off across 1.2 V. Long devices are too slow, and at L = 0.35 um they leak 1.6 uA to 6 uA at ff, 85 C.
      - high
      - The clock buffer and output stage are removed. ``CLK`` drives the tail and reset gates, and the latch nodes are the outputs.
-     - Not yet (no sizing study, standby bench or decision bench).
+     - ``benches/standby.sp`` and ``benches/decision.sp`` in every sign-off run, on the schematic for now. With the settled sizes the clock-low current was 3.46 nA at ff, 85 C and the worst delay 841 ps at ss, -40 C (``signoff run signoff/gated_comparator.toml``, ``doc/sizing.md``). The delay row is out of reach and stays pending with that record.
    * - 2
      - The energy budget does not close at the starting sizes.
      - The latch and the clocked gates alone took 106 fJ at ff, 85 C, before any output stage or ``cload``.
      - high
      - The energy row counts the charge from ``CLK`` as well as from ``VDD``. The shares are set from hand netlists without an output stage, and the sizing study cuts the clock charge first.
-     - Not yet (no decision bench or energy cross-check).
+     - ``energy_fj`` of ``benches/decision.sp`` at every corner: 86.1 fJ at ff, 85 C with the settled sizes, of which 20.6 fJ from ``CLK`` (``doc/sizing.md``). The sum of C·V² over the switching nodes is compared in ``doc/cross_checks.md``.
    * - 3
      - The delay split does not close on the plan's own latch figure.
      - The latch alone took 455 ps at ss, 85 C against its 430 ps share.
      - high
      - The delay is measured to the falling latch node with ``cload``, with a 500 ps share on the schematic. The double-tail comparator is the fallback.
-     - Not yet (no decision bench or sizing study).
+     - ``delay_ps`` of ``benches/decision.sp`` at ss, -40 C and ss, 85 C in every attempt of ``doc/sizing.md`` and in every sign-off run. No sizing met the 500 ps share, and the row's out-of-reach record is in that page.
    * - 4
      - A narrowed latch device cannot fail any offset row.
      - Narrowing one NMOS latch device from 2 um to 1 um moved the systematic offset by 2.9 mV, well inside the sigma rows.
@@ -54,7 +54,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - With ``CLK`` held high after a decision, one latch PMOS and three reset PMOS are off across the supply.
      - medium
      - Standby is defined with the clock stopped low. The held-high current is a stretch row and is stated in the datasheet.
-     - Not yet (no standby bench).
+     - ``current_high_na`` of ``benches/standby.sp``: 1485 nA at ff, 85 C with the settled sizes, against 3.46 nA with the clock low (``doc/sizing.md``).
    * - 8
      - ``make build`` did nothing where a fault was planted.
      - With a ``build`` folder present and no rule for it, make has nothing to do, so a patched copy keeps the clean views.
@@ -72,7 +72,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - Halving one NMOS latch device moved the offset by -1.9 mV at ff, 85 C, so a clean offset of +1.0 mV would stay inside ±2 mV.
      - high
      - The fault narrows the device to the least width, and the study records its shift at every corner beside the clean offset.
-     - Not yet (the ``shrink_latch_device`` fault is not planted).
+     - ``doc/sizing.md`` records the offset with device A of ``latch_pair_n`` narrowed to 0.42 um at every corner, -3.875 mV to -6.125 mV against a clean ±0.125 mV. The planted fault itself comes with the comparator's layout.
    * - 11
      - The 2 mV systematic row needs a capacitance match that the floorplan could not give.
      - 0.2 fF more on one input-pair drain moved the offset by 1.9 mV to 3.1 mV. A mirror maps each net of a one-row ABBA pair onto itself, and the latch cross-straps cross.
@@ -84,13 +84,13 @@ The plan of the first release was reviewed before any design work. The table bel
      - The same run read 27.6 fJ, 3.4 fJ or -0.03 fJ from ``CLK`` depending on the window.
      - medium
      - The positive part of the ``CLK`` source current is integrated over whole cycles.
-     - Not yet (no decision bench or energy cross-check).
+     - ``energy_shares`` in ``benches/post.py`` counts only the charge that ``CLK`` delivers, over whole cycles. ``tests/test_post.py`` shows on a synthetic clock that the whole-cycle reading with both signs and the window between the half-supply crossings both read low, and ``doc/cross_checks.md`` compares the readings on a real run.
    * - 13
      - No hand sizing met the delay and energy shares together.
      - The fast sizing (437 ps at ss, -40 C) spent 89 fJ, and the frugal one (84 fJ) took 521 ps.
      - medium
      - The shares are restated, and the trade is the first task of the sizing study, which cuts the clock charge first.
-     - Not yet (no sizing study).
+     - ``doc/sizing.md``: six attempts, three sweeps and two bounds, with the clock charge cut first (27.9 fJ to 20.6 fJ). No sizing met both shares, and the delay row stays pending as out of reach.
    * - 14
      - The first round's fixes still named the removed output stage.
      - The fixes of findings 2 and 3 gave output-stage shares and the native-pair alternative.

@@ -4,13 +4,13 @@ import subprocess
 import pytest
 
 from rastel.catalogue import CELLS
-from rastel.cli import build
+from rastel.cli import build, everything
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    return out, build(list(CELLS), out, jobs=4)
+    return out, build(everything(), out, jobs=4)
 
 
 def mag_ports(path):

@@ -68,8 +68,7 @@ def test_mistyped_finger_count_refused_before_layout(monkeypatch):
 def test_length_estimate_equals_drawn_row(make):
     cell = make()
     row = cell.rows[0] if hasattr(cell, "rows") else cell.row
-    shared = [a.source == b.source if a.fingers % 2 == 0 else a.drain == b.source
-              for a, b in zip(row.slots, row.slots[1:])]
+    shared = [a.nets()[-1] == b.nets()[0] for a, b in zip(row.slots, row.slots[1:])]
     estimate = parameters.row_length([s.fingers for s in row.slots], shared, row.dummies, row.l)
     assert estimate == row.width()
 

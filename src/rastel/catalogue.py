@@ -1,5 +1,7 @@
 """The signed-off cells, each a name bound to a primitive and its parameters."""
 
+from .blocks import gated_comparator
+from .blocks.gated_comparator import Size, Sizes
 from .primitives.current_mirror import CurrentMirror
 from .primitives.device_array import DeviceArray
 from .primitives.diff_pair import DiffPair
@@ -16,12 +18,26 @@ ARRAY = [device("A", 2, "DA", "GA", "S"), device("B", 4, "DB", "GB", "S"), devic
 # odd finger counts, which turn source and drain over, and a diode-connected device
 ARRAY_ODD = [device("A", 1, "DA", "GA", "S"), device("B", 3, "DB", "GB", "S"), device("C", 2, "DC", "DC", "S")]
 
+# the comparator's sizes, settled by the sizing study (doc/sizing.md)
+COMPARATOR = Sizes(
+    tail=Size(w=1.0, l=0.35, fingers=4),
+    pair=Size(w=0.75, l=0.35, fingers=8),
+    latch_n=Size(w=1.0, l=0.35, fingers=2),
+    latch_p=Size(w=0.42, l=0.35, fingers=2),
+    reset=Size(w=0.42, l=0.35, fingers=1),
+)
+
+
+def comparator_cell(role):
+    return lambda: gated_comparator.subcells(COMPARATOR)[role]
+
+
 CELLS = {
     "guard_ring_ptap": lambda: GuardedDevice("guard_ring_ptap", "ptap", "nfet_01v8_lvt", w=1.0, l=0.35, fingers=2),
     "guard_ring_ntap": lambda: GuardedDevice("guard_ring_ntap", "ntap", "pfet_01v8_lvt", w=1.0, l=0.35, fingers=2),
-    "diff_pair_n": lambda: DiffPair("diff_pair_n", "nfet_01v8_lvt", w=0.75, l=0.35, fingers=8, rows=2, pattern="ABBA"),
-    "latch_pair_n": lambda: LatchPair("latch_pair_n", "nfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB"),
-    "latch_pair_p": lambda: LatchPair("latch_pair_p", "pfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB"),
+    "diff_pair_n": comparator_cell("diff_pair_n"),
+    "latch_pair_n": comparator_cell("latch_pair_n"),
+    "latch_pair_p": comparator_cell("latch_pair_p"),
     "guard_ring_dnw": lambda: DeviceArray(
         "guard_ring_dnw", "nfet_01v8_lvt", w=1.0, l=0.35, ring="dnw",
         devices=[device("A", 2, "DA", "GA", "S"), device("B", 2, "DB", "GB", "S")]),
@@ -31,6 +47,8 @@ CELLS = {
                                               ratios=[1, 2]),
     "current_mirror_p": lambda: CurrentMirror("current_mirror_p", "pfet_01v8_lvt", w=1.0, l=1.0, fingers=2,
                                               ratios=[1, 2]),
+    "tail_switch": comparator_cell("tail_switch"),
+    "reset_switches": comparator_cell("reset_switches"),
     # further sizes of every primitive
     "guard_ring_ptap_w2": lambda: GuardedDevice("guard_ring_ptap_w2", "ptap", "nfet_01v8_lvt", w=2.0, l=0.5,
                                                 fingers=4),
@@ -45,8 +63,15 @@ CELLS = {
     "diff_pair_n_single_row": lambda: DiffPair("diff_pair_n_single_row", "nfet_01v8_lvt", w=1.0, l=0.35,
                                                fingers=4, rows=1, pattern="ABBA"),
     "diff_pair_p": lambda: DiffPair("diff_pair_p", "pfet_01v8_lvt", w=1.0, l=0.35, fingers=8, rows=2, pattern="ABBA"),
+    "latch_pair_p_w1": lambda: LatchPair("latch_pair_p_w1", "pfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB"),
     "latch_pair_n_wide": lambda: LatchPair("latch_pair_n_wide", "nfet_01v8_lvt", w=2.0, l=0.35, fingers=4,
                                            pattern="ABBA"),
+}
+
+
+# blocks of catalogued cells, drawn as schematics only so far
+BLOCKS = {
+    "gated_comparator": lambda: {role: cell(role) for role in gated_comparator.ROLES},
 }
 
 

@@ -5,19 +5,33 @@ import sys
 from pathlib import Path
 
 from . import catalogue, cellfile, views
+from .blocks import gated_comparator
 from .errors import ParameterError
 
 
 def build(names, out: Path, jobs: int):
-    """Build catalogued cells; a whole build empties the view folders first. Returns the problems."""
-    unknown = [name for name in names if name not in catalogue.CELLS]
+    """Build catalogued cells and blocks; a whole build empties the view folders first. Returns the problems.
+
+    A block brings its sub-cells into the build, because its schematic needs their symbols.
+    """
+    unknown = [name for name in names if name not in catalogue.CELLS and name not in catalogue.BLOCKS]
     if unknown:
         return [f"no cell {name!r} in the catalogue" for name in unknown]
+    blocks = {name: catalogue.BLOCKS[name] for name in names if name in catalogue.BLOCKS}
+    cells = [name for name in names if name in catalogue.CELLS]
+    for make in blocks.values():
+        cells += [cell.name for cell in make().values() if cell.name not in cells]
     try:
-        prepared = [views.prepare(catalogue.cell(name)) for name in names]
+        prepared = [views.prepare(catalogue.cell(name)) for name in cells]
     except ParameterError as error:
         return [str(error)]
-    return views.write_all(prepared, out, jobs, clean=names == list(catalogue.CELLS))
+    writers = {name: (lambda out, make=make, name=name: gated_comparator.write(make(), out, name))
+               for name, make in blocks.items()}
+    return views.write_all(prepared, out, jobs, clean=names == everything(), blocks=writers)
+
+
+def everything():
+    return list(catalogue.CELLS) + list(catalogue.BLOCKS)
 
 
 def build_file(path, out: Path, jobs: int):
@@ -45,6 +59,8 @@ def main(argv=None):
         for name in catalogue.CELLS:
             primitive = catalogue.cell(name)
             print(f"{name:24} {type(primitive).__name__}")
+        for name in catalogue.BLOCKS:
+            print(f"{name:24} block")
         return 0
 
     out = Path(args.out)
@@ -55,7 +71,7 @@ def main(argv=None):
             else:
                 problems, names = build_file(args.cells_file, out, args.jobs)
         else:
-            names = args.cells or list(catalogue.CELLS)
+            names = args.cells or everything()
             problems = build(names, out, args.jobs)
     except RuntimeError as error:
         problems = [str(error)]

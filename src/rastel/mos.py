@@ -25,17 +25,27 @@ GROUP_GAP = 300
 
 @dataclass(frozen=True)
 class Slot:
-    """A run of fingers of one device, with its source at both ends when the count is even."""
+    """A run of fingers of one device, with its source at both ends when the count is even.
+
+    A flipped slot starts with its drain instead, so that a one-finger device can share its
+    source with the next slot.
+    """
 
     device: str
     fingers: int
     gate: str
     source: str
     drain: str
+    flipped: bool = False
+
+    def nets(self):
+        first, second = (self.drain, self.source) if self.flipped else (self.source, self.drain)
+        return [first if k % 2 == 0 else second for k in range(self.fingers + 1)]
 
 
-def _last_net(slot):
-    return slot.source if slot.fingers % 2 == 0 else slot.drain
+def _border_nets(slot):
+    first, second = (slot.drain, slot.source) if slot.flipped else (slot.source, slot.drain)
+    return first, (first if slot.fingers % 2 == 0 else second)
 
 
 def check_device(device_type: str, w: int, l: int):
@@ -69,7 +79,7 @@ class FingerRow:
         for slot in slots:
             if count(slot.fingers, f"fingers of device {slot.device}") < 1:
                 raise ParameterError(f"fingers {slot.fingers} of device {slot.device} is under 1")
-        shared = [_last_net(a) == b.source for a, b in zip(slots, slots[1:])]
+        shared = [_border_nets(a)[1] == _border_nets(b)[0] for a, b in zip(slots, slots[1:])]
         check_row_length(row_length([s.fingers for s in slots], shared, dummies, l),
                          f"a row of {sum(s.fingers for s in slots)} fingers")
         self.device_type = device_type
@@ -83,7 +93,7 @@ class FingerRow:
         columns: list[str] = []
         gates: list[tuple[str, str | None]] = []  # (gate net, device or None for a dummy)
         for slot in self.slots:
-            nets = [slot.source if k % 2 == 0 else slot.drain for k in range(slot.fingers + 1)]
+            nets = slot.nets()
             if columns and columns[-1] != nets[0]:
                 gates.append((self.dummy_gate, None))
                 columns.append(nets[0])
@@ -171,19 +181,58 @@ class FingerRow:
             add("metal1", cx - s, -sd_reach, cx + s, c1 + tech.M1_ENCLOSE_MCON_ONE_SIDE)
         return rects
 
+    def junction_shares(self):
+        """For each gate, its share of the diffusion on its left and right: (area nm2, perimeter nm).
+
+        A column between two gates is split evenly between them; an end column belongs to its one
+        gate. The perimeter is the column's whole outline, as the kit's own estimate counts it.
+        """
+        spans = self.column_spans()
+        shares = []
+        for index in range(len(self.gates)):
+            sides = []
+            for column in (index, index + 1):
+                x0, x1 = spans[column]
+                gates = 1 if column in (0, len(spans) - 1) else 2
+                sides.append((self.w * (x1 - x0) // gates, 2 * (self.w + x1 - x0) // gates))
+            shares.append(sides)
+        return shares
+
     def devices(self, body):
-        """Schematic devices: one per slot, and the dummies grouped by their nets."""
+        """Schematic devices, one per device name, and the dummies grouped by their nets.
+
+        Each carries its junctions as drawn. The dummy groups map (drain, gate, source) to their
+        finger count and junctions.
+        """
+        shares = self.junction_shares()
+        drains = {slot.device: slot.drain for slot in self.slots}
+        fingers, junctions, dummies = {}, {}, {}
+        for index, (gate, device) in enumerate(self.gates):
+            left, right = self.columns[index], self.columns[index + 1]
+            if device is None:
+                key = (min(left, right), gate, max(left, right))
+                count, total = dummies.get(key, (0, (0, 0, 0, 0)))
+                drain_first = left == key[0]
+            else:
+                key = device
+                count, total = fingers.get(key, 0), junctions.get(key, (0, 0, 0, 0))
+                drain_first = left == drains[device]
+            (left_area, left_edge), (right_area, right_edge) = shares[index]
+            if drain_first:
+                added = (left_area, right_area, left_edge, right_edge)
+            else:
+                added = (right_area, left_area, right_edge, left_edge)
+            total = tuple(a + b for a, b in zip(total, added))
+            if device is None:
+                dummies[key] = (count + 1, total)
+            else:
+                fingers[key], junctions[key] = count + 1, total
         found = []
         for slot in self.slots:
-            found.append(
-                Device(slot.device, self.device_type, self.w, self.l, slot.fingers,
-                       slot.drain, slot.gate, slot.source, body)
-            )
-        dummies = {}
-        for index, (gate, device) in enumerate(self.gates):
-            if device is None:
-                left, right = sorted((self.columns[index], self.columns[index + 1]))
-                dummies[(left, gate, right)] = dummies.get((left, gate, right), 0) + 1
+            if any(d.name == slot.device for d in found):
+                continue
+            found.append(Device(slot.device, self.device_type, self.w, self.l, fingers[slot.device],
+                                slot.drain, slot.gate, slot.source, body, junctions[slot.device]))
         return found, dummies
 
 
@@ -195,18 +244,23 @@ def merge_devices(devices, dummy_groups, device_type, w, l, body):
             old = merged[device.name]
             if (old.d, old.g, old.s) != (device.d, device.g, device.s):
                 raise ParameterError(f"device {device.name} has different nets in two rows")
+            junctions = None
+            if old.junctions is not None and device.junctions is not None:
+                junctions = tuple(a + b for a, b in zip(old.junctions, device.junctions))
             merged[device.name] = Device(old.name, old.model, old.w, old.l, old.m + device.m,
-                                         old.d, old.g, old.s, old.b)
+                                         old.d, old.g, old.s, old.b, junctions)
         else:
             merged[device.name] = device
     totals = {}
     for group in dummy_groups:
-        for key, count in group.items():
-            totals[key] = totals.get(key, 0) + count
+        for key, (count, junctions) in group.items():
+            old_count, old_junctions = totals.get(key, (0, (0, 0, 0, 0)))
+            totals[key] = (old_count + count, tuple(a + b for a, b in zip(old_junctions, junctions)))
     result = list(merged.values())
     for index, key in enumerate(sorted(totals), start=1):
         d, g, s = key
-        result.append(Device(f"DUMMY{index}", device_type, w, l, totals[key], d, g, s, body))
+        count, junctions = totals[key]
+        result.append(Device(f"DUMMY{index}", device_type, w, l, count, d, g, s, body, junctions))
     return result
 
 

@@ -132,6 +132,7 @@ def check_row_length(length, what="row"):
 
 
 DEVICE_KEYS = ("name", "fingers", "d", "g", "s")
+OPTIONAL_DEVICE_KEYS = ("flip",)  # true starts the device's fingers on its drain
 
 
 def device_list(value, name):
@@ -144,7 +145,7 @@ def device_list(value, name):
         if not isinstance(device, dict):
             raise ParameterError(f"{where} {device!r} must be a table of {', '.join(DEVICE_KEYS)}")
         missing = [key for key in DEVICE_KEYS if key not in device]
-        unknown = [key for key in device if key not in DEVICE_KEYS]
+        unknown = [key for key in device if key not in DEVICE_KEYS + OPTIONAL_DEVICE_KEYS]
         if missing or unknown:
             wrong = f"lacks {missing[0]!r}" if missing else f"has no key {unknown[0]!r}"
             raise ParameterError(f"{where} {wrong}; a device takes {', '.join(DEVICE_KEYS)}")
@@ -153,7 +154,9 @@ def device_list(value, name):
             if not NAME.match(device[key]):
                 raise ParameterError(f"{where} {key} {device[key]!r} must be letters, digits and underscores")
         count(device["fingers"], f"{where} fingers")
-        devices.append(dict(device))
+        if not isinstance(device.get("flip", False), bool):
+            raise ParameterError(f"{where} flip {device['flip']!r} must be true or false")
+        devices.append({"flip": False, **device})
     return devices
 
 

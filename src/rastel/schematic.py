@@ -21,6 +21,9 @@ class Device:
     g: str
     s: str
     b: str
+    # drain and source junctions of all m fingers together as drawn: areas in nm2, perimeters in nm;
+    # None leaves the kit symbol's single-finger estimate in the simulation netlist
+    junctions: tuple | None = None
 
 
 @dataclass(frozen=True)
@@ -91,6 +94,15 @@ def _check_devices(devices: list[Device]) -> None:
         seen.add(device.name)
 
 
+def _junction_text(device: Device) -> str:
+    """Per-finger junction areas (um2) and perimeters (um), which the kit multiplies by mult."""
+    if device.junctions is None:
+        return ""
+    area_d, area_s, perimeter_d, perimeter_s = (value / device.m for value in device.junctions)
+    return (f"ad={area_d / 1e6:.6g}\nas={area_s / 1e6:.6g}\n"
+            f"pd={perimeter_d / 1e3:.6g}\nps={perimeter_s / 1e3:.6g}\n")
+
+
 def _um(nm: int) -> str:
     whole, fraction = divmod(nm, 1000)
     if fraction == 0:
@@ -98,11 +110,8 @@ def _um(nm: int) -> str:
     return f"{whole}.{fraction:03d}".rstrip("0")
 
 
-def symbol_text(cell: str, pins: list[Pin]) -> str:
-    _check_cell(cell)
-    _check_pins(pins)
-
-    # inputs on the left, outputs and inouts on the right
+def _symbol_frame(pins: list[Pin]):
+    """Half width, top and bottom of a symbol's outline, and each pin's end point and side."""
     inputs = sum(pin.direction == "in" for pin in pins)
     rows = max(inputs, len(pins) - inputs)
     longest = max(len(pin.name) for pin in pins)
@@ -110,6 +119,27 @@ def symbol_text(cell: str, pins: list[Pin]) -> str:
     top = -PIN_PITCH * (rows - 1) // 2 - PIN_PITCH
     bottom = top + PIN_PITCH * rows + PIN_PITCH
     reach = half_width + PIN_PITCH
+    ends = []
+    rows_used = {"left": 0, "right": 0}
+    for pin in pins:
+        side = "left" if pin.direction == "in" else "right"
+        rows_used[side] += 1
+        y = top + PIN_PITCH * rows_used[side]
+        ends.append((pin, -reach if side == "left" else reach, y, side))
+    return half_width, top, bottom, ends
+
+
+def symbol_pin_ends(pins: list[Pin]):
+    """Where each pin of a symbol ends, relative to its origin: (pin, x, y, side) in pin order."""
+    return _symbol_frame(pins)[3]
+
+
+def symbol_text(cell: str, pins: list[Pin], note: str = GENERATOR_NOTE) -> str:
+    _check_cell(cell)
+    _check_pins(pins)
+
+    # inputs on the left, outputs and inouts on the right
+    half_width, top, bottom, ends = _symbol_frame(pins)
 
     lines = [
         XSCHEM_HEADER,
@@ -132,16 +162,12 @@ def symbol_text(cell: str, pins: list[Pin]) -> str:
     ]
 
     # pins in list order, which sets the subcircuit port order
-    rows_used = {"left": 0, "right": 0}
-    for pin in pins:
-        side = "left" if pin.direction == "in" else "right"
-        rows_used[side] += 1
-        y = top + PIN_PITCH * rows_used[side]
+    for pin, x, y, side in ends:
         if side == "left":
-            x, edge = -reach, -half_width
+            edge = -half_width
             text = f"T {{{pin.name}}} {edge + 5} {y - 6} 0 0 0.2 0.2 {{}}"
         else:
-            x, edge = reach, half_width
+            edge = half_width
             text = f"T {{{pin.name}}} {edge - 5} {y - 6} 0 1 0.2 0.2 {{}}"
         lines += [
             f"L 4 {x} {y} {edge} {y} {{}}",
@@ -153,7 +179,7 @@ def symbol_text(cell: str, pins: list[Pin]) -> str:
     lines += [
         f"T {{@symname}} {-half_width} {top - 30} 0 0 0.3 0.3 {{}}",
         f"T {{@name}} {-half_width} {bottom + 5} 0 0 0.2 0.2 {{}}",
-        f"T {{{GENERATOR_NOTE}}} {-half_width} {bottom + 25} 0 0 0.15 0.15 {{hide=instance}}",
+        f"T {{{note}}} {-half_width} {bottom + 25} 0 0 0.15 0.15 {{hide=instance}}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -183,6 +209,7 @@ def schematic_text(cell: str, pins: list[Pin], devices: list[Device]) -> str:
             f"L={_um(device.l)}\n"
             f"W={_um(device.w)}\n"
             f"nf=1\n"
+            f"{_junction_text(device)}"
             f"mult={device.m}\n"
             f"model={device.model}\n"
             f"spiceprefix=X\n"
@@ -204,6 +231,50 @@ def schematic_text(cell: str, pins: list[Pin], devices: list[Device]) -> str:
             lines.append(f"C {{lab_pin.sym}} {x1} {y1} {rotation} {flip} "
                          f"{{name=l{label} sig_type=std_logic lab={nets[terminal]}}}")
 
+    return "\n".join(lines) + "\n"
+
+
+@dataclass(frozen=True)
+class Instance:
+    """A placed symbol of a cell: its instance name, the cell, the cell's pins and their nets."""
+
+    name: str
+    cell: str
+    pins: tuple
+    nets: dict
+
+
+def block_schematic_text(cell: str, pins: list[Pin], instances: list[Instance], note: str) -> str:
+    """A schematic of symbols of other cells, each pin wired to a net label."""
+    _check_cell(cell)
+    _check_pins(pins)
+    lines = [XSCHEM_HEADER, "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append(f"T {{{note}}} 0 -160 0 0 0.3 0.3 {{}}")
+    for index, pin in enumerate(pins, start=1):
+        lines.append(f"C {{{PORT_SYMBOLS[pin.direction]}}} 40 {40 * index - 40} 0 0 {{name=p{index} lab={pin.name}}}")
+
+    seen = set()
+    label = 0
+    for column, instance in enumerate(instances):
+        _check_name("instance", instance.name)
+        if instance.name in seen:
+            raise ValueError(f"instance {instance.name} is listed twice")
+        seen.add(instance.name)
+        names = [pin.name for pin in instance.pins]
+        if sorted(instance.nets) != sorted(names):
+            raise ValueError(f"instance {instance.name} wires {sorted(instance.nets)}; "
+                             f"its cell {instance.cell} has pins {names}")
+        x = 400 + 400 * column
+        lines.append(f"C {{{instance.cell}.sym}} {x} 0 0 0 {{name={instance.name}}}")
+        for pin, dx, dy, side in symbol_pin_ends(list(instance.pins)):
+            net = instance.nets[pin.name]
+            _check_name("net", net)
+            x0, y0 = x + dx, dy
+            x1 = x0 - STUB if side == "left" else x0 + STUB
+            label += 1
+            lines.append(f"N {x0} {y0} {x1} {y0} {{lab={net}}}")
+            lines.append(f"C {{lab_pin.sym}} {x1} {y0} 0 {0 if side == 'left' else 1} "
+                         f"{{name=l{label} sig_type=std_logic lab={net}}}")
     return "\n".join(lines) + "\n"
 
 
@@ -232,22 +303,24 @@ def _subckt_ports(text: str, cell: str) -> list[str] | None:
     return None
 
 
-def _xschem_command(schematic: Path, out_dir: Path) -> list[str]:
-    # lvs_netlist writes the top level as a .subckt and gives each kit device one line of
-    # L, W, nf and m. The --tcl script runs after the rcfile, so the library path append holds.
-    setup = ("set undo_type memory; set lvs_netlist 1; set top_is_subckt 1; "
+def _xschem_command(schematic: Path, out_dir: Path, lvs=True) -> list[str]:
+    # lvs_netlist gives each kit device one line of L, W, nf and m; without it the kit's
+    # simulation format adds junction areas and mult, which the kit's mismatch divides by.
+    # The --tcl script runs after the rcfile, so the library path append holds.
+    setup = (f"set undo_type memory; set lvs_netlist {1 if lvs else 0}; set top_is_subckt 1; "
              f"append XSCHEM_LIBRARY_PATH {{:{schematic.parent}}}")
     return ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(tech.kit_file("xschem", "xschemrc")), "--tcl", setup,
             "-o", str(out_dir), str(schematic)]
 
 
-def netlist(cell: str, sch_dir, out_dir) -> Path:
+def netlist(cell: str, sch_dir, out_dir, lvs=True) -> Path:
+    """Netlist a schematic with xschem: in the LVS format by default, else in the simulation format."""
     sch_dir = Path(sch_dir)
     out_dir = Path(out_dir)
     schematic = sch_dir / f"{cell}.sch"
     if not schematic.is_file():
         raise RuntimeError(f"no schematic {schematic}")
-    command = _xschem_command(schematic.resolve(), out_dir.resolve())
+    command = _xschem_command(schematic.resolve(), out_dir.resolve(), lvs)
 
     # concurrent xschem runs can exit 1 with no netlist unless ~/.xschem exists
     Path.home().joinpath(".xschem").mkdir(parents=True, exist_ok=True)

@@ -111,8 +111,12 @@ def write(prepared: Prepared, out: Path):
     return problems
 
 
-def write_all(prepared_cells, out: Path, jobs=1, clean=False):
-    """Write several prepared cells under one hold of the folder; clean empties the views first."""
+def write_all(prepared_cells, out: Path, jobs=1, clean=False, blocks=()):
+    """Write several prepared cells under one hold of the folder; clean empties the views first.
+
+    blocks maps a block's name to a function that writes its views from the cells just written
+    and returns its netlist; each runs after every cell.
+    """
     from concurrent.futures import ThreadPoolExecutor
 
     out = Path(out)
@@ -122,7 +126,14 @@ def write_all(prepared_cells, out: Path, jobs=1, clean=False):
                 shutil.rmtree(out / view, ignore_errors=True)
         with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
             results = list(pool.map(lambda cell: write(cell, out), prepared_cells))
-    return [problem for problems in results for problem in problems]
+        problems = [problem for problems in results for problem in problems]
+        if not problems:
+            for name, write_block in dict(blocks).items():
+                try:
+                    write_block(out)
+                except (RuntimeError, ValueError, ParameterError) as error:
+                    problems.append(f"{name}: {error}")
+    return problems
 
 
 def build(primitive, out="build"):

@@ -43,7 +43,7 @@ class DeviceArray(Primitive):
                 raise ParameterError(f"device {device['name']} has its drain and source on one net {device['d']}")
             if self.well_net in (device["d"], device["g"], device["s"]):
                 raise ParameterError(f"device {device['name']} is wired to the deep n-well's net {self.well_net}")
-        slots = [Slot(d["name"], d["fingers"], d["g"], d["s"], d["d"]) for d in devices]
+        slots = [Slot(d["name"], d["fingers"], d["g"], d["s"], d["d"], d["flip"]) for d in devices]
         self.specs = devices
         self.row = FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"), slots, self.body, dummies)
         self.rows = [self.row]

@@ -1,0 +1,119 @@
+import importlib.util
+import re
+
+import pytest
+
+from rastel.blocks import gated_comparator as block
+from rastel.catalogue import BLOCKS, CELLS, COMPARATOR, cell
+from rastel.cli import build
+
+PINS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
+# each sub-cell's instance line: instance, nets in the sub-cell's port order, sub-cell
+INSTANCES = {
+    "xtail": ("TAIL CLK VSS", "tail_switch"),
+    "xpair": ("INP INN P Q TAIL VSS", "diff_pair_n"),
+    "xlatn": ("OUTN OUTP P Q VSS", "latch_pair_n"),
+    "xlatp": ("OUTN OUTP VDD VDD VDD", "latch_pair_p"),
+    "xreset": ("P CLK Q OUTN OUTP VDD", "reset_switches"),
+}
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    assert build(["gated_comparator"], out, jobs=4) == []
+    return out, (out / "netlist" / "gated_comparator.spice").read_text()
+
+
+def top_lines(text):
+    lines = text.replace("\n+", " ").splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(".subckt gated_comparator ")))
+    end = lines.index(".ends", start)
+    return lines[start:end]
+
+
+def test_pins_follow_the_pin_table(netlist):
+    _, text = netlist
+    assert top_lines(text)[0].split()[2:] == PINS
+
+
+def test_core_is_wired_as_a_strongarm(netlist):
+    _, text = netlist
+    found = {words[0]: (" ".join(words[1:-1]), words[-1]) for words in (line.split() for line in top_lines(text))
+             if words and words[0].startswith("x")}
+    assert found == INSTANCES
+
+
+def test_block_holds_only_primitive_symbols(netlist):
+    out, _ = netlist
+    schematic = (out / "xschem" / "gated_comparator.sch").read_text()
+    symbols = set(re.findall(r"^C \{([^}]*)\}", schematic, flags=re.MULTILINE))
+    assert symbols - {"ipin.sym", "opin.sym", "iopin.sym", "lab_pin.sym"} == {
+        f"{name}.sym" for _, name in INSTANCES.values()}
+
+
+def test_simulation_netlist_scales_mismatch_and_carries_junctions(netlist):
+    _, text = netlist
+    device_lines = [line for line in text.replace("\n+", " ").splitlines() if line.startswith("XM")]
+    assert device_lines
+    for line in device_lines:
+        m = re.search(r"\bm=(\d+)", line).group(1)
+        assert f"mult={m}" in line, line
+        assert re.search(r"\bad=[\d.]+ ", line), line
+
+
+def test_sub_cells_are_catalogued_at_the_settled_sizes():
+    cells = BLOCKS["gated_comparator"]()
+    assert [c.name for c in cells.values()] == list(block.ROLES)
+    assert all(name in CELLS for name in block.ROLES)
+    pair = cell("diff_pair_n")
+    assert (pair.rows[0].w, pair.rows[0].l) == (750, 350)
+    assert COMPARATOR.pair.fingers == 8
+
+
+def test_reset_row_gives_each_partner_the_same_diffusion():
+    row = cell("reset_switches").row
+    junctions = {d.name: d.junctions for d in cell("reset_switches").devices()}
+    assert row.columns[0] == row.columns[-1] == "VDD"
+    assert junctions["RP"] == junctions["RQ"]
+    assert junctions["RN"] == junctions["RO"]
+    groups = {(d.d, d.s) for d in cell("reset_switches").devices() if d.name.startswith("DUMMY")}
+    assert ("OUTN", "OUTP") in groups and ("P", "Q") in groups
+
+
+def test_junctions_against_a_hand_count():
+    # d M M d on 1 um fingers: each finger's drain is half of the 0.28 um column between the two
+    # gates, so 2 x 0.14 um2 in all, and the perimeter is half the column's outline, 2 x 1.28 um
+    device = next(d for d in cell("guard_ring_ptap").devices() if d.name == "M")
+    area_d, area_s, perimeter_d, perimeter_s = device.junctions
+    assert area_d == 280_000 and perimeter_d == 2_560
+    assert area_s == 280_000 and perimeter_s == 2_560
+
+
+def test_block_views_rebuilt_alongside_cells(tmp_path):
+    assert build(["gated_comparator"], tmp_path, jobs=2) == []
+    for role in block.ROLES:
+        assert (tmp_path / "netlist" / f"{role}.spice").is_file()
+
+
+@pytest.fixture(scope="module")
+def sizing(repository):
+    spec = importlib.util.spec_from_file_location("sizing", repository / "scripts" / "sizing.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_shrunk_copy_narrows_one_latch_device(sizing, netlist, tmp_path):
+    out, text = netlist
+    shrunk = sizing.shrink_latch(out / "netlist" / "gated_comparator.spice", tmp_path).read_text()
+    changed = [(a, b) for a, b in zip(text.splitlines(), shrunk.splitlines()) if a != b]
+    assert len(changed) == 1
+    assert changed[0][0].startswith("XMA ") and "W=0.42" in changed[0][1]
+
+
+def test_shrinking_a_netlist_without_the_latch_fails(sizing, tmp_path):
+    source = tmp_path / "plain.spice"
+    source.write_text(".subckt other A B\nXMA A B A B sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35\n.ends\n")
+    with pytest.raises(SystemExit, match="found 0 latch_pair_n device A lines"):
+        sizing.shrink_latch(source, tmp_path / "out")

@@ -88,8 +88,13 @@ Every cell below passes DRC, LVS and extraction by itself in `signoff run signof
 | `device_array_n`, `device_array_p` | `DeviceArray` | three devices of 2, 4 and 2 fingers, 1/0.35 um each, two on one source and one on its own |
 | `current_mirror_n`, `current_mirror_p` | `CurrentMirror` | a 1:2 mirror of 2 fingers per unit, 1/1 um each, as B A B |
 | `diff_pair_n` | `DiffPair` | nfet_01v8_lvt, 8 fingers of 0.75/0.35 um per side, ABBA over BAAB in two rows |
-| `latch_pair_n`, `latch_pair_p` | `LatchPair` | 2 fingers of 1/0.35 um per side, separate sources |
-| `guard_ring_ptap_w2`, `guard_ring_dnw_odd`, `device_array_n_long`, `current_mirror_n_1to4`, `current_mirror_p_1to1to2`, `diff_pair_n_single_row`, `diff_pair_p`, `latch_pair_n_wide` | each primitive | further sizes, so that no primitive is signed off at one size only |
+| `latch_pair_n`, `latch_pair_p` | `LatchPair` | 2 fingers per side of 1/0.35 um (NMOS) and 0.42/0.35 um (PMOS), separate sources |
+| `tail_switch`, `reset_switches` | `DeviceArray` | the comparator's tail switch (4 x 1/0.35 um) and its four reset switches (0.42/0.35 um each) |
+| `guard_ring_ptap_w2`, `guard_ring_dnw_odd`, `device_array_n_long`, `current_mirror_n_1to4`, `current_mirror_p_1to1to2`, `diff_pair_n_single_row`, `diff_pair_p`, `latch_pair_p_w1`, `latch_pair_n_wide` | each primitive | further sizes, so that no primitive is signed off at one size only |
+
+## The gated comparator
+
+`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols, and `make build` netlists it into `build/netlist/gated_comparator.spice`. It has no layout yet, so sign-off holds its rows on the schematic. The testbenches are described in `doc/benches.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row is out of reach at ss on the schematic (841 ps against 600 ps) and stays on the pending list with that record.
 
 The parameters and ports of each primitive are in `doc/primitives.md`. The project's table of the plan review's findings is `doc/design_review.rst`.
 
@@ -103,6 +108,8 @@ The parameters and ports of each primitive are in `doc/primitives.md`. The proje
 | `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/` |
 | `examples/` | a cells file of a team's own sizes |
 | `scripts/setup` | the install step of `make setup` and CI |
+| `scripts/sizing.py` | runs one attempt of the sizing study on its own netlist |
 | `scripts/layout_png.py` | KLayout pictures of built layouts, run by `make pictures` into `doc/pictures` |
-| `doc/` | reference manual and review table |
+| `benches/` | the comparator's testbenches, `post.py` that reads their runs, the sizing attempts and the cross-check decks |
+| `doc/` | reference manual, testbenches, sizing study, cross-checks and review table |
 | `.ci/run` | CI: installs what it uses, runs `make test` and the whole sign-off, and prints `signoff/pending` |

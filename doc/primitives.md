@@ -33,7 +33,7 @@ Every primitive is drawn inside its own tap ring. Unless an inner box is given, 
 
 ### Schematic
 
-The schematic holds one kit instance per device, with its fingers as `mult` and `nf=1`. Where a device stands in both rows of a pair, its fingers are added. Dummies are listed as devices named `DUMMY1`, `DUMMY2` and so on, one for each distinct set of drain, gate and source nets, with their count as `mult`. The xschem netlist is written from this schematic, and its `.subckt` ports must follow the symbol's pin order.
+The schematic holds one kit instance per device, with its fingers as `mult` and `nf=1`, and with the drain and source junction areas and perimeters of the drawn row (`ad`, `as`, `pd`, `ps` per finger): each diffusion column between two gates is split evenly between them, and an end column belongs to its one gate. The cells' own netlists are written in the LVS format, which leaves the junctions out. A block's netlist is written in the simulation format, which keeps them and passes `mult`, by which the kit divides each device's mismatch. Where a device stands in both rows of a pair, its fingers are added. Dummies are listed as devices named `DUMMY1`, `DUMMY2` and so on, one for each distinct set of drain, gate and source nets, with their count as `mult`. The xschem netlist is written from this schematic, and its `.subckt` ports must follow the symbol's pin order.
 
 ## Parameter checks
 
@@ -202,7 +202,7 @@ Every primitive takes its ring from its device type: `ntap` with body `VDD` for 
 
 ## DeviceArray
 
-`DeviceArray` draws several devices of one type in one finger row, in the order they are listed, each with its own finger count and nets, and dummies at both ends. Neighbouring devices share their border diffusion where its net is the same, and an off dummy on the body net separates them where it is not. A device with an odd finger count ends on its drain, so the next device starts after an off dummy unless its source is on that net. Each diffusion net has one metal2 track below the row and each gate net one above it. A net that is both a gate and a diffusion net, such as the drain of a diode-connected device, is joined by a metal1 jumper on the left.
+`DeviceArray` draws several devices of one type in one finger row, in the order they are listed, each with its own finger count and nets, and dummies at both ends. Neighbouring devices share their border diffusion where its net is the same, and an off dummy on the body net separates them where it is not. A device with an odd finger count ends on its drain, so the next device starts after an off dummy unless its source is on that net. A device with `flip` true starts on its drain instead, so that two one-finger devices can share a source (`reset_switches` flips its Q and OUTP switches, so that its row ends on VDD and each node's partner sees the same diffusion). Each diffusion net has one metal2 track below the row and each gate net one above it. A net that is both a gate and a diffusion net, such as the drain of a diode-connected device, is joined by a metal1 jumper on the left.
 
 | Parameter | Meaning | Unit | Default | Bound |
 |---|---|---|---|---|
@@ -210,7 +210,7 @@ Every primitive takes its ring from its device type: `ntap` with body `VDD` for 
 | `device_type` | kit device | | `nfet_01v8_lvt` | one of the three device types |
 | `w` | W per finger | um | 1.0 | at least 0.42 |
 | `l` | L | um | 0.35 | at least the device's least L |
-| `devices` | list of tables with `name`, `fingers`, `d`, `g` and `s` | | required | at least one; names distinct and not starting with `DUMMY`; drain and source on different nets; no net `VDNW` |
+| `devices` | list of tables with `name`, `fingers`, `d`, `g` and `s`, and optionally `flip` | | required | at least one; names distinct and not starting with `DUMMY`; drain and source on different nets; no net `VDNW`; `flip` true or false |
 | `dummies` | dummies per end | | 1 | at least 1 |
 | `ring` | ring kind | | by polarity | `ptap` or `dnw` for an NMOS, `ntap` for a PMOS |
 | `inner` | ring inner box (x0, y0, x1, y1) | um | fitted | must hold the stack with 0.4 um clearance |
@@ -293,7 +293,7 @@ The primitives above are built from three classes in `mos.py`. They work in nano
 
 ## Signed-off cells
 
-The cells in `src/rastel/catalogue.py` are listed below, with the fingers of each device summed over its rows. The first ten carry the names that the plan fixes. The others are further sizes of each primitive, so that every primitive is signed off at more than one size.
+The cells in `src/rastel/catalogue.py` are listed below, with the fingers of each device summed over its rows. The first ten carry the names that the plan fixes. `tail_switch` and `reset_switches` are the comparator's other sub-cells, and `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and these two are drawn at the sizes that `doc/sizing.md` settled (`COMPARATOR` in the catalogue). The others are further sizes of each primitive, so that every primitive is signed off at more than one size.
 
 | Cell | Primitive | Device | W per finger | L | Devices and fingers | Rows | Ring | Ports in order |
 |---|---|---|---|---|---|---|---|---|
@@ -301,12 +301,14 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 | `guard_ring_ntap` | `GuardedDevice` | pfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ntap | `D G S VDD` |
 | `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 0.75 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
 | `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ptap | `DA DB SA SB VSS` |
-| `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
+| `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 0.42 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
 | `guard_ring_dnw` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | dnw | `DA GA S DB GB VPW VDNW` |
 | `device_array_n` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 4, C 2 | 1 | ptap | `DA GA S DB GB DC GC SC VSS` |
 | `device_array_p` | `DeviceArray` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 4, C 2 | 1 | ntap | `DA GA S DB GB DC GC SC VDD` |
 | `current_mirror_n` | `CurrentMirror` | nfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ptap | `REF OUT1 S VSS` |
 | `current_mirror_p` | `CurrentMirror` | pfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ntap | `REF OUT1 S VDD` |
+| `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | T 4 | 1 | ptap | `D G VSS` |
+| `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.42 um | 0.35 um | RP 1, RQ 1, RN 1, RO 1 | 1 | ntap | `P CLK Q OUTN OUTP VDD` |
 | `guard_ring_ptap_w2` | `GuardedDevice` | nfet_01v8_lvt | 2 um | 0.5 um | M 4 | 1 | ptap | `D G S VSS` |
 | `guard_ring_dnw_odd` | `DeviceArray` | nfet_01v8_lvt | 2 um | 0.5 um | A 1, B 3, C 2 | 1 | dnw | `DA GA S DB GB DC VPW VDNW` |
 | `device_array_n_long` | `DeviceArray` | nfet_01v8_lvt | 0.5 um | 1 um | A 1, B 3, C 2 | 1 | ptap | `DA GA S DB GB DC VSS` |
@@ -314,6 +316,7 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 | `current_mirror_p_1to1to2` | `CurrentMirror` | pfet_01v8_lvt | 1 um | 1 um | REF 4, OUT1 4, OUT2 8 | 1 | ntap | `REF OUT1 OUT2 S VDD` |
 | `diff_pair_n_single_row` | `DiffPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 4, B 4 | 1 | ptap | `GA GB DA DB S VSS` |
 | `diff_pair_p` | `DiffPair` | pfet_01v8_lvt | 1 um | 0.35 um | A 8, B 8 | 2 | ntap | `GA GB DA DB S VDD` |
+| `latch_pair_p_w1` | `LatchPair` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
 | `latch_pair_n_wide` | `LatchPair` | nfet_01v8_lvt | 2 um | 0.35 um | A 4, B 4 | 1 | ptap | `DA DB SA SB VSS` |
 
 The gates of each row follow in this order, where d is a dummy. `tests/test_manual.py` writes both tables from the catalogue and fails when a row differs from this page.
@@ -330,6 +333,8 @@ The gates of each row follow in this order, where d is a dummy. `tests/test_manu
 | `device_array_p` | d A A B B B B d C C d |  |
 | `current_mirror_n` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
 | `current_mirror_p` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
+| `tail_switch` | d T T T T d |  |
+| `reset_switches` | d RP d RQ RN d RO d |  |
 | `guard_ring_ptap_w2` | d M M M M d |  |
 | `guard_ring_dnw_odd` | d A d B B B d C C d |  |
 | `device_array_n_long` | d d A d B B B d C C d d |  |
@@ -337,6 +342,7 @@ The gates of each row follow in this order, where d is a dummy. `tests/test_manu
 | `current_mirror_p_1to1to2` | d OUT2 OUT2 REF REF OUT1 OUT1 OUT2 OUT2 OUT2 OUT2 OUT1 OUT1 REF REF OUT2 OUT2 d |  |
 | `diff_pair_n_single_row` | d A A B B B B A A d |  |
 | `diff_pair_p` | d A A B B B B A A d | d B B A A A A B B d |
+| `latch_pair_p_w1` | d A A d B B d |  |
 | `latch_pair_n_wide` | d A A d B B B B d A A d |  |
 
 CI runs `signoff run signoff/gated_comparator.toml`, which checks that every catalogued cell passes DRC, LVS and extraction by itself. The same configuration compares the committed views in `xschem/` with those in `build/xschem/`.
@@ -385,6 +391,14 @@ Each picture was made by KLayout from the cell's built GDS, with the kit's layer
 
 `current_mirror_p`
 
+![tail_switch](pictures/tail_switch.png)
+
+`tail_switch`
+
+![reset_switches](pictures/reset_switches.png)
+
+`reset_switches`
+
 ![guard_ring_ptap_w2](pictures/guard_ring_ptap_w2.png)
 
 `guard_ring_ptap_w2`
@@ -413,6 +427,10 @@ Each picture was made by KLayout from the cell's built GDS, with the kit's layer
 
 `diff_pair_p`
 
+![latch_pair_p_w1](pictures/latch_pair_p_w1.png)
+
+`latch_pair_p_w1`
+
 ![latch_pair_n_wide](pictures/latch_pair_n_wide.png)
 
 `latch_pair_n_wide`
@@ -423,13 +441,13 @@ The build needs `PDK_ROOT` to name the folder that holds `sky130A`, with `magic`
 
 | Command | Action |
 |---|---|
-| `rastel list` | prints every catalogued cell with its primitive |
+| `rastel list` | prints every catalogued cell with its primitive, and every block |
 | `rastel build [CELL ...] [-j N]` | writes every view of the named cells, or of every cell when none is named, building N cells at once (1 by default) |
 | `rastel build -o DIR` | writes the views under DIR instead of `build` |
 | `rastel build --cells FILE` | writes every view of the cells that a cells file lists (see below) |
 | `make build` | a phony target that runs `rastel build` on every cell, with one job per processor |
 
-A build without cell names first empties `build/tcl`, `build/mag`, `build/gds`, `build/xschem` and `build/netlist`, so that no stale view survives. A build holds its folder through the lock file `.rastel-build.lock` in it, and a second build into the same folder waits until the first has finished. Two builds that wrote one folder at once could each delete or rewrite a netlist that the other had just written and was about to read (seen as `xschem wrote no netlist` and as a netlist with no `.subckt` line). The command exits with status 1 when any cell has a problem. These files are written for each cell:
+A block (so far `gated_comparator`) is built after the cells, because its schematic instantiates their symbols. Naming a block brings its sub-cells into the build, and its netlist is written in the simulation format (see Schematic above). A build without cell names builds every cell and block, and first empties `build/tcl`, `build/mag`, `build/gds`, `build/xschem` and `build/netlist`, so that no stale view survives. A build holds its folder through the lock file `.rastel-build.lock` in it, and a second build into the same folder waits until the first has finished. Two builds that wrote one folder at once could each delete or rewrite a netlist that the other had just written and was about to read (seen as `xschem wrote no netlist` and as a netlist with no `.subckt` line). The command exits with status 1 when any cell has a problem. These files are written for each cell:
 
 | File | Contents |
 |---|---|

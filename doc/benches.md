@@ -1,0 +1,29 @@
+# Comparator testbenches
+
+The testbenches of `gated_comparator` are plain ngspice decks in `benches/`. Each instantiates the block as `xdut inp inn clk outp outn vdd 0 gated_comparator`, takes its supply from `{vdd}` and its conditions from the corner parameters `vref`, `overdrive`, `cload`, `tedge` and `tgate` of the locked limits file, and puts `cload` on each output. signoff supplies the models, the temperature, the mismatch seed and the comparator's netlist, and runs each deck in a folder of its own. A deck writes its waveforms or search steps to files there, and `benches/post.py` reads them and prints the figures as `name = number`.
+
+| Bench | Deck | Figures | Method |
+|---|---|---|---|
+| `decision` | `benches/decision.sp` | `delay_ps`, `energy_fj`, `aperture_ps` | four gate cycles with `INP` at `vref` + `overdrive` in the first and third and at `vref` - `overdrive` in the second and fourth, then a search for the aperture |
+| `offset` | `benches/offset.sp` | `offset_mv` | a bisection of `INP` - `INN` about `vref` over ±64 mV in nine steps to 0.25 mV |
+| `standby` | `benches/standby.sp` | `current_na`, `current_high_na` | two decisions, the clock stopped low, then the same with the clock stopped high |
+
+The clock is a pulse of period `tgate` with 0 % to 100 % edges of `tedge`/0.8, low for the first half of each period (reset) and high for the second (evaluation). Transients use a 5 ps step, because a 1 ps step stopped with "timestep too small" at the falling clock edge. The same pulse clock also stopped at its eighth falling edge with a 5 ps step in a run of 384 cycles, so the long ramp of the offset cross-check drives the clock from a behavioural source with the same edges. The benches here run at most four cycles with the pulse source.
+
+## Figures
+
+`delay_ps` is the worst of the four cycles, each from the clock's rise through half supply to the fall of the output that must fall through half supply (`OUTN` when `INP` is above `INN`, `OUTP` otherwise). A cycle in which the other output falls, or in which the right one does not fall before the clock does, stops the script with no figure.
+
+`energy_fj` is the energy per decision over two whole cycles, from the second to the fourth rise of the clock: `vdd` times the charge that the supply delivers, plus `vdd` times the charge that the `CLK` source delivers while its current is positive, divided by two. The charge that the clock source takes back on its falling edge is not credited, because a CMOS clock driver returns it to ground. `energy_shares` gives the two parts apart. The two readings that must not be used, the clock's charge over whole cycles with both signs and between its half-supply crossings, are kept as `clock_charge_both_signs` and `clock_charge_between_crossings` for the tests that show them reading low.
+
+`aperture_ps` is the latest instant after the clock edge at which reversing the input still turns the decision over. The input starts at `vref` + `overdrive` and steps to `vref` - `overdrive` at `tflip` after the edge. The search tries 0 ps, where the decision must follow the reversal, and 1000 ps, where it must not, and then halves the interval eight times to 3.9 ps.
+
+`offset_mv` is the signed differential input at which the decision changes. Each step is one reset and one evaluation, read at 3.9 ns into the period. A step that reads `OUTN` low found the input above the trip point. The sign of `v(outp)` - `v(outn)` is the decision, because near the trip point the latch can still be resolving when it is read, and a split under 1 mV is no decision. Only at exactly zero input, where a circuit without mismatch is balanced, is no decision accepted. A search that reads the same way in all nine steps stops with no figure, because the trip point then lies at or past the edge of the range.
+
+`current_na` and `current_high_na` are the mean supply currents from 100 ns after the last clock edge to the end of the run, 260 ns after the start. A window under 50 ns stops the script.
+
+`benches/post.py` replays every search from its recorded steps and stops with status 1, printing no figure, on a missing, short or garbled file, a step that is not the midpoint of the last interval, or a decision flag that disagrees with the recorded voltages. `tests/test_post.py` holds its tests.
+
+## Runs outside sign-off
+
+`signoff/cross_checks.toml` lists the three benches again beside the decks of the cross-checks in `benches/checks/`, for `signoff sim` by hand (`doc/cross_checks.md`). `scripts/sizing.py` runs the benches on each attempt of the sizing study (`doc/sizing.md`).
