@@ -48,7 +48,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - The node crosses the trip level about 40 ps into the avalanche, and the decision settles 80 ps to 130 ps after the edge, so a working comparator shows errors.
      - high
      - The decision is judged against the node at the edge plus the measured aperture, and edges near the trip level are left out and counted. Case 1 of the second review changes which edges are left out.
-     - Not yet (no gating bench).
+     - ``benches/gating.sp`` in every sign-off run, on the schematic for now: each decision is judged against the node at the gate edge plus the aperture that the bench measures with the SPAD's own fall (83 ps to 129 ps). ``gate_errors`` was 0 at all six corners, with 59 edges judged and 1 left out at each (``doc/gating.md``).
    * - 7
      - The clock stopped high draws 1.3 uA at ff, 85 C.
      - With ``CLK`` held high after a decision, one latch PMOS and three reset PMOS are off across the supply.
@@ -66,7 +66,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - A 5 % noise repeatability needed 2000 decisions (up to 27 min), and 80 offset runs of a fault took 10.7 min on one core.
      - medium
      - The noise bench uses 400 decisions with a 25 ps sample time and prints its standard error against a 0.75 mV design target. The narrowed-latch fault needs 6 runs.
-     - Not yet (no noise bench or narrowed-latch fault).
+     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. With the settled sizes ``sigma_mv`` was 0.355 mV to 0.688 mV, each ±0.028 mV to ±0.048 mV, under the 0.75 mV target at every corner (``doc/noise.md``). The bench costs 132 s to 173 s of processor time per corner, four to six times its share of the CI budget, because ``trnoise`` holds the step near 3 ps. That is not met and is stated in ``doc/noise.md``. The narrowed-latch fault is not planted yet.
    * - 10
      - Halving a latch device is not sure to fail ``offset_systematic``.
      - Halving one NMOS latch device moved the offset by -1.9 mV at ff, 85 C, so a clean offset of +1.0 mV would stay inside ±2 mV.
@@ -116,12 +116,12 @@ Four more cases were found later by reading the plan and the specification, with
      - The gating bench leaves out exactly the edges where an error can occur.
      - An edge is left out when the node came within 10 mV of ``vref`` at any time between the edge and the sampling instant. Every edge with a crossing in that window is therefore dropped.
      - Leave out only the edges where the node is within 10 mV of ``vref`` at the sampling instant itself, and take the aperture from the SPAD's own falling waveform.
-     - Not built yet. The rule is carried in the pending rows ``rastel:bench:gating`` and ``gated_comparator:spec:gate_errors``.
+     - Fixed in ``benches/gating_post.py``, which leaves an edge out only where the node is within 10 mV of ``vref`` at the sampling instant itself, and ``tests/test_gating_post.py`` holds the rule's edges. The bench's cases (``gating_cases`` in ``signoff/cross_checks.toml``, run at tt, -40 C and ss, -40 C) judge the edge that the SPAD fires 20 ps after (the node at 0.47 V and 0.42 V at the sampling instant, no error), and an aperture 100 ps longer left out no more edges than the measured one (0 against 1). See ``doc/gating.md``.
    * - 2
      - The noise figure holds only the input pair.
      - The noise of the latch and of the reset switches is never added. Shares of 0.74 mV and 0.75 mV give 1.05 mV by root sum of squares, which is over the 1 mV limit.
      - Add the latch and reset-switch share, referred to the input, by root sum of squares before ``sigma_mv`` is printed.
-     - Not built yet. The rule is carried in the pending row ``gated_comparator:spec:noise_sigma``.
+     - Fixed in ``benches/noise_post.py``: the latch pairs' thermal noise, injected along a decision, and the reset switches' kT/C noise are referred to the input by the input's measured gain and added by root sum of squares before ``sigma_mv`` is printed. ``doc/noise.md`` states each share at each corner (latch 0.062 mV to 0.204 mV, reset 0.071 mV to 0.173 mV), and ``doc/cross_checks.md`` compares both with second means.
    * - 3
      - A ``LatchPair`` with one shared source shorts ``P`` to ``Q`` in the StrongARM.
      - The NMOS latch pair stands on the two drains of the input pair, so one source net joins them.

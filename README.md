@@ -94,7 +94,7 @@ Every cell below passes DRC, LVS and extraction by itself in `signoff run signof
 
 ## The gated comparator
 
-`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols, and `make build` netlists it into `build/netlist/gated_comparator.spice`. It has no layout yet, so sign-off holds its rows on the schematic. The testbenches are described in `doc/benches.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row is out of reach at ss on the schematic (841 ps against 600 ps) and stays on the pending list with that record.
+`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols, and `make build` netlists it into `build/netlist/gated_comparator.spice`. It has no layout yet, so sign-off holds its rows on the schematic. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row is out of reach at ss on the schematic (841 ps against 600 ps) and stays on the pending list with that record.
 
 The parameters and ports of each primitive are in `doc/primitives.md`. The project's table of the plan review's findings is `doc/design_review.rst`.
 

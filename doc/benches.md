@@ -7,6 +7,11 @@ The testbenches of `gated_comparator` are plain ngspice decks in `benches/`. Eac
 | `decision` | `benches/decision.sp` | `delay_ps`, `energy_fj`, `aperture_ps` | four gate cycles with `INP` at `vref` + `overdrive` in the first and third and at `vref` - `overdrive` in the second and fourth, then a search for the aperture |
 | `offset` | `benches/offset.sp` | `offset_mv` | a bisection of `INP` - `INN` about `vref` over ±64 mV in nine steps to 0.25 mV |
 | `standby` | `benches/standby.sp` | `current_na`, `current_high_na` | two decisions, the clock stopped low, then the same with the clock stopped high |
+| `noise` | `benches/noise.sp` | `sigma_mv`, `sigma_error_mv` | the input pair's noise density from `.noise`, 400 decisions with a `trnoise` source of that density on `INP`, a Gaussian fit, and the latch and reset shares added by root sum of squares (`doc/noise.md`) |
+| `gating` | `benches/gating.sp` | `gate_errors`, `left_out`, `aperture_ps` | the SPAD on `INP` fires at a fixed instant while 60 gate edges are placed about it, and each decision is judged against the node at the edge plus the aperture measured with the SPAD's own fall (`doc/gating.md`) |
+| `kickback` | `benches/kickback.sp` | `kickback_mv` | the SPAD armed on `INP`, and the node floating near `vdd` or near `vref`, through one decision (`doc/kickback.md`) |
+
+The SPAD is the behavioural subcircuit `spad_pixel` of `benches/spad.sp`, after the vertical p-well/deep-n-well SPAD and pixel circuit of A Multi-Parametric Microwave-Optical Biomolecular Sensor (sections 3.2 and 3.3). Its cathode `k`, the quench node, holds its charge on `cj` (50 fF by default). Once `trig` rises above half supply, an avalanche branch of `rav` (1 kohm) to the breakdown level `vdd` - `vexcess` (1 V of excess bias) discharges it. The pixel's precharge PMOS (gate `arm_b`) and active quencher (gate `quench`) are kit devices in the same subcircuit. The SPAD and the pixel devices belong to the testbenches and never to a signed-off cell. A deck includes the model with `.include $ROOT/benches/spad.sp`, which signoff inlines.
 
 The clock is a pulse of period `tgate` with 0 % to 100 % edges of `tedge`/0.8, low for the first half of each period (reset) and high for the second (evaluation). Transients use a 5 ps step, because a 1 ps step stopped with "timestep too small" at the falling clock edge. The same pulse clock also stopped at its eighth falling edge with a 5 ps step in a run of 384 cycles, so the long ramp of the offset cross-check drives the clock from a behavioural source with the same edges. The benches here run at most four cycles with the pulse source.
 

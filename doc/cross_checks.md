@@ -11,6 +11,9 @@ Each kind of figure that the comparator's testbenches report was compared once w
 | `energy_fj` | the same | tt -40 C | 69.29 fJ | 76.44 fJ | +10.3 % |
 | `current_na` | settling of TAIL through its capacitance, plus the devices' leakage | ff 85 C | 3.462 nA | 3.469 nA | +0.2 % |
 | `current_na` | the same | tt -40 C | 2.493 nA | 2.496 nA | +0.1 % |
+| `sigma_mv` | the probit fit of a known 4 mV Gaussian input | tt -40 C, ff 85 C | 4 mV injected | 3.753 ± 0.306 mV fitted | within one standard error |
+| `sigma_mv` | `trrandom` of the same density as `trnoise` | all six | 0.279 to 0.588 mV | 0.294 to 0.510 mV | within 1.61 combined standard errors |
+| `kickback_mv` | charge through the input pair's gate-drain and gate-source capacitances over `cj` and the rest of `INP` | ff 85 C | 204.47 mV | 207.53 mV | +1.5 % |
 
 The sections below give the method, every quantity and the command of each check.
 
@@ -263,3 +266,183 @@ While the clock is high the tail switch pulls TAIL to VSS. After the last fallin
 The window mean of the deck matches current_na to four digits, so both benches see the same run. At 260 ns the supply current is still 13 times the settled value at ff_85 and 33 times at tt_m40. At that instant the devices' sum at VDD agrees with the source current to the four digits of the log, which shows that the sum also holds in the transient.
 
 The settling estimate accounts for current_na with the leakage contributing 4.9 % at ff_85 and 1.9 % at tt_m40. The rest is charge that TAIL takes as it rises, and it leaves through the input pair's gate capacitance into INP and INN, through the tail switch's gate-to-drain capacitance into CLK, and through the capacitance between TAIL and VSS. current_na is therefore the recovery current of TAIL and overstates the leakage by factors of 21 and 51. The row standby_current (at most 50 nA) is met by either figure. A figure of the leakage alone needs the operating point with the clock low, as device_sum_na uses, because TAIL recovers over far longer than the 260 ns run.
+
+## Kickback against the charge of the input pair's gate-drain capacitance
+
+The kickback bench reports `kickback_mv` as the largest excursion of `INP` from its level just before the clock edge, in a window that runs to 1 ns after the falling clock edge (`doc/kickback.md`). The bench `kickback_charge` (`benches/checks/kickback_charge.sp`, with the post script `benches/checks/kickback_charge_post.py`) rebuilds the excursion from the charge that the input pair device couples onto the floating node, without reading the excursion of `INP`. A factor of 2, a wrong window or a wrong starting level in the bench would therefore show as a disagreement. The rebuilt figure must lie within 25 % of `kickback_mv` at each corner.
+
+### Method
+
+The quench node floats, so its charge is kept. When the drain P and the source `TAIL` of the pair device on `INP` move, the device's gate charge changes by C_gd·dV_P + C_gs·dV_TAIL, and `INP` moves by that charge over all that it holds:
+
+    dV_INP = (C_gd·dV_P + C_gs·dV_TAIL) / (cj + C_in)
+
+C_gd and C_gs include the overlap capacitances, so C_gd = `cgdo` − `cgd` and C_gs = `cgso` − `cgs` in ngspice's device quantities, whose intrinsic `cgd` and `cgs` are derivatives of the gate charge and negative. C_in is the gate capacitance of the pair device (`cgg` + `cgdo` + `cgso` + `cgbo`) plus `cdd` + `capbd` + `cgdo` of the precharge PMOS and of the quencher. cj is the pixel's 50 fF. Where P lies below `TAIL`, ngspice gives `cgd` and `cgs` in the device's own frame, with drain and source exchanged, and the script exchanges them back. Every quantity includes the device multiplier m.
+
+The gate-drain charge alone, C_gd·dV_P / (cj + C_in), falls well short of the kick. When `CLK` rises, `TAIL` falls from its reset level to ground and a channel forms under the floating gate. The charge of that channel comes through C_gs and exceeds the charge through C_gd, so the check sums both terms.
+
+The deck repeats the stimulus of `benches/kickback.sp` for both cases and writes the transient of `CLK`, `INP`, the outputs, P and `TAIL` with the device quantities at every time point. The post script finds the window and checks the decision with the functions of `benches/kickback_post.py`. It then sums dV_INP step by step over the window, with the capacitances of each step taken as the mean of its two ends, and prints the greatest magnitude of the sum, over both cases, as `charge_kickback_mv`. `gate_drain_mv` is the part of that sum that came through C_gd, read at the same instant.
+
+A second copy of the comparator and the pixel in the same deck confirms the quantities. Its `INP`, P and `TAIL` are held by sources at the levels of the last time point of the transient at or before two instants, just before the clock edge (`tgate`/2 − `tedge`/0.8, reset, `CLK` low) and at the end of the evaluation (`tgate` − `tedge`/0.8, evaluated, `CLK` high). The precharge PMOS is off in both. A small-signal run at 1 GHz with 1 V on one held node at a time gives the charge per volt that `INP` takes, which is cj + C_in when `INP` is driven, C_gd when P is driven and C_gs when `TAIL` is driven. The script stops if any of them differs by more than 2 % from the same sum of the copy's device quantities. From these readings it also forms the two-state form of the estimate, with the mean of the two states' capacitances and the swings between them, and prints it as `two_state_mv`. This form is compared with the step of `INP` between the same two instants.
+
+The script stops with status 1 and prints no figure if a file is missing, empty or garbled, if a state is missing or given twice, if cj differs between rows, if the clock or the decision fails the rules of the kickback bench, if the window holds no time point, if `INP` would hold no capacitance, or if the quantities disagree with the small-signal reading. `tests/test_kickback_charge_post.py` holds its tests.
+
+### Results
+
+Every figure in this section was made on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff) by
+
+    signoff sim signoff/cross_checks.toml kickback kickback_charge --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/kickback/run
+
+Apart from its path comments, this file was identical to the netlist that `PYTHONPATH=src python3 -m rastel build -j 2 -o build/checks/kickback/views gated_comparator` wrote from the working tree at commit 9a7ce4b. The quantities of each corner are logged in `build/checks/kickback/run/spec/kickback_charge/CORNER/post.log`, and `kickback_mv` in `build/checks/kickback/run/spec/kickback/CORNER/post.log`. The armed case gave the greater estimate in every corner.
+
+| Corner | `kickback_mv` (mV) | `charge_kickback_mv` (mV) | Estimate against bench | `gate_drain_mv` (mV) | Share of the estimate through C_gd |
+|---|---|---|---|---|---|
+| tt_m40 | 179.896 | 180.65 | +0.4 % | 67.33 | 37.3 % |
+| tt_85 | 200.599 | 201.252 | +0.3 % | 73.05 | 36.3 % |
+| ss_m40 | 171.990 | 172.453 | +0.3 % | 64.39 | 37.3 % |
+| ss_85 | 193.853 | 194.072 | +0.1 % | 70.38 | 36.3 % |
+| ff_m40 | 187.736 | 188.676 | +0.5 % | 70.27 | 37.2 % |
+| ff_85 | 204.471 | 207.531 | +1.5 % | 75.49 | 36.4 % |
+
+The estimate agrees with the bench within 1.5 % at every corner. The transient of the check read the same peaks as the bench to the logged digits, so both decks see the same waveform. The gate-drain term alone reads 36 % to 37 % of the estimate, so a check built on C_gd·dV_P alone would have read the correct bench a factor of 2.7 low.
+
+The quantities of the armed case at its peak, as the script logs them:
+
+| Quantity | tt_m40 | tt_85 | ss_m40 | ss_85 | ff_m40 | ff_85 |
+|---|---|---|---|---|---|---|
+| dV_P, P from the start of the window to its lowest level (V) | −1.254 | −1.255 | −1.255 | −1.258 | −1.253 | −1.250 |
+| Charge through C_gd (fC) | −4.475 | −4.841 | −4.266 | −4.651 | −4.685 | −5.015 |
+| Charge through C_gs (fC) | −7.186 | −8.078 | −6.834 | −7.767 | −7.524 | −8.361 |
+| C_in at the start of the window (fF) | 6.563 | 6.706 | 6.466 | 6.480 | 6.668 | 7.078 |
+| C_in at the peak (fF) | 17.30 | 17.10 | 17.17 | 16.97 | 17.42 | 17.23 |
+| Peak of the estimate at (ns) | 4.021 | 4.026 | 4.026 | 4.026 | 4.021 | 4.021 |
+
+The charge through C_gs is 1.6 to 1.7 times the charge through C_gd. C_in grows by more than 10 fF during the decision, because the gate capacitance of the pair device rises as its channel forms, so it cannot be taken from one operating point.
+
+The held case, read in the same runs:
+
+| Corner | Held peak, bench (mV) | Held estimate (mV) | Estimate against bench | Through C_gd (mV) |
+|---|---|---|---|---|
+| tt_m40 | −87.61 | −87.57 | 0.0 % | −40.45 |
+| tt_85 | −108.7 | −109.4 | +0.6 % | −46.50 |
+| ss_m40 | −80.92 | −80.86 | −0.1 % | −37.91 |
+| ss_85 | −103.5 | −103.5 | 0.0 % | −44.24 |
+| ff_m40 | −94.09 | −94.11 | 0.0 % | −42.83 |
+| ff_85 | −109.7 | −115.1 | +4.9 % | −48.72 |
+
+The estimate leaves out leakage, which is strongest at ff_85. There the held node rose from `vref` at its release to 0.702898 V at the start of the window, 2.9 mV in under 1 ns. A drift at that rate over the 2 ns to the peak would account for the 5.4 mV by which the estimate exceeds the bench.
+
+The held copy confirmed the device quantities. In all 72 readings (two cases, two states, three capacitances, six corners) the quantities agreed with the small-signal reading within 0.35 %, against the script's limit of 2 %. At tt_m40 the readings were:
+
+| Case and state | cj + C_in by AC (fF) | from the quantities (fF) | C_gd by AC (fF) | from the quantities (fF) | C_gs by AC (fF) | from the quantities (fF) |
+|---|---|---|---|---|---|---|
+| armed, reset | 56.57 | 56.57 | 1.451 | 1.451 | 2.439 | 2.439 |
+| armed, evaluated | 67.22 | 67.22 | 8.035 | 8.054 | 7.780 | 7.761 |
+| held, reset | 56.61 | 56.61 | 1.402 | 1.402 | 2.062 | 2.062 |
+| held, evaluated | 64.95 | 64.95 | 7.205 | 7.212 | 5.932 | 5.925 |
+
+No held state had P below `TAIL`, so these readings did not exercise the exchange of `cgd` and `cgs`. In the transients P lay below `TAIL` only in the armed case at tt_m40, late in the evaluation and with both within a microvolt of ground, where neither moves. The exchange is covered by the tests.
+
+The two-state form of the armed case, against the step of `INP` from just before the edge to the end of the evaluation:
+
+| Corner | C_gd (fF) | dV_P (V) | C_gs (fF) | dV_TAIL (V) | cj + C_in (fF) | Two-state estimate (mV) | Through C_gd (mV) | Step of `INP` (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt_m40 | 4.743 | −1.200 | 5.109 | −0.8463 | 61.90 | −161.8 | −91.96 | −166.3 |
+| tt_85 | 4.781 | −1.200 | 5.080 | −1.011 | 61.85 | −175.8 | −92.73 | −186.0 |
+| ss_m40 | 4.680 | −1.200 | 5.043 | −0.8155 | 61.78 | −157.5 | −90.91 | −158.5 |
+| ss_85 | 4.719 | −1.200 | 4.963 | −0.9924 | 61.67 | −171.7 | −91.83 | −178.9 |
+| ff_m40 | 4.807 | −1.200 | 5.176 | −0.8771 | 62.02 | −166.2 | −93.02 | −174.3 |
+| ff_85 | 4.844 | −1.198 | 5.221 | −1.024 | 62.11 | −179.5 | −93.45 | −190.6 |
+
+The two-state estimate, printed as `two_state_mv` for the worst case, reads 0.7 % to 5.8 % under the step in the armed case. Against the step-by-step sum it puts more charge through C_gd and less through C_gs (at tt_m40, 5.69 fC and 4.32 fC to the end of the evaluation, against 4.48 fC and 7.19 fC to the peak), and the two errors largely cancel. In the held case the same form reads 33 % to 56 % over the step (−113.9 mV against −75.82 mV at tt_m40), so it is logged but not used as the check.
+
+## Noise figure against a known source, trrandom and hand calculations
+
+The `noise` bench (`doc/noise.md`) was compared with second means for its fit, its noise source, the input pair's share and the latch and reset shares. The second means are the decks `benches/checks/noise_known.sp`, `benches/checks/noise_random.sp` and `benches/checks/noise_shares.sp` with the post script `benches/checks/noise_check_post.py`, listed as `noise_known`, `noise_random` and `noise_shares` in `signoff/cross_checks.toml` and run by hand with `signoff sim`. The bench figures that they are compared with come from the run in `doc/noise.md` (`build/checks/noise/bench`).
+
+| Check | Second means | Corners | Result |
+|---|---|---|---|
+| probit fit | a held Gaussian input of 4 mV | tt -40 C, ff 85 C | 3.753 ± 0.306 mV, within one standard error |
+| `trnoise` | `trrandom` of the same density | all six | within 1.61 combined standard errors |
+| pair share | 4kTγ/gm over the integration time by hand | all six | between the hand values over `t_int` and over the decision delay |
+| latch share | charge kicks along a decision | tt -40 C, ss 85 C, ff 85 C | within one standard error |
+| reset share | the switches' own noise through a copy of the core | tt -40 C, ss 85 C, ff 85 C | 0.69 to 0.74 of the bench's kT/C share |
+
+`tests/test_noise_check_post.py` holds the tests of the post script.
+
+### Probit fit against a known Gaussian
+
+`noise_known.sp` runs the bench's 400 decisions with no noise source but a Gaussian of 4 mV on INP, several times the comparator's own noise. `trrandom` draws a new value a quarter period into each cycle and holds it for the whole decision, so each decision is the sign of the step plus the draw. The steps are 0, ±4 mV and ±8 mV, 80 decisions each, and the equalizing switches of the bench are in place. The draw comes 7 ps after the step and passes through 20 ps of RC, because a draw at the step's own breakpoint stopped the run at ff 85 C with "timestep too small". The deck also writes every draw, and the post script logs their spread. The post script (`known`) fits the decisions with the bench's own code and prints `known_fit_mv` and `known_error_mv`.
+
+The command below was run on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
+
+    signoff sim signoff/cross_checks.toml noise_known --schematic --corner tt_m40,ff_85 -j 2 --out build/checks/noise/known
+
+| Corner | Known sigma (mV) | Fit (mV) | Standard error (mV) | Fit less known, in standard errors | Spread of the 400 draws (mV) |
+|---|---|---|---|---|---|
+| tt -40 C | 4 | 3.753 | 0.306 | −0.81 | 3.952 |
+| ff 85 C | 4 | 3.753 | 0.306 | −0.81 | 3.952 |
+
+The fit recovers the known sigma within its standard error. Both corners give the same decisions, because `trrandom` repeats for the fixed seed and the comparator's offset and memory are far below 4 mV. A fit off by a factor of 2 would read 7.5 mV or 1.9 mV.
+
+### trnoise against trrandom
+
+`noise_random.sp` repeats the bench's bias run and `.noise`, then takes the bench's 400 decisions twice, first with `trnoise` of amplitude `NA` and 25 ps sample time in series with INP and then with `trrandom`, which holds a Gaussian value of sigma `NA` for each 25 ps. Held samples and samples joined by straight lines have the same density well below 40 GHz, so both runs must give the same sigma. `trrandom` draws 8.7 ps off the 25 ps grid of `trnoise`, clear of the deck's other breakpoints (`doc/noise.md`), and passes through 2.5 ps of RC for the reason given above. The RC leaves its density unchanged below 10 GHz, and its resistor is noiseless so that it does not add to the `.noise` run. The post script (`random`) fits both runs and prints their difference and combined standard error.
+
+The command below was run on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
+
+    signoff sim signoff/cross_checks.toml noise_random --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/noise/random
+
+| Corner | `trnoise` (mV) | `trrandom` (mV) | Difference (mV) | Combined standard error (mV) | Difference in standard errors |
+|---|---|---|---|---|---|
+| tt -40 C | 0.379 ± 0.032 | 0.352 ± 0.030 | +0.027 | 0.044 | +0.62 |
+| tt 85 C | 0.532 ± 0.045 | 0.510 ± 0.044 | +0.021 | 0.063 | +0.34 |
+| ss -40 C | 0.279 ± 0.026 | 0.294 ± 0.027 | −0.015 | 0.038 | −0.41 |
+| ss 85 C | 0.406 ± 0.038 | 0.498 ± 0.043 | −0.092 | 0.058 | −1.59 |
+| ff -40 C | 0.391 ± 0.033 | 0.334 ± 0.030 | +0.057 | 0.044 | +1.30 |
+| ff 85 C | 0.588 ± 0.049 | 0.484 ± 0.043 | +0.104 | 0.065 | +1.61 |
+
+The two agree within twice the combined standard error at every corner. Had `trnoise` taken its amplitude as anything but the RMS of its samples, for example as a density twice as large, its sigma would move by 41 %, 2.9 to 3.8 combined standard errors at each corner. The `trnoise` column and the bench's pair share are independent draws of the same experiment, and they differ by 0.2 to 1.6 combined standard errors.
+
+### Input pair against a hand calculation
+
+Each device of the pair contributes an input-referred density of 4kTγ/gm, so the pair's differential input sees `S = 8kTγ/gm`, and white noise of one-sided density `S` averaged over a time `t` has the sigma `sqrt(S / (2t))`. The numbers below are those of the bench run in `doc/noise.md`, made on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff) with
+
+    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/noise/bench
+
+gm is the gain of its `.noise` run, `t_int` runs from the clock edge to latch turn-on, and the decision delay is `delay_ps` of the decision bench at 10 mV (`doc/sizing.md`, settled sizes at every corner). The `.noise` density corresponds to γ = S·gm / 8kT.
+
+| Corner | T (K) | gm (µS) | γ of `.noise` | `t_int` (ps) | Delay (ps) | sqrt(S / 2t_int) (mV) | sqrt(S / 2·delay) (mV) | Fitted pair share (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 233.15 | 429.4 | 1.62 | 238.4 | 535 | 0.451 | 0.301 | 0.392 ± 0.032 |
+| tt 85 C | 358.15 | 425.0 | 1.89 | 203.8 | 463 | 0.656 | 0.435 | 0.542 ± 0.046 |
+| ss -40 C | 233.15 | 293.8 | 1.56 | 360.2 | 841 | 0.436 | 0.285 | 0.341 ± 0.029 |
+| ss 85 C | 358.15 | 332.3 | 1.87 | 268.1 | 616 | 0.644 | 0.425 | 0.478 ± 0.042 |
+| ff -40 C | 233.15 | 582.6 | 1.64 | 168.6 | 372 | 0.464 | 0.312 | 0.407 ± 0.034 |
+| ff 85 C | 358.15 | 526.9 | 1.89 | 157.9 | 369 | 0.670 | 0.438 | 0.634 ± 0.051 |
+
+As an example at tt -40 C, 8kT is 2.575e-20 J, and with γ = 1.62 and gm = 429.4 µS the density is 9.71e-17 V²/Hz against the 9.686e-17 V²/Hz of `.noise`. Over 238.4 ps this gives sqrt(9.686e-17 / 4.768e-10) = 0.451 mV. The kit's model gives γ of 1.56 to 1.89 at this bias, 2.3 to 2.8 times the long-channel 2/3. With γ = 2/3 the hand sigma over `t_int` would be 0.29 mV to 0.40 mV.
+
+At every corner the fitted share lies between the hand values over `t_int` and over the decision delay. The pair thus integrates its noise over an effective time between the latch's turn-on and the fall of the output, S / 2σ² of 176 ps to 588 ps. This is expected, because the pair's current keeps reaching P and Q through the first part of regeneration, while the decision is still open. Twice the fitted variance would move the share above this range at every corner, and half of it below the range at five of the six.
+
+### Latch and reset shares against a second means
+
+`noise_shares.sp` finds each share a second way and its post script (`shares`) prints `shares_latch_mv`, `shares_reset_mv` and `shares_reset_error_mv`.
+
+The latch share is found from charge kicks instead of injected noise. The deck repeats the bench's density of the NMOS and PMOS latch device at 31 instants, 50 ps apart from the rising edge. In a noise-free run it then kicks 5 aC across the NMOS device on OUTN (OUTN to P) and across the PMOS device on OUTN (VDD to OUTN), one kick a cycle at each of the 31 instants, and reads the split at the bench's reading instant. With `h(t)` the split per coulomb of a kick at `t`, a white current of one-sided density `S(t)` gives the split a variance of the integral of `S(t)·h(t)²/2`. Summed over both devices by the trapezoid rule on the 50 ps grid and doubled for the devices on OUTP, which the symmetric circuit makes equal, it is referred to the input through the gain of the same run.
+
+The reset share is found from the switches' own noise instead of kT/C. A copy of the core built from the sub-cells, with a supply of its own, has a `trnoise` source in series with each reset switch. Its density is `s_i / g²`, where `s_i` is the `.noise` current density of the switch's node in reset and `g` the node's conductance there, both at 1 MHz. The copy takes 64 decisions at zero input after a warm-up cycle, and the spread of its split at the reading instant, divided by the copy's own gain there, is the share.
+
+The command below was run on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
+
+    signoff sim signoff/cross_checks.toml noise_shares --schematic --corner tt_m40,ss_85,ff_85 -j 2 --out build/checks/noise/shares
+
+| Corner | Latch, bench (mV) | Latch, kicks (mV) | Difference in standard errors | Reset, kT/C (mV) | Reset, switch noise (mV) | Ratio |
+|---|---|---|---|---|---|---|
+| tt -40 C | 0.062 ± 0.008 | 0.070 | −0.95 | 0.083 | 0.059 ± 0.005 | 0.71 |
+| ss 85 C | 0.124 ± 0.016 | 0.137 | −0.81 | 0.143 | 0.106 ± 0.009 | 0.74 |
+| ff 85 C | 0.204 ± 0.026 | 0.193 | +0.42 | 0.173 | 0.119 ± 0.011 | 0.69 |
+
+The two latch shares agree within one standard error of the bench's share at all three corners. The largest kick term lies 450 ps after the edge at tt -40 C and ss 85 C and 250 ps after it at ff 85 C, between turn-on and the reading.
+
+The reset share from the switches' noise is 0.69 to 0.74 of the bench's kT/C share. The run shows one cause. The kit's model gives the on switch a current density of 0.76 to 0.80 of 4kTg, so its node holds 0.76 to 0.80 of kT/C, about 0.88 of the sigma. The rest was not measured separately. A source in series with the switch makes its noise current fall with g² rather than g while the switch opens, so the node keeps less than its equilibrium noise. The bench's kT/C share is therefore the larger of the two. With the smaller reset share the total would fall by at most 0.012 mV (at ff 85 C), against its standard error of 0.048 mV.
