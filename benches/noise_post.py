@@ -61,33 +61,7 @@ def read_rows(path: Path, fields: int):
 
 def read_setup(path: Path):
     """Lines 'name value' of the deck's small-signal results and settings."""
-    if not path.is_file():
-        raise FigureError(f"no file {path}")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise FigureError(f"{path}:{number}: {len(words)} fields, expected a name and a value")
-        name, text = words
-        if name not in SETUP:
-            raise FigureError(f"{path}:{number}: unknown name {name!r}")
-        if name in found:
-            raise FigureError(f"{path}:{number}: a second value for {name}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{path}:{number}: {name} is not finite")
-        if name in POSITIVE and not value > 0:
-            raise FigureError(f"{path}:{number}: {name} {text} is not positive")
-        found[name] = value
-    missing = [name for name in SETUP if name not in found]
-    if missing:
-        raise FigureError(f"{path} lacks {', '.join(missing)}")
-    return found
+    return post.read_named_values(path, SETUP, POSITIVE)
 
 
 def read_capacitances(path: Path):

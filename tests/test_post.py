@@ -377,3 +377,28 @@ def test_decision_command_on_a_synthetic_run(repository, tmp_path):
     assert float(figures["delay_ps"]) == pytest.approx(410, abs=0.5)
     assert float(figures["energy_fj"]) == pytest.approx(20e-15 * 1.44 * 1e15, rel=0.01, abs=0)
     assert float(figures["aperture_ps"]) == pytest.approx(237, abs=4)
+
+
+# named values
+
+def test_named_values_positive_only_where_asked(post, tmp_path):
+    path = tmp_path / "v.dat"
+    path.write_text("gain -2\nfrequency 1e8\n")
+    assert post.read_named_values(path, ("gain", "frequency"), positive=("frequency",)) == {
+        "gain": -2.0, "frequency": 1e8}
+    with pytest.raises(post.FigureError, match="gain -2 is not positive"):
+        post.read_named_values(path, ("gain", "frequency"), positive=("gain",))
+
+
+@pytest.mark.parametrize("text, message", [
+    ("gain 1\ngain 2\n", "a second value for gain"),
+    ("gain 1\nwidth 2\n", "unknown name 'width'"),
+    ("gain 1 2\n", "3 fields, expected a name and a value"),
+    ("gain inf\n", "gain is not finite"),
+    ("", "lacks gain"),
+])
+def test_named_values_garbled_fail(post, tmp_path, text, message):
+    path = tmp_path / "v.dat"
+    path.write_text(text)
+    with pytest.raises(post.FigureError, match=message):
+        post.read_named_values(path, ("gain",))

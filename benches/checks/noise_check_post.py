@@ -22,32 +22,8 @@ SWITCHES = ("p", "q", "o", "n")
 # reading
 
 def read_values(path: Path, names):
-    """Lines 'name value' holding exactly the names given, each a finite number."""
-    if not path.is_file():
-        raise FigureError(f"no file {path}")
-    found = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise FigureError(f"{path}:{number}: {len(words)} fields, expected a name and a value")
-        name, text = words
-        if name not in names:
-            raise FigureError(f"{path}:{number}: unknown name {name!r}")
-        if name in found:
-            raise FigureError(f"{path}:{number}: a second value for {name}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value) or not value > 0:
-            raise FigureError(f"{path}:{number}: {name} {text} is not a positive number")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FigureError(f"{path} lacks {', '.join(missing)}")
-    return found
+    """Lines 'name value' holding exactly the names given, each a positive number."""
+    return post.read_named_values(path, names, positive=names)
 
 
 def fit(folder: Path, stem: str, sigma):
