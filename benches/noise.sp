@@ -2,21 +2,24 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
-.param decisions=400 latchcycles=32
-.param sample=25p spot=100meg low=1meg grid=50p
+.param decisions=400 latchruns=32
+.param sample=25p spot=100meg low=1meg grid=50p lead=40p reach=1.5n
 .param gain=40u charge=5e-18
 * set by alterparam before each transient
-.param na=0 unit=0 latch=0 extra=0 kick=0
+.param na=0 latch=0 kp=0 kq=0 ko=0 kn=0
 .param en0=0 en1=0 en2=0 en3=0 en4=0 en5=0 en6=0 en7=0 en8=0 en9=0 en10=0 en11=0 en12=0 en13=0 en14=0 en15=0
 + en16=0 en17=0 en18=0 en19=0 en20=0 en21=0 en22=0 en23=0 en24=0 en25=0 en26=0 en27=0 en28=0 en29=0 en30=0
 .param ep0=0 ep1=0 ep2=0 ep3=0 ep4=0 ep5=0 ep6=0 ep7=0 ep8=0 ep9=0 ep10=0 ep11=0 ep12=0 ep13=0 ep14=0 ep15=0
 + ep16=0 ep17=0 ep18=0 ep19=0 ep20=0 ep21=0 ep22=0 ep23=0 ep24=0 ep25=0 ep26=0 ep27=0 ep28=0 ep29=0 ep30=0
 .csparam period={tgate}
 .csparam supply={vdd}
+.csparam trip={vref}
 .csparam count={decisions}
-.csparam latchcount={latchcycles}
+.csparam latchcount={latchruns}
 .csparam nt={sample}
 .csparam step={grid}
+.csparam clockedge={lead}
+.csparam readlimit={reach}
 .csparam spotfreq={spot}
 .csparam lowfreq={low}
 .csparam inputgain={gain}
@@ -29,27 +32,16 @@ vinn inn 0 {vref}
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* The clock has the edges of offset.sp's pulse source, written as a function of time because the pulse
-* source stopped long runs at its eighth falling edge. vhold lifts it to vdd for the small-signal runs.
-bclk clkb 0 v = {vdd} * max(0, min(1, min((time - tgate/2)/edge + 0.5,
-+ min((time - tgate*floor((time - edge)/tgate) - tgate/2)/edge + 0.5,
-+ (tgate - time + tgate*floor((time - edge)/tgate))/edge + 0.5))))
+* Every transient is one decision. It starts from the operating point in reset, with CLK low, and the clock
+* rises with the corner's edge, its middle at lead. vhold lifts the clock to vdd for the small-signal runs.
+bclk clkb 0 v = {vdd} * max(0, min(1, (time - lead)/edge + 0.5))
 vhold clk clkb dc 0
 
-* Input steps change a quarter period into each cycle, in the middle of reset. vstep repeats 0, +1, -1, +2
-* and -2 times unit from the second cycle on, and vextra adds extra in the third cycle alone. The breakpoints
-* of every source but trnoise lie off the 25 ps grid of the trnoise samples and off the time points that follow
-* each sample at 0.5, 1.5, 3.5, 7.5, 12.5, 17.5 and 22.5 ps, which is why vstep, vextra and vforce start 1.7 ps
-* late. Breakpoints at 0 ps and at 12.5 ps stopped runs at ff and ss with "timestep too small".
 vbase inbase 0 {vref}
-vextra inextra inbase dc 0 pulse(0 {extra} {2.25*tgate + 1.7p} 10p 10p {tgate - 10p} 1)
-vstep instep inextra dc 0 pwl(0 0 {tgate - 10p} 0 {tgate} {unit} {2*tgate - 10p} {unit} {2*tgate} {-unit}
-+ {3*tgate - 10p} {-unit} {3*tgate} {2*unit} {4*tgate - 10p} {2*unit} {4*tgate} {-2*unit} {5*tgate - 10p} {-2*unit}
-+ {5*tgate} 0) r=0 td={1.25*tgate + 1.7p}
-vnoise inp instep dc 0 ac 1 trnoise({na} {sample} 0 0)
+vnoise inp inbase dc 0 ac 1 trnoise({na} {sample} 0 0)
 
 * thermal noise of the latch devices, its density following the balanced decision
-bphase phase 0 v = time - tgate*floor(time/tgate) - tgate/2
+bphase phase 0 v = time - lead
 benvn envn 0 v = pwl(v(phase), 0,{en0}, 50p,{en1}, 100p,{en2}, 150p,{en3}, 200p,{en4}, 250p,{en5},
 + 300p,{en6}, 350p,{en7}, 400p,{en8}, 450p,{en9}, 500p,{en10}, 550p,{en11}, 600p,{en12}, 650p,{en13},
 + 700p,{en14}, 750p,{en15}, 800p,{en16}, 850p,{en17}, 900p,{en18}, 950p,{en19}, 1000p,{en20}, 1050p,{en21},
@@ -69,21 +61,12 @@ bnb outp xdut.q i = v(gnb)*v(envn)
 bpa vdd outn i = v(gpa)*v(envp)
 bpb vdd outp i = v(gpb)*v(envp)
 
-* charge kicks just after the reset switches open, one node a cycle from the fourth
-ikp 0 xdut.p dc 0 pulse(0 {kick} {3.5*tgate + edge/2 + 6.7p} 5p 5p 10p 1)
-ikq 0 xdut.q dc 0 pulse(0 {kick} {4.5*tgate + edge/2 + 6.7p} 5p 5p 10p 1)
-iko 0 outp dc 0 pulse(0 {kick} {5.5*tgate + edge/2 + 6.7p} 5p 5p 10p 1)
-ikn 0 outn dc 0 pulse(0 {kick} {6.5*tgate + edge/2 + 6.7p} 5p 5p 10p 1)
-
-* Bench-only switches pull P, Q, OUTP and OUTN to vdd through 100 ohm early in every reset, so that every
-* decision starts from the same state. At ss the reset switches alone leave the losing output below the other
-* at the next rising edge, and that memory of the last decision would be counted as noise.
-vforce force 0 dc 0 pwl(0 0 50p 0 60p 1 250p 1 260p 0 {tgate} 0) r=0 td={tgate + 1.7p}
-sfp xdut.p vdd force 0 equalize
-sfq xdut.q vdd force 0 equalize
-sfo outp vdd force 0 equalize
-sfn outn vdd force 0 equalize
-.model equalize sw vt=0.5 vh=0 ron=100 roff=1e15
+* A charge kick into one node just after the reset switches open. The pulse's corners lie off the 25 ps grid
+* of the trnoise samples, because breakpoints on that grid stopped runs with "timestep too small".
+ikp 0 xdut.p dc 0 pulse(0 {kp} {lead + edge/2 + 6.7p} 5p 5p 10p 1)
+ikq 0 xdut.q dc 0 pulse(0 {kq} {lead + edge/2 + 6.7p} 5p 5p 10p 1)
+iko 0 outp dc 0 pulse(0 {ko} {lead + edge/2 + 6.7p} 5p 5p 10p 1)
+ikn 0 outn dc 0 pulse(0 {kn} {lead + edge/2 + 6.7p} 5p 5p 10p 1)
 
 * holders for the small-signal runs, open (1e15 ohm) in every transient
 vhp hp 0 dc {vdd}
@@ -125,21 +108,25 @@ let s_n = 0
 let s_p = 0
 let j = 0
 let k = 0
+* A decision runs until 100 ps before the clock would fall, and a run that is read on the 5 ps grid runs until
+* 1.5 ns after the edge. Both end 3.3 ps off the 25 ps grid of the trnoise samples, because an end on the grid
+* stopped runs with "timestep too small".
+let tend = clockedge + period / 2 - 103.3p
+let tread = clockedge + readlimit - 3.3p
 
-* balanced decisions with the noise off: latch turn-on and the common levels through the third evaluation
-tran 5p 12n
-let edge3 = 2.5 * period
+* balanced decision with the noise off: latch turn-on and the common levels after the edge
+tran 5p $&tend 0 25p
 let ocm = (v(outp) + v(outn)) / 2
 let pcm = (v(xdut.p) + v(xdut.q)) / 2
 let level = 0.98 * supply
-meas tran ton when ocm=$&level fall=1 from=$&edge3
+meas tran ton when ocm=$&level fall=1 from=$&clockedge
 let const.t_on = ton
-let const.t_int = ton - edge3
+let const.t_int = ton - clockedge
 meas tran dl find pcm at=$&const.t_on
 let const.drain = dl
 let const.j = 0
 while const.j < 31
-  let at = edge3 + const.j * step
+  let at = clockedge + const.j * step
   meas tran pj find pcm at=$&at
   meas tran oj find ocm at=$&at
   let const.pg[$&const.j] = pj
@@ -176,6 +163,8 @@ echo "amplitude $&const.amplitude" >> noise_density.dat
 echo "sigma $&const.sigma" >> noise_density.dat
 echo "gain $&inputgain" >> noise_density.dat
 echo "charge $&kickcharge" >> noise_density.dat
+echo "edge $&clockedge" >> noise_density.dat
+echo "end $&tread" >> noise_density.dat
 destroy all
 
 * latch density at each grid point of the balanced decision: the OUTN holder takes the noise of both latch
@@ -229,52 +218,82 @@ foreach node vhp vhq vho vhn
   destroy all
 end
 
-* referral with the noise off: cycles at zero input, the third at +gain, then a kick into P, Q, OUTP and
-* OUTN, one a cycle, and a last cycle at zero input
+* referral with the noise off: the split v(outp) - v(outn) on a 5 ps grid in a decision at zero input, one
+* at +gain, and one with a kick into each of P, Q, OUTP and OUTN
 let kickamp = kickcharge / kickwidth
-save v(clk) v(outp) v(outn)
-alterparam extra = $&inputgain
-alterparam kick = $&kickamp
+let gainlevel = trip + inputgain
+save v(outp) v(outn)
 reset
-let stop = 8 * period
-tran 5p $&stop
-linearize v(clk) v(outp) v(outn)
-wrdata noise_gain_wave.dat v(clk) v(outp) v(outn)
+echo "* run split at each 5 ps from 0" > noise_referral.dat
+tran 5p $&tread 0 25p
+linearize v(outp) v(outn)
+let split = v(outp) - v(outn)
+echo zero $&split >> noise_referral.dat
 destroy all
+alter vbase dc = $&gainlevel
+tran 5p $&tread 0 25p
+linearize v(outp) v(outn)
+let split = v(outp) - v(outn)
+echo gain $&split >> noise_referral.dat
+destroy all
+alter vbase dc = $&trip
+foreach node kp kq ko kn
+  alterparam $node = $&kickamp
+  reset
+  tran 5p $&tread 0 25p
+  linearize v(outp) v(outn)
+  let split = v(outp) - v(outn)
+  echo $node $&split >> noise_referral.dat
+  destroy all
+  alterparam $node = 0
+end
 
 * latch noise alone, at zero input
-alterparam extra = 0
-alterparam kick = 0
 alterparam latch = 1
 reset
-let stop = (latchcount + 1) * period
-tran 5p $&stop
-linearize v(clk) v(outp) v(outn)
-wrdata noise_latch_wave.dat v(clk) v(outp) v(outn)
-destroy all
+echo "* run split at each 5 ps from 0" > noise_latch_splits.dat
+let const.k = 0
+while const.k < latchcount
+  tran 5p $&tread 0 25p
+  linearize v(outp) v(outn)
+  let split = v(outp) - v(outn)
+  echo $&const.k $&split >> noise_latch_splits.dat
+  destroy all
+  let const.k = const.k + 1
+end
 
-* the pair's noise on INP: a warm-up cycle, then decisions at 0, +1, -1, +2 and -2 times sigma in turn
+* The pair's noise on INP, in decisions at 0, +1, -1, +2 and -2 times sigma in turn. A decision ends when one
+* output falls below 0.2 V, where the latch has regenerated, or else at the end of the run. It is high when
+* OUTN lies below OUTP at the end.
 alterparam latch = 0
 alterparam na = $&const.amplitude
-alterparam unit = $&const.sigma
 reset
-let stop = (count + 1) * period
-tran 5p $&stop
-linearize v(outp) v(outn)
 echo "* decision step input v(outp) v(outn)" > noise_decisions.dat
 let const.k = 0
 while const.k < count
-  let at = (const.k + 2) * period - 100p
-  let index = floor(at / 5p + 0.5)
-  let vp = v(outp)[$&index]
-  let vn = v(outn)[$&index]
   let m = const.k - 5 * floor(const.k / 5)
   let x = const.mults[$&m] * const.sigma
+  let level = trip + x
+  alter vbase dc = $&level
+  stop when v(outp) < 0.2
+  stop when v(outn) < 0.2
+  tran 25p $&tend
+  * A condition met at the last time point of the run before leaves a pause pending, which stops this run at
+  * its operating point; the run is then taken again.
+  if length(time) < 3
+    destroy all
+    tran 25p $&tend
+  end
+  delete all
+  let last = length(time) - 1
+  let vp = v(outp)[$&last]
+  let vn = v(outn)[$&last]
   echo "$&const.k $&m $&x $&vp $&vn" >> noise_decisions.dat
   let const.decided[$&m] = const.decided[$&m] + 1
   if vn < vp
     let const.highs[$&m] = const.highs[$&m] + 1
   end
+  destroy all
   let const.k = const.k + 1
 end
 echo "* step input decisions high" > noise_counts.dat

@@ -1,4 +1,3 @@
-import bisect
 import math
 import os
 import sys
@@ -17,23 +16,20 @@ MOST_UNDECIDED = 4
 PRINTED = 1e-5  # ngspice's echo keeps six digits
 MOST_ITERATIONS = 50
 CONVERGED = 1e-9  # change of the fitted parameters, relative, at which the fit stops
-REFERRAL_CYCLES = 8
-BASE_CYCLES = (1, 7)  # at zero input
-GAIN_CYCLE = 2
-KICKED = {"p": 3, "q": 4, "outp": 5, "outn": 6}
-LATCH_CYCLES = 32  # after a warm-up cycle
+KICKED = {"p": "kp", "q": "kq", "outp": "ko", "outn": "kn"}  # the referral run of each kicked node
+REFERRAL_RUNS = ("zero", "gain") + tuple(KICKED.values())
+LATCH_RUNS = 32
 READ_GAIN = 100  # the split is read where the input's gain to it first reaches this
 GRID = 5e-12
-READ_BEFORE_FALL = 100e-12
 LINEAR_SPLIT = 0.2  # V of split at the reading, beyond which the latch is no longer linear
 LEAST_SPREAD = 1e-6  # V of spread in the split, under which the noise sources count as off
 NODES = ("p", "q", "outp", "outn")
 HOLDERS = ("vhp", "vhq", "vho", "vhn")
 BOLTZMANN = 1.380649e-23
 SETUP = ("frequency", "density", "low_frequency", "low_density", "gm", "drain", "t_int", "amplitude", "sigma",
-         "gain", "charge")
+         "gain", "charge", "edge", "end")
 POSITIVE = ("frequency", "density", "low_frequency", "low_density", "gm", "t_int", "amplitude", "sigma", "gain",
-            "charge")
+            "charge", "edge", "end")
 
 
 # reading
@@ -222,71 +218,75 @@ def probit(inputs, numbers, highs):
 
 # latch and reset shares
 
-def cycles(times, clock, vdd, expected):
-    """Rising edges of the clock through half supply and the reading before each following fall."""
-    rising = post.crossings(times, clock, vdd / 2, rising=True)
-    falling = post.crossings(times, clock, vdd / 2, rising=False)
-    if len(rising) != expected:
-        raise FigureError(f"the clock rose {len(rising)} times, expected {expected}")
-    readings = []
-    for edge in rising:
-        later = [t for t in falling if t > edge]
-        readings.append(later[0] - READ_BEFORE_FALL if later else None)
-    return rising, readings
+def read_splits(path: Path, names, end):
+    """Rows 'run v0 v1 ...': the split v(outp) - v(outn) of each named run on the 5 ps grid from 0 to end."""
+    if not path.is_file():
+        raise FigureError(f"no file {path}")
+    points = math.floor(end / GRID + 1e-6) + 1
+    rows = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        name = words[0]
+        if name not in names:
+            raise FigureError(f"{path}:{number}: unknown run {name!r}")
+        if name in rows:
+            raise FigureError(f"{path}:{number}: a second row for run {name}")
+        if len(words) - 1 != points:
+            raise FigureError(f"{path}:{number}: run {name} holds {len(words) - 1} points, expected {points}")
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number in run {name}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise FigureError(f"{path}:{number}: a value of run {name} is not finite")
+        rows[name] = values
+    missing = [name for name in names if name not in rows]
+    if missing:
+        raise FigureError(f"{path} lacks the runs {', '.join(missing)}")
+    return rows
 
 
-def split(times, outp, outn, at):
-    """v(outp) - v(outn) at a time, interpolated."""
-    if not times[0] <= at <= times[-1]:
-        raise FigureError(f"no data at {at:.4g} s (data from {times[0]:.4g} to {times[-1]:.4g} s)")
-    i = max(1, bisect.bisect_left(times, at))
-    share = (at - times[i - 1]) / (times[i] - times[i - 1])
-    before = outp[i - 1] - outn[i - 1]
-    return before + (outp[i] - outn[i] - before) * share
+def grid_index(at):
+    index = round(at / GRID)
+    if abs(index * GRID - at) > 1e-3 * GRID:
+        raise FigureError(f"{at:.4g} s is off the {GRID * 1e12:g} ps grid")
+    return index
 
 
-def referral(times, clock, outp, outn, vdd, setup):
-    """The phase after the clock edge at which the split is read, the input's gain there and the
-    split per coulomb kicked into each node."""
-    edges, readings = cycles(times, clock, vdd, REFERRAL_CYCLES)
-
-    def gain_at(phase):
-        bases = [split(times, outp, outn, edges[cycle] + phase) for cycle in BASE_CYCLES]
-        base = sum(bases) / len(bases)
-        return (split(times, outp, outn, edges[GAIN_CYCLE] + phase) - base) / setup["gain"], bases
-
-    if readings[GAIN_CYCLE] is None:
-        raise FigureError(f"referral cycle {GAIN_CYCLE} has no reading")
-    limit = readings[GAIN_CYCLE] - edges[GAIN_CYCLE]
-    steps = int(limit / GRID)
-    for index in range(steps + 1):
-        phase = index * GRID
-        gain, bases = gain_at(phase)
+def referral(rows, setup):
+    """The phase after the clock edge at which the split is read, its grid index, the input's gain there,
+    the zero-input split and the split per coulomb kicked into each node."""
+    start = grid_index(setup["edge"])
+    zero, stepped = rows["zero"], rows["gain"]
+    if start >= len(zero):
+        raise FigureError(f"the runs end before the clock edge at {setup['edge']:.4g} s")
+    for index in range(start, len(zero)):
+        gain = (stepped[index] - zero[index]) / setup["gain"]
         if gain >= READ_GAIN:
             break
     else:
-        raise FigureError(f"the input's gain to the split did not reach {READ_GAIN} before the reading "
-                          f"({gain:g} at {phase * 1e12:.0f} ps)")
-    for cycle in BASE_CYCLES + (GAIN_CYCLE,) + tuple(KICKED.values()):
-        value = split(times, outp, outn, edges[cycle] + phase)
+        raise FigureError(f"the input's gain to the split did not reach {READ_GAIN} before the end of the run "
+                          f"({gain:g} at {(index - start) * GRID * 1e12:.0f} ps)")
+    phase = (index - start) * GRID
+    for run in REFERRAL_RUNS:
+        value = rows[run][index]
         if abs(value) > LINEAR_SPLIT:
-            raise FigureError(f"referral cycle {cycle} split {value * 1e3:g} mV at {phase * 1e12:.0f} ps, "
+            raise FigureError(f"referral run {run} split {value * 1e3:g} mV at {phase * 1e12:.0f} ps, "
                               f"past the {LINEAR_SPLIT * 1e3:g} mV of the linear range")
-    base = sum(bases) / len(bases)
-    kicks = {node: (split(times, outp, outn, edges[cycle] + phase) - base) / setup["charge"]
-             for node, cycle in KICKED.items()}
-    return phase, gain, bases, kicks
+    kicks = {node: (rows[run][index] - zero[index]) / setup["charge"] for node, run in KICKED.items()}
+    return phase, index, gain, zero[index], kicks
 
 
-def latch_share(times, clock, outp, outn, vdd, phase, gain):
-    """Input-referred sigma of the latch noise from the spread of the split at the reading phase,
-    and its standard error."""
-    edges, _ = cycles(times, clock, vdd, LATCH_CYCLES + 1)
+def latch_share(rows, index, phase, gain):
+    """Input-referred sigma of the latch noise from the spread of the split at the reading, and its
+    standard error."""
     values = []
-    for cycle in range(1, LATCH_CYCLES + 1):
-        value = split(times, outp, outn, edges[cycle] + phase)
+    for run in range(LATCH_RUNS):
+        value = rows[str(run)][index]
         if abs(value) > LINEAR_SPLIT:
-            raise FigureError(f"latch cycle {cycle} split {value * 1e3:g} mV at {phase * 1e12:.0f} ps, "
+            raise FigureError(f"latch run {run} split {value * 1e3:g} mV at {phase * 1e12:.0f} ps, "
                               f"past the {LINEAR_SPLIT * 1e3:g} mV of the linear range")
         values.append(value)
     mean = sum(values) / len(values)
@@ -324,10 +324,10 @@ def figures(folder: Path, vdd, kelvin):
     inputs, numbers, highs, undecided = tally(decisions, counts, setup["sigma"])
     mu, pair, pair_error, iterations = probit(inputs, numbers, highs)
 
-    times, (clock, outp, outn) = post.read_waves(folder / "noise_gain_wave.dat", 3)
-    phase, gain, bases, kicks = referral(times, clock, outp, outn, vdd, setup)
-    times, (clock, outp, outn) = post.read_waves(folder / "noise_latch_wave.dat", 3)
-    latch, latch_error, latch_mean = latch_share(times, clock, outp, outn, vdd, phase, gain)
+    referrals = read_splits(folder / "noise_referral.dat", REFERRAL_RUNS, setup["end"])
+    phase, index, gain, base, kicks = referral(referrals, setup)
+    latches = read_splits(folder / "noise_latch_splits.dat", [str(run) for run in range(LATCH_RUNS)], setup["end"])
+    latch, latch_error, latch_mean = latch_share(latches, index, phase, gain)
     capacitances = read_capacitances(folder / "noise_caps.dat")
     reset = reset_share(capacitances, kicks, gain, kelvin)
 
@@ -342,7 +342,7 @@ def figures(folder: Path, vdd, kelvin):
         f"fit: mu {mu * 1e3:+.4f} mV, sigma {pair * 1e3:.4f} mV +- {pair_error * 1e3:.4f} mV, {iterations} iterations, "
         f"{undecided} decisions under {UNDECIDED * 1e3:g} mV apart",
         f"read {phase * 1e12:.0f} ps after the clock edge, input gain {gain:.1f}, "
-        f"zero-input splits {bases[0] * 1e3:.4f} and {bases[1] * 1e3:.4f} mV",
+        f"zero-input split {base * 1e3:.4f} mV",
         "kicks " + ", ".join(f"{node} {kicks[node] * 1e-15:.4g} mV/fC" for node in NODES),
         "capacitances " + ", ".join(f"{node} {capacitances[i][i] * 1e15:.3f} fF" for i, node in enumerate(NODES)),
         f"latch run: mean split {latch_mean * 1e3:+.3f} mV at the reading, sigma {latch * 1e3:.4f} mV",

@@ -233,7 +233,7 @@ def test_known_fit_follows_the_decisions(check, tmp_path, ratio):
     (lambda f: (f / "noise_known.dat").write_text(""), "lacks sigma"),
     (lambda f: (f / "noise_known.dat").write_text("sigma -0.004\n"), "sigma -0.004 is not positive"),
     (lambda f: write_draws(f, DRAWS[:399]), "the draws hold 399 rows, expected 400"),
-    (lambda f: write_draws(f, [1e-3] * 400), "so trrandom did not vary"),
+    (lambda f: write_draws(f, [1e-3] * 400), "so the draws did not vary"),
     (lambda f: (f / "noise_known_draws.dat").unlink(), "no file"),
     (lambda f: (f / "noise_decisions.dat").write_text(""), "hold 0 rows"),
     (lambda f: write_decisions(f, "noise", [80] * 5, KNOWN), "every decision read high"),

@@ -15,9 +15,10 @@ def noise(repository):
 
 
 VDD = 1.2
-PERIOD = 4e-9
-EDGE = 62.5e-12
+EDGE_AT = 40e-12  # the middle of the clock edge in every run
+END = 1.5367e-9  # the end of the runs read on the grid, 3.3 ps off the trnoise grid
 STEP = 5e-12
+POINTS = 308
 SIGMA = 0.45e-3  # expected sigma written by the deck
 KELVIN = 233.15
 CHARGE = 5e-18
@@ -41,6 +42,7 @@ def normal(z):
 SETUP = {
     "frequency": 1e8, "density": 9.7e-17, "low_frequency": 1e6, "low_density": 1.05e-16, "gm": 4.3e-4,
     "drain": 0.51, "t_int": 2.4e-10, "amplitude": 1.39e-3, "sigma": SIGMA, "gain": GAIN_STEP, "charge": CHARGE,
+    "edge": EDGE_AT, "end": END,
 }
 
 
@@ -78,48 +80,19 @@ def write_counts(folder, highs, per_step=80, sigma=SIGMA):
     (folder / "noise_counts.dat").write_text(text)
 
 
-def clock_at(t):
-    phase = t % PERIOD
-    if phase < PERIOD / 2 - EDGE / 2:
-        level = 0.0
-    elif phase < PERIOD / 2 + EDGE / 2:
-        level = (phase - PERIOD / 2 + EDGE / 2) / EDGE
-    elif phase < PERIOD - EDGE / 2:
-        level = 1.0
-    else:
-        level = (PERIOD + EDGE / 2 - phase) / EDGE
-    if t < EDGE / 2:
-        level = 0.0
-    return VDD * level
-
-
 def growth(phase):
     return math.exp((phase - ONSET) / RISE) if phase > 0 else 0.0
 
 
-def wave(cycles, amplitudes):
-    """Clock and outputs over whole cycles; in cycle c the split is amplitudes[c] * growth(phase) during
-    evaluation and zero in reset."""
-    count = int(round(cycles * PERIOD / STEP))
-    times, clock, outp, outn = [], [], [], []
-    for i in range(count + 1):
-        t = i * STEP
-        cycle = min(int(t // PERIOD), cycles - 1)
-        phase = t - cycle * PERIOD - PERIOD / 2
-        value = amplitudes[cycle] * growth(phase) if 0 <= phase < PERIOD / 2 else 0.0
-        times.append(t)
-        clock.append(clock_at(t))
-        outp.append(VDD / 2 + value / 2)
-        outn.append(VDD / 2 - value / 2)
-    return times, clock, outp, outn
+def split_row(amplitude):
+    """The split of one run on the 5 ps grid: amplitude * growth(phase) after the clock edge."""
+    return [amplitude * growth(i * STEP - EDGE_AT) for i in range(POINTS)]
 
 
-def write_wave(path, columns):
-    times = columns[0]
-    lines = []
-    for i, t in enumerate(times):
-        lines.append(" ".join(f"{t:.12e} {series[i]:.12e}" for series in columns[1:]))
-    path.write_text("\n".join(lines) + "\n")
+def write_splits(path, rows):
+    text = "* run split at each 5 ps from 0\n"
+    text += "".join(f"{name} " + " ".join(f"{v:.12e}" for v in row) + "\n" for name, row in rows.items())
+    path.write_text(text)
 
 
 READ_PHASE = ONSET + RISE * math.log(100)  # where the synthetic gain reaches 100
@@ -129,25 +102,29 @@ def read_phase():
     return math.ceil(READ_PHASE / STEP - 1e-9) * STEP
 
 
+def read_index():
+    return round((EDGE_AT + read_phase()) / STEP)
+
+
 KICK_SPLITS = {"p": -2.0e-3, "q": 2.0e-3, "outp": 3.0e-3, "outn": -3.0e-3}  # splits at the reading
+KICK_RUNS = {"p": "kp", "q": "kq", "outp": "ko", "outn": "kn"}
 
 
-def referral_amplitudes(kicks=KICK_SPLITS, bases=(0.0, 0.0)):
+def referral_rows(kicks=KICK_SPLITS, base=0.0, gain_amplitude=None):
     g = growth(read_phase())
-    amplitudes = [0.0] * 8
-    amplitudes[1], amplitudes[7] = bases
-    amplitudes[2] = GAIN_STEP + (bases[0] + bases[1]) / 2
-    for node, cycle in (("p", 3), ("q", 4), ("outp", 5), ("outn", 6)):
-        amplitudes[cycle] = (kicks[node] + (bases[0] + bases[1]) / 2 * g) / g
-    return amplitudes
+    rows = {"zero": split_row(base), "gain": split_row(GAIN_STEP + base if gain_amplitude is None
+                                                       else gain_amplitude)}
+    for node, run in KICK_RUNS.items():
+        rows[run] = split_row((kicks[node] + base * g) / g)
+    return rows
 
 
 LATCH_SPLITS = [(-1) ** c * 4e-3 * (1 + 0.5 * (c % 3)) for c in range(32)]  # at the reading
 
 
-def latch_amplitudes(splits=LATCH_SPLITS):
+def latch_rows(splits=LATCH_SPLITS):
     g = growth(read_phase())
-    return [0.0] + [value / g for value in splits]
+    return {str(run): split_row(value / g) for run, value in enumerate(splits)}
 
 
 CAPACITANCES = [
@@ -171,8 +148,8 @@ def run_folder(folder, highs=PAIR_HIGHS):
     write_setup(folder)
     write_decisions(folder, decision_rows(highs))
     write_counts(folder, highs)
-    write_wave(folder / "noise_gain_wave.dat", wave(8, referral_amplitudes()))
-    write_wave(folder / "noise_latch_wave.dat", wave(33, latch_amplitudes()))
+    write_splits(folder / "noise_referral.dat", referral_rows())
+    write_splits(folder / "noise_latch_splits.dat", latch_rows())
     write_caps(folder)
     return folder
 
@@ -478,60 +455,97 @@ def test_all_inputs_at_zero_fail(noise):
 # referral, latch and reset shares
 
 def test_referral_reads_where_the_gain_first_reaches_100(noise):
-    times, clock, outp, outn = wave(8, referral_amplitudes())
-    phase, gain, bases, kicks = noise.referral(times, clock, outp, outn, VDD, SETUP)
+    phase, index, gain, base, kicks = noise.referral(referral_rows(), SETUP)
     assert phase == close(read_phase(), rel=1e-6)
+    assert index == read_index()
     assert gain == close(growth(read_phase()), rel=1e-6)
     assert gain >= 100 > growth(read_phase() - STEP)
+    assert base == 0
     for node, value in KICK_SPLITS.items():
         assert kicks[node] == close(value / CHARGE, rel=1e-6)
 
 
-@pytest.mark.parametrize("bases", [(1e-6, 3e-6), (3e-6, 1e-6)])
-def test_referral_takes_the_mean_of_both_zero_input_cycles(noise, bases):
-    times, clock, outp, outn = wave(8, referral_amplitudes(bases=bases))
-    phase, gain, found, kicks = noise.referral(times, clock, outp, outn, VDD, SETUP)
+@pytest.mark.parametrize("base", [1e-6, -3e-6])
+def test_referral_subtracts_the_zero_input_split(noise, base):
+    phase, _, gain, found, kicks = noise.referral(referral_rows(base=base), SETUP)
     assert gain == close(growth(phase), rel=1e-6)
-    assert sorted(found) == [close(b * growth(phase), rel=1e-6) for b in sorted(bases)]
+    assert found == close(base * growth(phase), rel=1e-6)
     assert kicks["p"] == close(KICK_SPLITS["p"] / CHARGE, rel=1e-6)
 
 
+def last_phase():
+    return (POINTS - 1) * STEP - EDGE_AT
+
+
 def test_gain_that_never_reaches_100_fails(noise):
-    amplitudes = referral_amplitudes()
-    amplitudes[2] = GAIN_STEP * 99 / growth(PERIOD / 2 - 100e-12)
-    times, clock, outp, outn = wave(8, amplitudes)
-    with pytest.raises(noise.FigureError, match="did not reach 100 before the reading"):
-        noise.referral(times, clock, outp, outn, VDD, SETUP)
+    rows = referral_rows(gain_amplitude=GAIN_STEP * 99 / growth(last_phase()))
+    with pytest.raises(noise.FigureError, match="did not reach 100 before the end of the run"):
+        noise.referral(rows, SETUP)
 
 
-def test_gain_that_just_reaches_100_at_the_reading_passes(noise):
-    amplitudes = referral_amplitudes(kicks={node: 0.0 for node in KICK_SPLITS})
-    amplitudes[2] = GAIN_STEP * 100 / growth(PERIOD / 2 - 100e-12)
-    times, clock, outp, outn = wave(8, amplitudes)
-    phase = noise.referral(times, clock, outp, outn, VDD, SETUP)[0]
-    assert phase == close(PERIOD / 2 - 100e-12, rel=1e-6)
+def test_gain_that_just_reaches_100_at_the_last_point_passes(noise):
+    rows = referral_rows(kicks={node: 0.0 for node in KICK_SPLITS},
+                         gain_amplitude=GAIN_STEP * 100.0001 / growth(last_phase()))
+    phase = noise.referral(rows, SETUP)[0]
+    assert phase == close(last_phase(), rel=1e-6)
 
 
 @pytest.mark.parametrize("split, passes", [(0.1998, True), (0.2002, False)])
 def test_kick_split_past_the_linear_range_fails(noise, split, passes):
-    times, clock, outp, outn = wave(8, referral_amplitudes(kicks=dict(KICK_SPLITS, outp=split)))
+    rows = referral_rows(kicks=dict(KICK_SPLITS, outp=split))
     if passes:
-        assert noise.referral(times, clock, outp, outn, VDD, SETUP)[3]["outp"] == close(split / CHARGE, rel=1e-6)
+        assert noise.referral(rows, SETUP)[4]["outp"] == close(split / CHARGE, rel=1e-6)
     else:
-        with pytest.raises(noise.FigureError, match="referral cycle 5 split 200.2 mV"):
-            noise.referral(times, clock, outp, outn, VDD, SETUP)
+        with pytest.raises(noise.FigureError, match="referral run ko split 200.2 mV"):
+            noise.referral(rows, SETUP)
 
 
-def test_referral_needs_eight_cycles(noise):
-    times, clock, outp, outn = wave(7, referral_amplitudes()[:7])
-    with pytest.raises(noise.FigureError, match="the clock rose 7 times, expected 8"):
-        noise.referral(times, clock, outp, outn, VDD, SETUP)
+def test_edge_off_the_grid_fails(noise):
+    with pytest.raises(noise.FigureError, match="off the 5 ps grid"):
+        noise.referral(referral_rows(), dict(SETUP, edge=EDGE_AT + 1e-12))
+
+
+def test_splits_are_read_by_run(noise, tmp_path):
+    write_splits(tmp_path / "splits.dat", referral_rows())
+    rows = noise.read_splits(tmp_path / "splits.dat", noise.REFERRAL_RUNS, END)
+    assert list(rows) == ["zero", "gain", "kp", "kq", "ko", "kn"]
+    assert rows["gain"][read_index()] == close(GAIN_STEP * growth(read_phase()), rel=1e-9)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda rows: rows.pop("kn"), "lacks the runs kn"),
+    (lambda rows: rows.update(kx=rows["kp"]), "unknown run 'kx'"),
+    (lambda rows: rows.update(gain=rows["gain"][:-1]), "run gain holds 307 points, expected 308"),
+    (lambda rows: rows.update(zero=rows["zero"] + [0.0]), "run zero holds 309 points, expected 308"),
+])
+def test_bad_split_rows_fail(noise, tmp_path, damage, message):
+    rows = referral_rows()
+    damage(rows)
+    write_splits(tmp_path / "splits.dat", rows)
+    with pytest.raises(noise.FigureError, match=message):
+        noise.read_splits(tmp_path / "splits.dat", noise.REFERRAL_RUNS, END)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("zero 1 x\n", "not a number in run zero"),
+    ("zero 1 nan\n", "a value of run zero is not finite"),
+    ("zero 1 2\nzero 1 2\n", "a second row for run zero"),
+])
+def test_garbled_split_rows_fail(noise, tmp_path, text, message):
+    path = tmp_path / "splits.dat"
+    path.write_text(text)
+    with pytest.raises(noise.FigureError, match=message):
+        noise.read_splits(path, ("zero",), STEP)
+
+
+def test_missing_split_file_fails(noise, tmp_path):
+    with pytest.raises(noise.FigureError, match="no file"):
+        noise.read_splits(tmp_path / "absent.dat", ("zero",), END)
 
 
 def test_latch_share_is_the_spread_over_the_gain(noise):
-    times, clock, outp, outn = wave(33, latch_amplitudes())
     g = growth(read_phase())
-    sigma, error, mean = noise.latch_share(times, clock, outp, outn, VDD, read_phase(), g)
+    sigma, error, mean = noise.latch_share(latch_rows(), read_index(), read_phase(), g)
     assert sigma == close(expected_latch(), rel=1e-6)
     assert error == close(sigma / math.sqrt(2 * 31), rel=1e-9)
     assert mean == close(sum(LATCH_SPLITS) / 32, rel=1e-6)
@@ -540,8 +554,7 @@ def test_latch_share_is_the_spread_over_the_gain(noise):
 @pytest.mark.parametrize("spread, passes", [(1.05e-6, True), (0.95e-6, False)])
 def test_latch_run_without_noise_fails(noise, spread, passes):
     splits = [1e-3 + spread * (-1) ** c for c in range(32)]
-    times, clock, outp, outn = wave(33, latch_amplitudes(splits))
-    arguments = (times, clock, outp, outn, VDD, read_phase(), growth(read_phase()))
+    arguments = (latch_rows(splits), read_index(), read_phase(), growth(read_phase()))
     if passes:
         assert noise.latch_share(*arguments)[0] > 0
     else:
@@ -553,18 +566,20 @@ def test_latch_run_without_noise_fails(noise, spread, passes):
 def test_latch_split_past_the_linear_range_fails(noise, split, passes):
     splits = list(LATCH_SPLITS)
     splits[5] = split
-    times, clock, outp, outn = wave(33, latch_amplitudes(splits))
+    arguments = (latch_rows(splits), read_index(), read_phase(), growth(read_phase()))
     if passes:
-        noise.latch_share(times, clock, outp, outn, VDD, read_phase(), growth(read_phase()))
+        noise.latch_share(*arguments)
     else:
-        with pytest.raises(noise.FigureError, match="latch cycle 6 split -200.2 mV"):
-            noise.latch_share(times, clock, outp, outn, VDD, read_phase(), growth(read_phase()))
+        with pytest.raises(noise.FigureError, match="latch run 5 split -200.2 mV"):
+            noise.latch_share(*arguments)
 
 
-def test_latch_run_needs_33_cycles(noise):
-    times, clock, outp, outn = wave(32, latch_amplitudes()[:32])
-    with pytest.raises(noise.FigureError, match="the clock rose 32 times, expected 33"):
-        noise.latch_share(times, clock, outp, outn, VDD, read_phase(), 100.0)
+def test_latch_runs_must_number_32(noise, tmp_path):
+    rows = latch_rows()
+    rows.pop("31")
+    write_splits(tmp_path / "latch.dat", rows)
+    with pytest.raises(noise.FigureError, match="lacks the runs 31"):
+        noise.read_splits(tmp_path / "latch.dat", [str(run) for run in range(32)], END)
 
 
 def test_reset_share_is_kt_over_c_through_the_kicks(noise):
@@ -640,9 +655,9 @@ def test_script_prints_the_total_and_each_share(repository, noise, tmp_path):
      "every decision read high, at every step"),
     (lambda f: (write_decisions(f, decision_rows((40, 80, 0, 80, 0))), write_counts(f, (40, 80, 0, 80, 0))),
      "lost its information|did not converge"),
-    (lambda f: (f / "noise_latch_wave.dat").unlink(), "no file"),
+    (lambda f: (f / "noise_latch_splits.dat").unlink(), "no file"),
     (lambda f: (f / "noise_caps.dat").unlink(), "no file"),
-    (lambda f: (f / "noise_gain_wave.dat").write_text("0 1 0 2 0 3\n"), "holds 1 time points"),
+    (lambda f: (f / "noise_referral.dat").write_text("zero 1 2\n"), "run zero holds 2 points, expected 308"),
     (lambda f: write_setup(f, amplitude=None), "lacks amplitude"),
 ])
 def test_script_fails_without_a_figure(repository, tmp_path, damage, message):

@@ -1,3 +1,4 @@
+import bisect
 import math
 import sys
 from pathlib import Path
@@ -17,6 +18,7 @@ FIRST_KICK = 4  # the NMOS path in this cycle and every second after it, the PMO
 GRID_POINTS = 31
 RESET_CYCLES = 64  # after a warm-up cycle
 SWITCHES = ("p", "q", "o", "n")
+READ_BEFORE_FALL = 100e-12
 
 
 # reading
@@ -43,10 +45,35 @@ def describe(name, result):
             f"high decisions of {noise_post.PER_STEP}: {steps}")
 
 
+# waves of many cycles, in the shares check
+
+def cycles(times, clock, vdd, expected):
+    """Rising edges of the clock through half supply and the reading before each following fall."""
+    rising = post.crossings(times, clock, vdd / 2, rising=True)
+    falling = post.crossings(times, clock, vdd / 2, rising=False)
+    if len(rising) != expected:
+        raise FigureError(f"the clock rose {len(rising)} times, expected {expected}")
+    readings = []
+    for edge in rising:
+        later = [t for t in falling if t > edge]
+        readings.append(later[0] - READ_BEFORE_FALL if later else None)
+    return rising, readings
+
+
+def split(times, outp, outn, at):
+    """v(outp) - v(outn) at a time, interpolated."""
+    if not times[0] <= at <= times[-1]:
+        raise FigureError(f"no data at {at:.4g} s (data from {times[0]:.4g} to {times[-1]:.4g} s)")
+    i = max(1, bisect.bisect_left(times, at))
+    share = (at - times[i - 1]) / (times[i] - times[i - 1])
+    before = outp[i - 1] - outn[i - 1]
+    return before + (outp[i] - outn[i] - before) * share
+
+
 # known: a held Gaussian of known sigma
 
 def drawn_spread(rows):
-    """Mean and standard deviation of the values trrandom drew, one a decision."""
+    """Mean and standard deviation of the values drawn, one a decision."""
     if len(rows) != DRAWS:
         raise FigureError(f"the draws hold {len(rows)} rows, expected {DRAWS}")
     for index, (decision, _) in enumerate(rows):
@@ -56,7 +83,7 @@ def drawn_spread(rows):
     mean = sum(values) / len(values)
     deviation = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
     if deviation < noise_post.LEAST_SPREAD:
-        raise FigureError(f"the draws spread by {deviation * 1e6:.3g} uV, so trrandom did not vary")
+        raise FigureError(f"the draws spread by {deviation * 1e6:.3g} uV, so the draws did not vary")
     return mean, deviation
 
 
@@ -159,13 +186,13 @@ def kick_referral(times, clock, outputs, vdd, setup):
     outputs maps each circuit's name to its (outp, outn). The phase is set on the comparator, where
     the input's gain to the split first reaches noise_post.READ_GAIN, and the copy is read there too.
     """
-    edges, readings = noise_post.cycles(times, clock, vdd, KICK_CYCLES)
+    edges, readings = cycles(times, clock, vdd, KICK_CYCLES)
     outp, outn = outputs["xdut"]
 
     def gain_at(phase, pair):
-        bases = [noise_post.split(times, *pair, edges[cycle] + phase) for cycle in KICK_BASES]
+        bases = [split(times, *pair, edges[cycle] + phase) for cycle in KICK_BASES]
         base = sum(bases) / len(bases)
-        return (noise_post.split(times, *pair, edges[KICK_GAIN] + phase) - base) / setup["gain"], base
+        return (split(times, *pair, edges[KICK_GAIN] + phase) - base) / setup["gain"], base
 
     if readings[KICK_GAIN] is None:
         raise FigureError(f"kick cycle {KICK_GAIN} has no reading")
@@ -181,7 +208,7 @@ def kick_referral(times, clock, outputs, vdd, setup):
     nmos, pmos = [], []
     for point in range(GRID_POINTS):
         for cycle, responses in ((FIRST_KICK + 2 * point, nmos), (FIRST_KICK + 2 * point + 1, pmos)):
-            value = noise_post.split(times, outp, outn, edges[cycle] + phase)
+            value = split(times, outp, outn, edges[cycle] + phase)
             if abs(value) > noise_post.LINEAR_SPLIT:
                 raise FigureError(f"kick cycle {cycle} split {value * 1e3:g} mV at {phase * 1e12:.0f} ps, past the "
                                   f"{noise_post.LINEAR_SPLIT * 1e3:g} mV of the linear range")
@@ -211,10 +238,10 @@ def largest_term(nmos_density, pmos_density, nmos_kicks, pmos_kicks):
 
 def reset_by_noise(times, clock, outp, outn, vdd, phase, gain):
     """Input-referred sigma of the copy's split at the reading phase with the switches' noise on."""
-    edges, _ = noise_post.cycles(times, clock, vdd, RESET_CYCLES + 1)
+    edges, _ = cycles(times, clock, vdd, RESET_CYCLES + 1)
     values = []
     for cycle in range(1, RESET_CYCLES + 1):
-        value = noise_post.split(times, outp, outn, edges[cycle] + phase)
+        value = split(times, outp, outn, edges[cycle] + phase)
         if abs(value) > noise_post.LINEAR_SPLIT:
             raise FigureError(f"reset cycle {cycle} split {value * 1e3:g} mV at {phase * 1e12:.0f} ps, past the "
                               f"{noise_post.LINEAR_SPLIT * 1e3:g} mV of the linear range")

@@ -2,11 +2,12 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
-.param decisions=400 known=4m
+.param decisions=400 known=4m lead=40p
 .csparam period={tgate}
 .csparam count={decisions}
 .csparam spread={known}
 .csparam reference={vref}
+.csparam clockedge={lead}
 
 xdut inp inn clk outp outn vdd 0 gated_comparator
 vvdd vdd 0 {vdd}
@@ -14,32 +15,12 @@ vinn inn 0 {vref}
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* the clock of benches/noise.sp
-bclk clk 0 v = {vdd} * max(0, min(1, min((time - tgate/2)/edge + 0.5,
-+ min((time - tgate*floor((time - edge)/tgate) - tgate/2)/edge + 0.5,
-+ (tgate - time + tgate*floor((time - edge)/tgate))/edge + 0.5))))
+* the single clock edge of benches/noise.sp
+bclk clk 0 v = {vdd} * max(0, min(1, (time - lead)/edge + 0.5))
+vbase inp 0 {vref}
 
-* Steps of 0, +1, -1, +2 and -2 times the known sigma in turn from the second cycle, as in noise.sp. trrandom
-* draws a new Gaussian value a quarter period into each cycle and holds it for the whole decision. The draw
-* comes 7 ps after the step and passes through 20 ps of RC, because a draw at the step's own breakpoint
-* stopped the run at ff 85 C with "timestep too small".
-vbase inbase 0 {vref}
-vstep instep inbase dc 0 pwl(0 0 {tgate - 10p} 0 {tgate} {known} {2*tgate - 10p} {known} {2*tgate} {-known}
-+ {3*tgate - 10p} {-known} {3*tgate} {2*known} {4*tgate - 10p} {2*known} {4*tgate} {-2*known}
-+ {5*tgate - 10p} {-2*known} {5*tgate} 0) r=0 td={1.25*tgate + 1.7p}
-vknown drawn 0 dc 0 trrandom(2 {tgate} {1.25*tgate + 8.7p} {known} 0)
-rknown drawn smooth 1k noisy=0
-cknown smooth 0 20f
-eknown inp instep smooth 0 1
-
-* the bench-only equalizing switches of noise.sp
-vforce force 0 dc 0 pwl(0 0 50p 0 60p 1 250p 1 260p 0 {tgate} 0) r=0 td={tgate + 1.7p}
-sfp xdut.p vdd force 0 equalize
-sfq xdut.q vdd force 0 equalize
-sfo outp vdd force 0 equalize
-sfn outn vdd force 0 equalize
-.model equalize sw vt=0.5 vh=0 ron=100 roff=1e15
-
+* Single decisions as in noise.sp, at 0, +1, -1, +2 and -2 times the known sigma in turn. Each adds a
+* Gaussian value of that sigma, drawn by sgauss from the run's seed and held for the whole decision.
 .control
 set num_threads=1
 let mults = vector(5)
@@ -51,29 +32,37 @@ let decided = vector(5) * 0
 let highs = vector(5) * 0
 let j = 0
 let k = 0
+let tend = clockedge + period / 2 - 103.3p
 echo "sigma $&spread" > noise_known.dat
 
-save v(outp) v(outn) v(inp)
-let stop = (count + 1) * period
-tran 5p $&stop
-linearize v(outp) v(outn) v(inp)
+save v(outp) v(outn)
 echo "* decision step input v(outp) v(outn)" > noise_decisions.dat
 echo "* decision drawn" > noise_known_draws.dat
 let const.k = 0
 while const.k < count
-  let at = (const.k + 2) * period - 100p
-  let index = floor(at / 5p + 0.5)
-  let vp = v(outp)[$&index]
-  let vn = v(outn)[$&index]
   let m = const.k - 5 * floor(const.k / 5)
   let x = const.mults[$&m] * spread
+  let drawn = sgauss(0) * spread
+  let level = reference + x + drawn
+  alter vbase dc = $&level
+  stop when v(outp) < 0.2
+  stop when v(outn) < 0.2
+  tran 25p $&tend
+  if length(time) < 3
+    destroy all
+    tran 25p $&tend
+  end
+  delete all
+  let last = length(time) - 1
+  let vp = v(outp)[$&last]
+  let vn = v(outn)[$&last]
   echo "$&const.k $&m $&x $&vp $&vn" >> noise_decisions.dat
-  let drawn = v(inp)[$&index] - reference - x
   echo "$&const.k $&drawn" >> noise_known_draws.dat
   let const.decided[$&m] = const.decided[$&m] + 1
   if vn < vp
     let const.highs[$&m] = const.highs[$&m] + 1
   end
+  destroy all
   let const.k = const.k + 1
 end
 echo "* step input decisions high" > noise_counts.dat

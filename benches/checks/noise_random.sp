@@ -3,14 +3,16 @@
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
 .param decisions=400
-.param sample=25p spot=100meg
+.param sample=25p spot=100meg lead=40p
 * set by alterparam before each transient
-.param na=0 ra=0 unit=0
+.param na=0 ra=0
 .csparam period={tgate}
 .csparam supply={vdd}
+.csparam trip={vref}
 .csparam count={decisions}
 .csparam nt={sample}
 .csparam spotfreq={spot}
+.csparam clockedge={lead}
 
 xdut inp inn clk outp outn vdd 0 gated_comparator
 vvdd vdd 0 {vdd}
@@ -18,35 +20,21 @@ vinn inn 0 {vref}
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* the clock of benches/noise.sp, which vhold lifts to vdd for the small-signal run
-bclk clkb 0 v = {vdd} * max(0, min(1, min((time - tgate/2)/edge + 0.5,
-+ min((time - tgate*floor((time - edge)/tgate) - tgate/2)/edge + 0.5,
-+ (tgate - time + tgate*floor((time - edge)/tgate))/edge + 0.5))))
+* the single clock edge of benches/noise.sp, which vhold lifts to vdd for the small-signal run
+bclk clkb 0 v = {vdd} * max(0, min(1, (time - lead)/edge + 0.5))
 vhold clk clkb dc 0
 
-* The steps of noise.sp, then trnoise and trrandom in series with INP. trrandom holds a Gaussian value of
-* sigma ra for each sample time, and trnoise joins its samples by straight lines, so the two have the same
-* density below the sample rate when ra equals na. The steps and vforce keep noise.sp's breakpoints, 1.7 ps
-* off the trnoise grid, and trrandom draws 8.7 ps off it for the reason given there. The steps of trrandom
-* pass through 2.5 ps of RC, which leaves its density unchanged below 10 GHz, because an abrupt trrandom
-* step stopped noise_known.sp at ff 85 C with "timestep too small".
+* trnoise and trrandom in series with INP. trrandom holds a Gaussian value of sigma ra for each sample time,
+* and trnoise joins its samples by straight lines, so the two have the same density below the sample rate when
+* ra equals na. trrandom draws 8.7 ps off the trnoise grid and its steps pass through 2.5 ps of RC, which leaves
+* its density unchanged below 10 GHz, because an abrupt trrandom step stopped a run at ff 85 C with "timestep
+* too small".
 vbase inbase 0 {vref}
-vstep instep inbase dc 0 pwl(0 0 {tgate - 10p} 0 {tgate} {unit} {2*tgate - 10p} {unit} {2*tgate} {-unit}
-+ {3*tgate - 10p} {-unit} {3*tgate} {2*unit} {4*tgate - 10p} {2*unit} {4*tgate} {-2*unit} {5*tgate - 10p} {-2*unit}
-+ {5*tgate} 0) r=0 td={1.25*tgate + 1.7p}
 vrandom drawn 0 dc 0 trrandom(2 {sample} 8.7p {ra} 0)
 rrandom drawn smooth 1k noisy=0
 crandom smooth 0 2.5f
-erandom inrandom instep smooth 0 1
+erandom inrandom inbase smooth 0 1
 vnoise inp inrandom dc 0 ac 1 trnoise({na} {sample} 0 0)
-
-* the bench-only equalizing switches of noise.sp
-vforce force 0 dc 0 pwl(0 0 50p 0 60p 1 250p 1 260p 0 {tgate} 0) r=0 td={tgate + 1.7p}
-sfp xdut.p vdd force 0 equalize
-sfq xdut.q vdd force 0 equalize
-sfo outp vdd force 0 equalize
-sfn outn vdd force 0 equalize
-.model equalize sw vt=0.5 vh=0 ron=100 roff=1e15
 
 * holders for the small-signal run, open (1e15 ohm) in every transient
 vhp hp 0 dc {vdd}
@@ -78,15 +66,15 @@ let sigma = 0
 let j = 0
 let k = 0
 let r = 0
+let tend = clockedge + period / 2 - 103.3p
 
 * latch turn-on and P's level there, as in noise.sp
-tran 5p 12n
-let edge3 = 2.5 * period
+tran 5p $&tend 0 25p
 let ocm = (v(outp) + v(outn)) / 2
 let pcm = (v(xdut.p) + v(xdut.q)) / 2
 let level = 0.98 * supply
-meas tran ton when ocm=$&level fall=1 from=$&edge3
-let const.t_int = ton - edge3
+meas tran ton when ocm=$&level fall=1 from=$&clockedge
+let const.t_int = ton - clockedge
 meas tran dl find pcm at=$&ton
 let const.drain = dl
 destroy all
@@ -110,10 +98,14 @@ echo "t_int $&const.t_int" >> noise_random.dat
 echo "amplitude $&const.amplitude" >> noise_random.dat
 echo "sigma $&const.sigma" >> noise_random.dat
 destroy all
+alter vhold dc = 0
+alter rhp = 1e15
+alter rhq = 1e15
+alter rho = 1e15
+alter rhn = 1e15
 
-* 400 decisions with trnoise alone, then 400 with trrandom alone
+* 400 single decisions with trnoise alone, then 400 with trrandom alone, as in noise.sp
 save v(outp) v(outn)
-alterparam unit = $&const.sigma
 let const.r = 0
 while const.r < 2
   if const.r = 0
@@ -126,25 +118,32 @@ while const.r < 2
     alterparam ra = $&const.amplitude
   end
   reset
-  let stop = (count + 1) * period
-  tran 5p $&stop
-  linearize v(outp) v(outn)
   let const.decided = vector(5) * 0
   let const.highs = vector(5) * 0
   echo "* decision step input v(outp) v(outn)" > noise_{$kind}_decisions.dat
   let const.k = 0
   while const.k < count
-    let at = (const.k + 2) * period - 100p
-    let index = floor(at / 5p + 0.5)
-    let vp = v(outp)[$&index]
-    let vn = v(outn)[$&index]
     let m = const.k - 5 * floor(const.k / 5)
     let x = const.mults[$&m] * const.sigma
+    let level = trip + x
+    alter vbase dc = $&level
+    stop when v(outp) < 0.2
+    stop when v(outn) < 0.2
+    tran 25p $&tend
+    if length(time) < 3
+      destroy all
+      tran 25p $&tend
+    end
+    delete all
+    let last = length(time) - 1
+    let vp = v(outp)[$&last]
+    let vn = v(outn)[$&last]
     echo "$&const.k $&m $&x $&vp $&vn" >> noise_{$kind}_decisions.dat
     let const.decided[$&m] = const.decided[$&m] + 1
     if vn < vp
       let const.highs[$&m] = const.highs[$&m] + 1
     end
+    destroy all
     let const.k = const.k + 1
   end
   echo "* step input decisions high" > noise_{$kind}_counts.dat
@@ -156,7 +155,6 @@ while const.r < 2
     echo "$&const.j $&x $&n $&h" >> noise_{$kind}_counts.dat
     let const.j = const.j + 1
   end
-  destroy all
   let const.r = const.r + 1
 end
 .endc

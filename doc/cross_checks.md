@@ -358,55 +358,51 @@ The two-state estimate, printed as `two_state_mv` for the worst case, reads 0.7 
 
 ## Noise figure against a known source, trrandom and hand calculations
 
-The `noise` bench (`doc/noise.md`) was compared with second means for its fit, its noise source, the input pair's share and the latch and reset shares. The second means are the decks `benches/checks/noise_known.sp`, `benches/checks/noise_random.sp` and `benches/checks/noise_shares.sp` with the post script `benches/checks/noise_check_post.py`, listed as `noise_known`, `noise_random` and `noise_shares` in `signoff/cross_checks.toml` and run by hand with `signoff sim`. The bench figures that they are compared with come from the run in `doc/noise.md` (`build/checks/noise/bench`).
+The `noise` bench (`doc/noise.md`) was compared with second means for its fit, its noise source, the input pair's share and the latch and reset shares. The second means are the decks `benches/checks/noise_known.sp`, `benches/checks/noise_random.sp` and `benches/checks/noise_shares.sp` with the post script `benches/checks/noise_check_post.py`, listed as `noise_known`, `noise_random` and `noise_shares` in `signoff/cross_checks.toml` and run by hand with `signoff sim`. The first two take their decisions as the bench does, each in a transient of its own that starts from the operating point. The bench figures that they are compared with come from the run in `doc/noise.md` (`build/checks/noise/bench`). Every run below was made on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
 
 | Check | Second means | Corners | Result |
 |---|---|---|---|
-| probit fit | a held Gaussian input of 4 mV | tt -40 C, ff 85 C | 3.753 ± 0.306 mV, within one standard error |
-| `trnoise` | `trrandom` of the same density | all six | within 1.61 combined standard errors |
-| pair share | 4kTγ/gm over the integration time by hand | all six | between the hand values over `t_int` and over the decision delay |
-| latch share | charge kicks along a decision | tt -40 C, ss 85 C, ff 85 C | within one standard error |
-| reset share | the switches' own noise through a copy of the core | tt -40 C, ss 85 C, ff 85 C | 0.69 to 0.74 of the bench's kT/C share |
+| probit fit | a held Gaussian input of 4 mV | tt -40 C, ff 85 C | 3.927 ± 0.317 mV, within one standard error |
+| `trnoise` | `trrandom` of the same density | all six | within 2 combined standard errors at five corners, 2.33 at ss 85 C |
+| pair share | 4kTγ/gm over the integration time by hand | all six | between the hand values over `t_int` and over the decision delay at five corners, 0.26 standard errors under the second at tt 85 C |
+| latch share | charge kicks along a decision | tt -40 C, ss 85 C, ff 85 C | within one standard error at tt -40 C, 3.1 and 4.0 standard errors under it at ss 85 C and ff 85 C |
+| reset share | the switches' own noise through a copy of the core | tt -40 C, ss 85 C, ff 85 C | 0.71 to 0.79 of the bench's kT/C share |
 
 `tests/test_noise_check_post.py` holds the tests of the post script.
 
 ### Probit fit against a known Gaussian
 
-`noise_known.sp` runs the bench's 400 decisions with no noise source but a Gaussian of 4 mV on INP, several times the comparator's own noise. `trrandom` draws a new value a quarter period into each cycle and holds it for the whole decision, so each decision is the sign of the step plus the draw. The steps are 0, ±4 mV and ±8 mV, 80 decisions each, and the equalizing switches of the bench are in place. The draw comes 7 ps after the step and passes through 20 ps of RC, because a draw at the step's own breakpoint stopped the run at ff 85 C with "timestep too small". The deck also writes every draw, and the post script logs their spread. The post script (`known`) fits the decisions with the bench's own code and prints `known_fit_mv` and `known_error_mv`.
-
-The command below was run on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
+`noise_known.sp` takes the bench's 400 decisions with no noise source but a Gaussian of 4 mV on INP, several times the comparator's own noise. Before each decision the control script draws a value with `sgauss`, which follows the run's seed, and holds it on INP for the whole decision, so each decision is the sign of the step plus the draw. The steps are 0, ±4 mV and ±8 mV, 80 decisions each. The deck also writes every draw, and the post script logs their spread. The post script (`known`) fits the decisions with the bench's own code and prints `known_fit_mv` and `known_error_mv`.
 
     signoff sim signoff/cross_checks.toml noise_known --schematic --corner tt_m40,ff_85 -j 2 --out build/checks/noise/known
 
 | Corner | Known sigma (mV) | Fit (mV) | Standard error (mV) | Fit less known, in standard errors | Spread of the 400 draws (mV) |
 |---|---|---|---|---|---|
-| tt -40 C | 4 | 3.753 | 0.306 | −0.81 | 3.952 |
-| ff 85 C | 4 | 3.753 | 0.306 | −0.81 | 3.952 |
+| tt -40 C | 4 | 3.927 | 0.317 | −0.23 | 3.989 |
+| ff 85 C | 4 | 3.927 | 0.317 | −0.23 | 3.989 |
 
-The fit recovers the known sigma within its standard error. Both corners give the same decisions, because `trrandom` repeats for the fixed seed and the comparator's offset and memory are far below 4 mV. A fit off by a factor of 2 would read 7.5 mV or 1.9 mV.
+The fit recovers the known sigma within its standard error. Both corners give the same decisions, because the draws follow the fixed seed and the comparator's offset is far below 4 mV. A fit off by a factor of 2 would read 7.9 mV or 2.0 mV.
 
 ### trnoise against trrandom
 
-`noise_random.sp` repeats the bench's bias run and `.noise`, then takes the bench's 400 decisions twice, first with `trnoise` of amplitude `NA` and 25 ps sample time in series with INP and then with `trrandom`, which holds a Gaussian value of sigma `NA` for each 25 ps. Held samples and samples joined by straight lines have the same density well below 40 GHz, so both runs must give the same sigma. `trrandom` draws 8.7 ps off the 25 ps grid of `trnoise`, clear of the deck's other breakpoints (`doc/noise.md`), and passes through 2.5 ps of RC for the reason given above. The RC leaves its density unchanged below 10 GHz, and its resistor is noiseless so that it does not add to the `.noise` run. The post script (`random`) fits both runs and prints their difference and combined standard error.
-
-The command below was run on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
+`noise_random.sp` repeats the bench's bias run and `.noise`, then takes the bench's 400 decisions twice, first with `trnoise` of amplitude `NA` and 25 ps sample time in series with INP and then with `trrandom`, which holds a Gaussian value of sigma `NA` for each 25 ps. Held samples and samples joined by straight lines have the same density well below 40 GHz, so both runs must give the same sigma. `trrandom` draws 8.7 ps off the 25 ps grid of `trnoise` and passes through 2.5 ps of RC, because an abrupt `trrandom` step stopped a run at ff 85 C with "timestep too small". The RC leaves its density unchanged below 10 GHz, and its resistor is noiseless so that it does not add to the `.noise` run. `trrandom` continues its sequence from one transient to the next, so each decision sees new values. The post script (`random`) fits both runs and prints their difference and combined standard error.
 
     signoff sim signoff/cross_checks.toml noise_random --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/noise/random
 
 | Corner | `trnoise` (mV) | `trrandom` (mV) | Difference (mV) | Combined standard error (mV) | Difference in standard errors |
 |---|---|---|---|---|---|
-| tt -40 C | 0.379 ± 0.032 | 0.352 ± 0.030 | +0.027 | 0.044 | +0.62 |
-| tt 85 C | 0.532 ± 0.045 | 0.510 ± 0.044 | +0.021 | 0.063 | +0.34 |
-| ss -40 C | 0.279 ± 0.026 | 0.294 ± 0.027 | −0.015 | 0.038 | −0.41 |
-| ss 85 C | 0.406 ± 0.038 | 0.498 ± 0.043 | −0.092 | 0.058 | −1.59 |
-| ff -40 C | 0.391 ± 0.033 | 0.334 ± 0.030 | +0.057 | 0.044 | +1.30 |
-| ff 85 C | 0.588 ± 0.049 | 0.484 ± 0.043 | +0.104 | 0.065 | +1.61 |
+| tt -40 C | 0.335 ± 0.029 | 0.359 ± 0.030 | −0.025 | 0.042 | −0.59 |
+| tt 85 C | 0.490 ± 0.042 | 0.525 ± 0.044 | −0.035 | 0.061 | −0.57 |
+| ss -40 C | 0.252 ± 0.024 | 0.306 ± 0.027 | −0.054 | 0.037 | −1.49 |
+| ss 85 C | 0.378 ± 0.036 | 0.509 ± 0.043 | −0.131 | 0.056 | −2.33 |
+| ff -40 C | 0.364 ± 0.031 | 0.327 ± 0.029 | +0.037 | 0.042 | +0.87 |
+| ff 85 C | 0.541 ± 0.045 | 0.542 ± 0.045 | −0.001 | 0.064 | −0.02 |
 
-The two agree within twice the combined standard error at every corner. Had `trnoise` taken its amplitude as anything but the RMS of its samples, for example as a density twice as large, its sigma would move by 41 %, 2.9 to 3.8 combined standard errors at each corner. The `trnoise` column and the bench's pair share are independent draws of the same experiment, and they differ by 0.2 to 1.6 combined standard errors.
+The two agree within twice the combined standard error at five corners and miss it at ss 85 C, where `trnoise` reads 0.33 combined standard errors past the bound. Six independent comparisons at that bound miss it at one corner or more with a chance of about one in four. A run of the same method with the clock edge at 100 ps instead of 40 ps missed at ff -40 C instead (+2.10), and a repeat of that corner gave +1.27. The ss 85 C miss was not run again, and the `trnoise` sigma there spread from 0.378 mV to 0.632 mV over four runs of this check and the bench with single decisions, wider than their standard errors of about 0.04 mV suggest. That spread is not explained and is listed as open. The `trrandom` sigma of a repeated corner differed between runs with the same seed, and the cause was not looked into. Had `trnoise` taken its amplitude as anything but the RMS of its samples, for example as a density twice as large, its sigma would move by 41 %, 2.8 to 3.6 combined standard errors at each corner.
 
 ### Input pair against a hand calculation
 
-Each device of the pair contributes an input-referred density of 4kTγ/gm, so the pair's differential input sees `S = 8kTγ/gm`, and white noise of one-sided density `S` averaged over a time `t` has the sigma `sqrt(S / (2t))`. The numbers below are those of the bench run in `doc/noise.md`, made on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff) with
+Each device of the pair contributes an input-referred density of 4kTγ/gm, so the pair's differential input sees `S = 8kTγ/gm`, and white noise of one-sided density `S` averaged over a time `t` has the sigma `sqrt(S / (2t))`. The numbers below are those of the bench run in `doc/noise.md`:
 
     signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/noise/bench
 
@@ -414,35 +410,33 @@ gm is the gain of its `.noise` run, `t_int` runs from the clock edge to latch tu
 
 | Corner | T (K) | gm (µS) | γ of `.noise` | `t_int` (ps) | Delay (ps) | sqrt(S / 2t_int) (mV) | sqrt(S / 2·delay) (mV) | Fitted pair share (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt -40 C | 233.15 | 429.4 | 1.62 | 238.4 | 535 | 0.451 | 0.301 | 0.392 ± 0.032 |
-| tt 85 C | 358.15 | 425.0 | 1.89 | 203.8 | 463 | 0.656 | 0.435 | 0.542 ± 0.046 |
-| ss -40 C | 233.15 | 293.8 | 1.56 | 360.2 | 841 | 0.436 | 0.285 | 0.341 ± 0.029 |
-| ss 85 C | 358.15 | 332.3 | 1.87 | 268.1 | 616 | 0.644 | 0.425 | 0.478 ± 0.042 |
-| ff -40 C | 233.15 | 582.6 | 1.64 | 168.6 | 372 | 0.464 | 0.312 | 0.407 ± 0.034 |
-| ff 85 C | 358.15 | 526.9 | 1.89 | 157.9 | 369 | 0.670 | 0.438 | 0.634 ± 0.051 |
+| tt -40 C | 233.15 | 429.5 | 1.61 | 254.6 | 535 | 0.436 | 0.301 | 0.372 ± 0.031 |
+| tt 85 C | 358.15 | 425.2 | 1.89 | 223.5 | 463 | 0.626 | 0.435 | 0.425 ± 0.039 |
+| ss -40 C | 233.15 | 293.9 | 1.56 | 384.6 | 841 | 0.421 | 0.285 | 0.318 ± 0.028 |
+| ss 85 C | 358.15 | 332.4 | 1.87 | 295.9 | 616 | 0.613 | 0.425 | 0.523 ± 0.044 |
+| ff -40 C | 233.15 | 582.8 | 1.64 | 179.9 | 372 | 0.449 | 0.312 | 0.353 ± 0.030 |
+| ff 85 C | 358.15 | 527.2 | 1.89 | 171.9 | 369 | 0.642 | 0.438 | 0.532 ± 0.045 |
 
-As an example at tt -40 C, 8kT is 2.575e-20 J, and with γ = 1.62 and gm = 429.4 µS the density is 9.71e-17 V²/Hz against the 9.686e-17 V²/Hz of `.noise`. Over 238.4 ps this gives sqrt(9.686e-17 / 4.768e-10) = 0.451 mV. The kit's model gives γ of 1.56 to 1.89 at this bias, 2.3 to 2.8 times the long-channel 2/3. With γ = 2/3 the hand sigma over `t_int` would be 0.29 mV to 0.40 mV.
+As an example at tt -40 C, 8kT is 2.575e-20 J, and with γ = 1.61 and gm = 429.5 µS the density is 9.65e-17 V²/Hz against the 9.684e-17 V²/Hz of `.noise`. Over 254.6 ps this gives sqrt(9.684e-17 / 5.092e-10) = 0.436 mV. The kit's model gives γ of 1.56 to 1.89 at this bias, 2.3 to 2.8 times the long-channel 2/3. With γ = 2/3 the hand sigma over `t_int` would be 0.28 mV to 0.38 mV.
 
-At every corner the fitted share lies between the hand values over `t_int` and over the decision delay. The pair thus integrates its noise over an effective time between the latch's turn-on and the fall of the output, S / 2σ² of 176 ps to 588 ps. This is expected, because the pair's current keeps reaching P and Q through the first part of regeneration, while the decision is still open. Twice the fitted variance would move the share above this range at every corner, and half of it below the range at five of the six.
+At five corners the fitted share lies between the hand values over `t_int` and over the decision delay. At tt 85 C it lies 0.010 mV under the value over the delay, 0.26 of its standard error. The pair thus integrates its noise over an effective time near or after the latch's turn-on, S / 2σ² of 251 ps to 673 ps. This is expected, because the pair's current keeps reaching P and Q through the first part of regeneration, while the decision is still open. Half the fitted variance would move the share below this range at every corner, and twice it above the range at five of the six.
 
 ### Latch and reset shares against a second means
 
-`noise_shares.sp` finds each share a second way and its post script (`shares`) prints `shares_latch_mv`, `shares_reset_mv` and `shares_reset_error_mv`.
+`noise_shares.sp` finds each share a second way and its post script (`shares`) prints `shares_latch_mv`, `shares_reset_mv` and `shares_reset_error_mv`. Unlike the bench, it runs many clock cycles in one transient, with bench-only switches that equalize P, Q, OUTP and OUTN early in each reset, as the bench did at commit a8c698b.
 
-The latch share is found from charge kicks instead of injected noise. The deck repeats the bench's density of the NMOS and PMOS latch device at 31 instants, 50 ps apart from the rising edge. In a noise-free run it then kicks 5 aC across the NMOS device on OUTN (OUTN to P) and across the PMOS device on OUTN (VDD to OUTN), one kick a cycle at each of the 31 instants, and reads the split at the bench's reading instant. With `h(t)` the split per coulomb of a kick at `t`, a white current of one-sided density `S(t)` gives the split a variance of the integral of `S(t)·h(t)²/2`. Summed over both devices by the trapezoid rule on the 50 ps grid and doubled for the devices on OUTP, which the symmetric circuit makes equal, it is referred to the input through the gain of the same run.
+The latch share is found from charge kicks instead of injected noise. The deck repeats the bench's density of the NMOS and PMOS latch device at 31 instants, 50 ps apart from the rising edge. In a noise-free run it then kicks 5 aC across the NMOS device on OUTN (OUTN to P) and across the PMOS device on OUTN (VDD to OUTN), one kick a cycle at each of the 31 instants, and reads the split at its own reading instant. With `h(t)` the split per coulomb of a kick at `t`, a white current of one-sided density `S(t)` gives the split a variance of the integral of `S(t)·h(t)²/2`. Summed over both devices by the trapezoid rule on the 50 ps grid and doubled for the devices on OUTP, which the symmetric circuit makes equal, it is referred to the input through the gain of the same run.
 
 The reset share is found from the switches' own noise instead of kT/C. A copy of the core built from the sub-cells, with a supply of its own, has a `trnoise` source in series with each reset switch. Its density is `s_i / g²`, where `s_i` is the `.noise` current density of the switch's node in reset and `g` the node's conductance there, both at 1 MHz. The copy takes 64 decisions at zero input after a warm-up cycle, and the spread of its split at the reading instant, divided by the copy's own gain there, is the share.
 
-The command below was run on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
-
-    signoff sim signoff/cross_checks.toml noise_shares --schematic --corner tt_m40,ss_85,ff_85 -j 2 --out build/checks/noise/shares
+    signoff sim signoff/cross_checks.toml noise_shares --schematic --corner tt_m40,ss_85,ff_85 -j 3 --out build/checks/noise/shares
 
 | Corner | Latch, bench (mV) | Latch, kicks (mV) | Difference in standard errors | Reset, kT/C (mV) | Reset, switch noise (mV) | Ratio |
 |---|---|---|---|---|---|---|
-| tt -40 C | 0.062 ± 0.008 | 0.070 | −0.95 | 0.083 | 0.059 ± 0.005 | 0.71 |
-| ss 85 C | 0.124 ± 0.016 | 0.137 | −0.81 | 0.143 | 0.106 ± 0.009 | 0.74 |
-| ff 85 C | 0.204 ± 0.026 | 0.193 | +0.42 | 0.173 | 0.119 ± 0.011 | 0.69 |
+| tt -40 C | 0.070 ± 0.009 | 0.070 | +0.01 | 0.081 | 0.058 ± 0.005 | 0.71 |
+| ss 85 C | 0.098 ± 0.012 | 0.137 | −3.1 | 0.139 | 0.108 ± 0.010 | 0.77 |
+| ff 85 C | 0.128 ± 0.016 | 0.193 | −4.0 | 0.167 | 0.132 ± 0.012 | 0.79 |
 
-The two latch shares agree within one standard error of the bench's share at all three corners. The largest kick term lies 450 ps after the edge at tt -40 C and ss 85 C and 250 ps after it at ff 85 C, between turn-on and the reading.
+The two latch shares agree at tt -40 C and miss at both 85 C corners, where the bench's share lies under the kicks'. The bench run of the same method with the clock edge at 100 ps gave 0.124 ± 0.016 mV at ss 85 C and 0.184 ± 0.023 mV at ff 85 C, both within one standard error of the kicks. Three more runs of the final ff 85 C deck gave 0.157, 0.199 and 0.203 mV, and one of 128 latch decisions gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the kicks. These were run by hand in /tmp from the bench run's `run.sp` and are not kept. So the bench's latch share spreads more from run to run than its standard error, sqrt(1/62) of the share, gives, and the two misses are counted as such. The latch share is under a fifth of the total, and the kicks' value in its place would raise `sigma_mv` by at most 0.018 mV (at ff 85 C).
 
-The reset share from the switches' noise is 0.69 to 0.74 of the bench's kT/C share. The run shows one cause. The kit's model gives the on switch a current density of 0.76 to 0.80 of 4kTg, so its node holds 0.76 to 0.80 of kT/C, about 0.88 of the sigma. The rest was not measured separately. A source in series with the switch makes its noise current fall with g² rather than g while the switch opens, so the node keeps less than its equilibrium noise. The bench's kT/C share is therefore the larger of the two. With the smaller reset share the total would fall by at most 0.012 mV (at ff 85 C), against its standard error of 0.048 mV.
+The reset share from the switches' noise is 0.71 to 0.79 of the bench's kT/C share. The run of commit a8c698b showed one cause. The kit's model gives the on switch a current density of 0.76 to 0.80 of 4kTg, so its node holds 0.76 to 0.80 of kT/C, about 0.88 of the sigma. The rest was not measured separately. A source in series with the switch makes its noise current fall with g² rather than g while the switch opens, so the node keeps less than its equilibrium noise. The bench's kT/C share is therefore the larger of the two. With the smaller reset share the total would fall by at most 0.009 mV (at ff 85 C), against its standard error of 0.042 mV.

@@ -10,31 +10,33 @@ The post script also prints each share under its own name (`pair_mv`, `pair_erro
 
 ## Conditions
 
-The deck instantiates the comparator as the other benches do, with `cload` on each output and INN at `vref`. CLK is a behavioural source with the edges of the pulse clock in `benches/offset.sp`, because the pulse source stopped long runs at its eighth falling edge. Every transient uses a 5 ps step. The `trnoise` sources, even at zero amplitude, shorten the steps to about 3 ps on average (527353 time points over the 1604 ns of the decisions at tt -40 C). The breakpoints of the deck's other sources lie off the 25 ps grid of the `trnoise` samples and off the time points that ngspice places after each sample, at 0.5 ps to 22.5 ps, so the input steps and the switches below start 1.7 ps late. Breakpoints on that grid and 12.5 ps off it stopped runs at ff and ss with "timestep too small".
+Every transient of the deck is one decision of its own. It starts from the operating point with CLK low, where the reset switches hold P, Q, OUTP and OUTN at VDD, so every decision starts from the same state and none leans toward the one before it. CLK then rises with the corner's edge (`tedge` from 10 % to 90 %), its middle at 100 ps, and the run ends 1.9 ns after that, 100 ps before the clock would fall at the corner's period `tgate`. The deck instantiates the comparator as the other benches do, with `cload` on each output and INN at `vref`.
 
-Bench-only switches of 100 Ω pull P, Q, OUTP and OUTN to VDD from 51.7 ps to 261.7 ps after the middle of every falling clock edge, so that every decision starts from the same state. The reset switches alone leave the losing output below the other at the next rising edge at ss, and that memory of the last decision would otherwise be counted as noise (see Decision memory below). The real reset switches are on for the remaining 1.7 ns of each reset, so they still set the noise sampled at the rising edge.
+The `trnoise` sources, even at zero amplitude, make ngspice stop at every 25 ps sample and restart with a short step, so a run costs about 4.7 time points per sample whatever the circuit does. A run is therefore as short as the decision allows. Transients take a 25 ps ceiling on the step and write a 5 ps grid. Runs end 3.3 ps off the 25 ps grid, and the charge kicks below start 12.95 ps after a grid point, because a run that ended on the grid stopped with "timestep too small".
 
-For the small-signal runs, voltage sources hold P, Q, OUTP and OUTN through resistors of 1 mΩ. The resistors are noiseless and are set to 1e15 Ω in every transient.
+For the small-signal runs, voltage sources hold P, Q, OUTP and OUTN through resistors of 1 mΩ. The resistors are noiseless, and every transient takes them at 1e15 Ω.
 
 ## Input pair
 
-A noise-free run of three cycles at zero input gives the bias. The latch turns on when the common level of OUTP and OUTN falls through 0.98 `vdd` after the third rising edge, and the integration time `t_int` runs from the middle of that edge to turn-on. For `.noise`, CLK is held at `vdd`, INP and INN at `vref`, and P, Q, OUTP and OUTN at the common level of P and Q at turn-on. The latch is then off, and TAIL settles at its level in evaluation. The output is the difference of the currents in the holders of P and Q, and the input is INP. The input-referred density `S` is read at 100 MHz. At 1 MHz it is 5 % to 13 % higher at every corner of the run below, so the flicker part at 100 MHz is near 0.1 % of the white part.
+A noise-free decision at zero input gives the bias. The latch turns on when the common level of OUTP and OUTN falls through 0.98 `vdd` after the edge, and the integration time `t_int` runs from the middle of the edge to turn-on. For `.noise`, CLK is held at `vdd`, INP and INN at `vref`, and P, Q, OUTP and OUTN at the common level of P and Q at turn-on. The latch is then off, and TAIL settles at its level in evaluation. The output is the difference of the currents in the holders of P and Q, and the input is INP. The input-referred density `S` is read at 100 MHz. At 1 MHz it is 5 % to 13 % higher at every corner of the run below, so the flicker part at 100 MHz is near 0.1 % of the white part.
 
-`S` sets the `trnoise` amplitude for a sample time of 25 ps, `NA = sqrt(S / (2 × 25 ps))`, and the expected sigma `σe = sqrt(S / (2 t_int))`, which is the white density averaged over the integration time. After a warm-up cycle, 400 decisions are taken with the `trnoise` source in series with INP and the input stepped through 0, +1, −1, +2 and −2 times `σe` in turn, 80 decisions at each step. The step changes a quarter period into each cycle, in the middle of reset. Each decision is read 100 ps before the middle of the falling clock edge, and it is high when OUTN lies below OUTP. The deck writes every decision to `noise_decisions.dat` and the count at each step to `noise_counts.dat`.
+`S` sets the `trnoise` amplitude for a sample time of 25 ps, `NA = sqrt(S / (2 × 25 ps))`, and the expected sigma `σe = sqrt(S / (2 t_int))`, which is the white density averaged over the integration time. 400 decisions are then taken with the `trnoise` source in series with INP and INP's level stepped through 0, +1, −1, +2 and −2 times `σe` in turn, 80 decisions at each step. `trnoise` draws a new sequence in every transient. A decision ends when one output falls below 0.2 V, where the latch has regenerated, or else at the end of the run. It is high when OUTN lies below OUTP at the end. The deck writes every decision to `noise_decisions.dat` and the count at each step to `noise_counts.dat`.
+
+A condition met at the last time point of one run leaves ngspice's pause pending, and the next run then stops at its operating point. The deck takes such a run again. In a run at ss -40 C made before the deck did so, 4 of the 400 decisions stopped that way, and none did in the run below.
 
 The post script fits `P(high) = Φ((x − μ) / σ)` to the counts by maximum likelihood (Fisher scoring on the intercept and slope of the probit). The pair's share is the fitted `σ`, and its standard error comes from the expected information at the optimum. `μ` is logged.
 
 ## Latch pairs
 
-The latch devices conduct only after turn-on, and their gm rises and falls within each evaluation, so their noise is injected with a density that follows a decision. The balanced run gives the common levels of P and Q and of OUTP and OUTN at 31 instants, 50 ps apart from the middle of the rising edge. At each instant the four nodes are held at those levels, with CLK at `vdd`, and `.noise` gives at 100 MHz the current density in the holder of OUTN and in the VDD source. The first carries the noise of the NMOS and the PMOS latch device on OUTN, and the second that of the two PMOS latch devices, which are alike. Half the VDD density is taken as each PMOS device's share, and the rest of the OUTN density as the NMOS device's share.
+The latch devices conduct only after turn-on, and their gm rises and falls within each evaluation, so their noise is injected with a density that follows a decision. The bias run gives the common levels of P and Q and of OUTP and OUTN at 31 instants, 50 ps apart from the middle of the rising edge. At each instant the four nodes are held at those levels, with CLK at `vdd`, and `.noise` gives at 100 MHz the current density in the holder of OUTN and in the VDD source. The first carries the noise of the NMOS and the PMOS latch device on OUTN, and the second that of the two PMOS latch devices, which are alike. Half the VDD density is taken as each PMOS device's share, and the rest of the OUTN density as the NMOS device's share.
 
-Four current sources lie across the latch devices on the comparator's own nets, from OUTN to P and from OUTP to Q for the NMOS pair and from VDD to OUTN and to OUTP for the PMOS pair. Each is a `trnoise` source of unit amplitude and 25 ps sample time multiplied by `sqrt(S(t) / (2 × 25 ps))`, with `S(t)` interpolated between the 31 instants by the time since the last rising edge. The sources sit on the comparator's nets rather than on a copy built from the sub-cells, because a second core in the deck would double the time of every transient. The device currents are out of reach on those nets, so the density follows the balanced decision's node levels instead.
+Four current sources lie across the latch devices on the comparator's own nets, from OUTN to P and from OUTP to Q for the NMOS pair and from VDD to OUTN and to OUTP for the PMOS pair. Each is a `trnoise` source of unit amplitude and 25 ps sample time multiplied by `sqrt(S(t) / (2 × 25 ps))`, with `S(t)` interpolated between the 31 instants by the time since the middle of the edge. The sources sit on the comparator's nets rather than on a copy built from the sub-cells, because a second core in the deck would double the time of every transient. The device currents are out of reach on those nets, so the density follows the bias run's node levels instead.
 
-The latch run takes 32 decisions at zero input after a warm-up cycle, with the input's `trnoise` off. The split `v(outp) − v(outn)` is read in each cycle at the reading instant defined below, and the latch share is the standard deviation of the 32 splits divided by the input's gain there. Its standard error is the share over `sqrt(2 × 31)`.
+The latch noise is taken in 32 decisions at zero input, with the input's `trnoise` off. Each writes its split `v(outp) − v(outn)` on the 5 ps grid to `noise_latch_splits.dat`. The latch share is the standard deviation of the 32 splits at the reading instant defined below, divided by the input's gain there. Its standard error is the share over `sqrt(2 × 31)`.
 
 ## Referral to the input
 
-A noise-free run of eight cycles refers both the latch and the reset shares to the input. After a warm-up cycle it takes a cycle at zero input, one at +40 µV, four cycles with a kick of 5 aC (5e-18 C) into P, Q, OUTP and OUTN in turn just after the reset switches open, and a last cycle at zero input. The input's gain is the split of the +40 µV cycle less the mean of the two zero-input cycles, per volt. The reading instant is the first point on a 5 ps grid after the middle of the rising edge at which this gain reaches 100. The latch is regenerating there and still linear, and the script checks that no read split exceeds 200 mV. Each kick's split less the zero-input mean, per coulomb, is the node's gain `h`.
+Six noise-free decisions refer both the latch and the reset shares to the input: one at zero input, one at +40 µV, and four with a kick of 5 aC (5e-18 C) into P, Q, OUTP and OUTN in turn just after the reset switches open. Each writes its split on the 5 ps grid to `noise_referral.dat`. The input's gain is the split of the +40 µV decision less that of the zero-input decision, per volt. The reading instant is the first grid point after the middle of the rising edge at which this gain reaches 100. The latch is regenerating there and still linear, and the script checks that no read split exceeds 200 mV. Each kick's split less the zero-input split, per coulomb, is the node's gain `h`.
 
 ## Reset switches
 
@@ -54,29 +56,33 @@ on 2026-12-20, on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d
 
 | Corner | Pair (mV) | Latch (mV) | Reset (mV) | Total `sigma_mv` (mV) |
 |---|---|---|---|---|
-| tt -40 C | 0.392 ± 0.032 | 0.062 ± 0.008 | 0.083 | 0.405 ± 0.031 |
-| tt 85 C | 0.542 ± 0.046 | 0.146 ± 0.019 | 0.160 | 0.584 ± 0.043 |
-| ss -40 C | 0.341 ± 0.029 | 0.068 ± 0.009 | 0.071 | 0.355 ± 0.028 |
-| ss 85 C | 0.478 ± 0.042 | 0.124 ± 0.016 | 0.143 | 0.514 ± 0.039 |
-| ff -40 C | 0.407 ± 0.034 | 0.090 ± 0.011 | 0.096 | 0.428 ± 0.032 |
-| ff 85 C | 0.634 ± 0.051 | 0.204 ± 0.026 | 0.173 | 0.688 ± 0.048 |
+| tt -40 C | 0.372 ± 0.031 | 0.070 ± 0.009 | 0.081 | 0.387 ± 0.030 |
+| tt 85 C | 0.425 ± 0.039 | 0.155 ± 0.020 | 0.155 | 0.479 ± 0.035 |
+| ss -40 C | 0.318 ± 0.028 | 0.059 ± 0.007 | 0.070 | 0.331 ± 0.027 |
+| ss 85 C | 0.523 ± 0.044 | 0.098 ± 0.012 | 0.139 | 0.550 ± 0.041 |
+| ff -40 C | 0.353 ± 0.030 | 0.083 ± 0.011 | 0.095 | 0.375 ± 0.029 |
+| ff 85 C | 0.532 ± 0.045 | 0.128 ± 0.016 | 0.167 | 0.572 ± 0.042 |
 
-The row is met at every corner. The largest total, 0.688 mV at ff 85 C, lies 0.062 mV under the 0.75 mV target, which is 1.3 of its standard errors. The input pair carries 85 % to 94 % of the variance.
+The row is met at every corner. The largest total, 0.572 mV at ff 85 C, lies 0.178 mV under the 0.75 mV target, which is 4.2 of its standard errors. The input pair carries 79 % to 92 % of the variance.
 
 | Corner | `S` at 100 MHz (V²/Hz) | gm of the pair (µS) | `t_int` (ps) | `σe` (mV) | `NA` (mV) | Reading (ps) | Gain there |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | 9.686e-17 | 429.4 | 238.4 | 0.451 | 1.392 | 680 | 101.0 |
-| tt 85 C | 1.755e-16 | 425.0 | 203.8 | 0.656 | 1.874 | 625 | 102.5 |
-| ss -40 C | 1.366e-16 | 293.8 | 360.2 | 0.436 | 1.653 | 1025 | 100.2 |
-| ss 85 C | 2.226e-16 | 332.3 | 268.1 | 0.644 | 2.110 | 815 | 101.8 |
-| ff -40 C | 7.26e-17 | 582.6 | 168.6 | 0.464 | 1.205 | 490 | 102.8 |
-| ff 85 C | 1.418e-16 | 526.9 | 157.9 | 0.670 | 1.684 | 500 | 101.8 |
+| tt -40 C | 9.684e-17 | 429.5 | 254.6 | 0.436 | 1.392 | 695 | 101.3 |
+| tt 85 C | 1.754e-16 | 425.2 | 223.5 | 0.626 | 1.873 | 640 | 100.4 |
+| ss -40 C | 1.366e-16 | 293.9 | 384.6 | 0.421 | 1.653 | 1050 | 101.6 |
+| ss 85 C | 2.226e-16 | 332.4 | 295.9 | 0.613 | 2.110 | 840 | 101.8 |
+| ff -40 C | 7.256e-17 | 582.8 | 179.9 | 0.449 | 1.205 | 500 | 102.6 |
+| ff 85 C | 1.417e-16 | 527.2 | 171.9 | 0.642 | 1.684 | 515 | 104.0 |
 
-The gm is the gain of the `.noise` run, the difference of the holder currents per volt on INP. The fitted pair share is 0.74 to 0.95 of `σe` (`doc/cross_checks_noise.md`). At ss -40 C one decision had outputs under 1 mV apart at the reading and was counted by the sign of its split. No other decision came that close.
+The gm is the gain of the `.noise` run, the difference of the holder currents per volt on INP. The fitted pair share is 0.68 to 0.85 of `σe` (`doc/cross_checks.md`). At ss -40 C one decision ended with its outputs under 1 mV apart and was counted by the sign of its split.
+
+The latch shares at 85 C in this run lie under those of the charge-kick check by 3.1 and 4.0 of their standard errors at ss and ff (`doc/cross_checks.md`), while three more runs of the ff 85 C deck gave 0.157, 0.199 and 0.203 mV (each about ± 0.02 mV) and a run of 128 latch decisions there gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the check's 0.193 mV. These runs were made by hand in /tmp with ngspice from the bench run's `run.sp` and are not kept. The latch share is under a fifth of the total at every corner, so this moves `sigma_mv` by less than 0.02 mV.
+
+The deck of commit a8c698b ran the 400 decisions in one transient of 401 clock cycles, with bench-only switches that equalized P, Q, OUTP and OUTN early in each reset. It gave 0.355 mV to 0.688 mV, and its `t_int` was 6 % to 9 % shorter than that of a decision that starts from the operating point. Both forms meet the row with room at every corner.
 
 ## Decision memory
 
-At ss the reset switches do not bring the losing output level with the other within the 2 ns of reset, so each decision leans toward the last one. A copy of the deck with `vforce` held at zero, which leaves the equalizing switches open, is kept as `build/checks/noise/memory/noise_memory.sp` and was run with
+At ss the reset switches do not bring the losing output level with the other within the 2 ns of reset, so in continuous operation each decision leans toward the one before it. The bench keeps this out of `sigma_mv`, because each of its decisions starts from the operating point. The memory was measured with the deck of commit a8c698b, in a copy with its equalizing switches left open (`build/checks/noise/memory/noise_memory.sp`), run with
 
     signoff sim build/checks/noise/memory/memory.toml noise --schematic --corner tt_m40,ss_85 -j 2 --out build/checks/noise/memory/run
 
@@ -87,22 +93,22 @@ on 2026-12-20. The counts of high decisions at 0, +1, −1, +2 and −2 times `�
 | tt -40 C | 0.451 | 33, 77, 5, 79, 1 | 0.336 ± 0.028 mV |
 | ss 85 C | 0.645 | 34, 39, 32, 59, 32 | stopped, a referral split of 1024 mV at 1455 ps |
 
-At ss 85 C the decisions hardly follow inputs of ±1.3 mV, so the memory there amounts to more than a millivolt at the input. At tt -40 C it is too small to show against the standard error. The memory belongs to the comparator in continuous operation at this clock period, not to its noise, and no row covers it. The equalizing switches keep it out of `sigma_mv`.
+At ss 85 C the decisions hardly follow inputs of ±1.3 mV, so the memory there amounts to more than a millivolt at the input. At tt -40 C it is too small to show against the standard error. The memory belongs to the comparator in continuous operation at this clock period, not to its noise, and no row covers it.
 
 ## Cost
 
-Each corner's deck and post script were timed in a folder of their own (`build/checks/noise/cost/CORNER`) with `/usr/bin/time`, from the `run.sp` and `cells.spice` of the run above, two corners at a time while other checks ran on the same 8-core machine. The trnoise sources draw anew, so these runs gave other pair and latch shares, and only their times are used.
+Each corner's deck and post script were timed in a folder of their own (`build/checks/noise/cost/CORNER`) with `/usr/bin/time`, from the `run.sp` and `cells.spice` of the run above, two corners at a time while another worker's layout runs used the same 8-core machine. `trnoise` draws anew, so these runs gave other pair and latch shares, and only their times are used.
 
-| Corner | ngspice, wall (s) | ngspice, processor (s) | Post script, wall (s) | Post script, processor (s) |
-|---|---|---|---|---|
-| tt -40 C | 149.5 | 146.1 | 0.54 | 0.53 |
-| tt 85 C | 152.9 | 149.7 | 0.63 | 0.62 |
-| ss -40 C | 138.8 | 137.4 | 0.78 | 0.57 |
-| ss 85 C | 133.6 | 132.3 | 0.80 | 0.62 |
-| ff -40 C | 174.6 | 168.5 | 0.60 | 0.58 |
-| ff 85 C | 178.7 | 173.0 | 0.72 | 0.68 |
+| Corner | ngspice, wall (s) | ngspice, processor (s) | Post script, processor (s) |
+|---|---|---|---|
+| tt -40 C | 33.8 | 32.9 | 0.20 |
+| tt 85 C | 26.3 | 25.5 | 0.19 |
+| ss -40 C | 41.8 | 40.7 | 0.12 |
+| ss 85 C | 33.0 | 32.2 | 0.17 |
+| ff -40 C | 26.8 | 26.0 | 0.15 |
+| ff 85 C | 30.1 | 29.1 | 0.21 |
 
-The transients hold 445 clock cycles (3 for the bias, 8 for the referral, 33 for the latch and 401 for the decisions), so a cycle costs 0.30 s to 0.39 s of processor time. The bench therefore takes four to six times the 30 s per corner planned for it in CI. The 400 decisions, which are fixed, take about 90 % of it.
+The six corners take 187 s of processor time, 4 % over the 180 s (3 min) that the plan's CI budget gives the noise bench, and ss -40 C alone takes 41 s against a share of 30 s. The 400 decisions take about 80 % of it, about 0.06 s each at tt 85 C. The deck of commit a8c698b, which ran the decisions in one transient of 401 clock cycles at a 5 ps step, took 132 s to 173 s at each corner.
 
 ## Failure conditions
 
@@ -112,9 +118,9 @@ The transients hold 445 clock cycles (3 for the bias, 8 for the referral, 33 for
 - The decisions are not 400 in order at the steps 0, +1, −1, +2 and −2 times `σe` to the printed six digits, or the counts disagree with them.
 - A step holds no decisions or other than 80.
 - Every decision reads the same way at every step.
-- More than 4 decisions have outputs under 1 mV apart at the reading.
+- More than 4 decisions end with their outputs under 1 mV apart.
 - The fit does not converge in 50 iterations, loses its information or gives a negative slope.
-- The input's gain never reaches 100 before the reading, a read split exceeds 200 mV, or the latch run's splits spread by less than 1 µV.
-- A clock in the referral or latch run rises other than 8 or 33 times, or a capacitance in reset is not positive.
+- The input's gain never reaches 100 before the end of the run, a read split exceeds 200 mV, or the latch run's splits spread by less than 1 µV.
+- A referral or latch run is missing, repeated or unknown, or holds other than one point for each 5 ps of the run, the clock edge lies off that grid, or a capacitance in reset is not positive.
 
 `tests/test_noise_post.py` holds its tests.
