@@ -3,6 +3,8 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param vos=0
+* extra load on one output, for the load-mismatch runs
+.param loadp=0 loadn=0
 .param ramp={tedge/0.8}
 
 xdut inp inn clk outp outn vdd 0 gated_comparator
@@ -10,8 +12,8 @@ vvdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {tgate/2 - ramp/2} {ramp} {ramp} {tgate/2 - ramp} {tgate})
 vinp inp 0 {vref + vos/2}
 vinn inn 0 {vref - vos/2}
-cp outp 0 {cload}
-cn outn 0 {cload}
+cp outp 0 {cload + loadp}
+cn outn 0 {cload + loadn}
 
 .control
 set num_threads=1

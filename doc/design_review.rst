@@ -36,7 +36,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - Narrowing one NMOS latch device from 2 um to 1 um moved the systematic offset by 2.9 mV, well inside the sigma rows.
      - high
      - A binding ``offset_systematic`` row of ±2 mV at every corner is added, and the fault is aimed at it.
-     - Not yet (the ``shrink_latch_device`` fault is not planted).
+     - Partly. The fault is ``tests/faults/shrink_latch_device.patch``. In signoff's faults check of the run of 2026-12-20 on the extracted comparator (``doc/gated_comparator.md``) it moved the offset to 6.9 mV to 8.1 mV at 85 C, but at ss -40 C the offset bench gave no value, so the check did not count the fault as caught. Its ``[[fault]]`` entry stays out of the configuration, and ``rastel:fault:shrink_latch_device`` stays on the pending list.
    * - 5
      - A project row and the second fault could never be listed as pending.
      - ``gate_errors`` fails while the comparator has no layout, and ``delete_guard_ring`` had no locked row, so every run would end in a sign-off failure.
@@ -66,19 +66,19 @@ The plan of the first release was reviewed before any design work. The table bel
      - A 5 % noise repeatability needed 2000 decisions (up to 27 min), and 80 offset runs of a fault took 10.7 min on one core.
      - medium
      - The noise bench uses 400 decisions with a 25 ps sample time and prints its standard error against a 0.75 mV design target. The narrowed-latch fault needs 6 runs.
-     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. With the settled sizes ``sigma_mv`` was 0.355 mV to 0.688 mV, each ±0.028 mV to ±0.048 mV, under the 0.75 mV target at every corner (``doc/noise.md``). The bench costs 132 s to 173 s of processor time per corner, four to six times its share of the CI budget, because ``trnoise`` holds the step near 3 ps. That is not met and is stated in ``doc/noise.md``. The narrowed-latch fault is not planted yet.
+     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. Each decision is a transient of its own that starts from the operating point and ends once the latch has regenerated. With the settled sizes ``sigma_mv`` was 0.331 mV to 0.572 mV, each ±0.027 mV to ±0.042 mV, under the 0.75 mV target at every corner (``doc/noise.md``). The six corners took 187 s of processor time, 4 % over the bench's 3 min share of the CI budget, with ss -40 C at 41 s. The noise bench's share is therefore not quite met, as ``doc/noise.md`` states. The narrowed-latch fault is ``tests/faults/shrink_latch_device.patch``.
    * - 10
      - Halving a latch device is not sure to fail ``offset_systematic``.
      - Halving one NMOS latch device moved the offset by -1.9 mV at ff, 85 C, so a clean offset of +1.0 mV would stay inside ±2 mV.
      - high
      - The fault narrows the device to the least width, and the study records its shift at every corner beside the clean offset.
-     - ``doc/sizing.md`` records the offset with device A of ``latch_pair_n`` narrowed to 0.42 um at every corner, -3.875 mV to -6.125 mV against a clean ±0.125 mV. The planted fault itself comes with the comparator's layout.
+     - ``doc/sizing.md`` records the offset with device A of ``latch_pair_n`` narrowed to 0.42 um at every corner, -3.875 mV to -6.125 mV against a clean ±0.125 mV on the schematic. On the extracted comparator the planted fault moved it by +1.5 mV at -40 C (tt, ff) and +6.25 mV to +7.5 mV at 85 C against a clean 0.375 mV to 0.625 mV, and gave no value at ss -40 C (``doc/gated_comparator.md``). The -40 C shift is under 2 mV, so the fault would pass the row there.
    * - 11
      - The 2 mV systematic row needs a capacitance match that the floorplan could not give.
      - 0.2 fF more on one input-pair drain moved the offset by 1.9 mV to 3.1 mV. A mirror maps each net of a one-row ABBA pair onto itself, and the latch cross-straps cross.
      - high
      - A two-row common-centroid input pair, matched straps of equal length and crossings, a tested script that fails on a difference over 0.1 fF in the extracted netlist, and a 0.3 fF load-match tolerance.
-     - Partly, by drawing. ``diff_pair_n`` is drawn in two rows, ABBA over BAAB, with every metal2 track of one length and the A and B jumpers of one length, and ``tests/test_rows.py`` checks the track and jumper lengths. The extracted capacitance balance script is not yet written.
+     - Partly, by drawing. ``diff_pair_n`` is drawn in two rows, ABBA over BAAB, with every metal2 track of one length and the A and B jumpers of one length, and ``tests/test_rows.py`` checks the track and jumper lengths. In the comparator's layout the routes of ``P`` and ``Q``, ``OUTP`` and ``OUTN``, and ``INP`` and ``INN`` are of equal length and crossings, which ``tests/test_comparator_layout.py`` checks from the drawn rectangles. ``scripts/balance.py`` reads the extracted block and passed on 2026-12-20 with every partner difference within 0.1 fF, the largest being 0.099 fF between the totals of ``OUTN`` and ``OUTP`` (``doc/gated_comparator.md``). ``tests/test_balance.py`` extracts the comparator with ``signoff extract`` and fails on any difference over 0.1 fF. The extracted offset with equal loads was 0.375 mV to 0.625 mV in the sign-off run of 2026-12-20. The extraction still gives ``P`` about 0.2 fF more junction capacitance than ``Q``, through the terminal areas of the end dummies of ``latch_pair_n``, which the script does not read.
    * - 12
      - The clock part of the energy row depended on an undefined integration window.
      - The same run read 27.6 fJ, 3.4 fJ or -0.03 fJ from ``CLK`` depending on the window.
@@ -121,7 +121,7 @@ Four more cases were found later by reading the plan and the specification, with
      - The noise figure holds only the input pair.
      - The noise of the latch and of the reset switches is never added. Shares of 0.74 mV and 0.75 mV give 1.05 mV by root sum of squares, which is over the 1 mV limit.
      - Add the latch and reset-switch share, referred to the input, by root sum of squares before ``sigma_mv`` is printed.
-     - Fixed in ``benches/noise_post.py``: the latch pairs' thermal noise, injected along a decision, and the reset switches' kT/C noise are referred to the input by the input's measured gain and added by root sum of squares before ``sigma_mv`` is printed. ``doc/noise.md`` states each share at each corner (latch 0.062 mV to 0.204 mV, reset 0.071 mV to 0.173 mV), and ``doc/cross_checks.md`` compares both with second means.
+     - Fixed in ``benches/noise_post.py``: the latch pairs' thermal noise, injected along a decision, and the reset switches' kT/C noise are referred to the input by the input's measured gain and added by root sum of squares before ``sigma_mv`` is printed. ``doc/noise.md`` states each share at each corner (latch 0.059 mV to 0.155 mV, reset 0.070 mV to 0.167 mV), and ``doc/cross_checks.md`` compares both with second means.
    * - 3
      - A ``LatchPair`` with one shared source shorts ``P`` to ``Q`` in the StrongARM.
      - The NMOS latch pair stands on the two drains of the input pair, so one source net joins them.
@@ -131,4 +131,4 @@ Four more cases were found later by reading the plan and the specification, with
      - The allowed 0.3 fF load mismatch alone can exceed the 2 mV systematic-offset row.
      - 1 fF on one output moved the offset by 4.4 mV to 7.6 mV in the plan's hand netlist, so 0.3 fF can move it by up to 2.3 mV.
      - State a load match of 0.1 fF, hold the extracted offset with equal loads within 1.2 mV, and run the offset bench with 0.1 fF added to each output in turn.
-     - Not built yet. The rule is carried in the pending row ``gated_comparator:spec:offset_systematic``.
+     - Partly. The offset bench takes ``loadp`` and ``loadn``, and was run on the extracted comparator with 0.1 fF on each output in turn at tt -40 C, tt 85 C, ss 85 C and ff 85 C (``doc/gated_comparator.md``). Where it gave a value the offset was 0.375 mV to 0.875 mV, inside ±2 mV, and the offset with equal loads, 0.375 mV to 0.625 mV, is within 1.2 mV. At ss 85 C with 0.1 fF on ``OUTP`` the run gave no value, so ``rastel:bench:load_mismatch`` stays open.

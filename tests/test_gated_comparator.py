@@ -4,6 +4,7 @@ import re
 import pytest
 
 from rastel.blocks import gated_comparator as block
+from rastel.blocks.gated_comparator import Size, Sizes
 from rastel.catalogue import BLOCKS, CELLS, COMPARATOR, cell
 from rastel.cli import build
 
@@ -78,7 +79,16 @@ def test_reset_row_gives_each_partner_the_same_diffusion():
     assert junctions["RP"] == junctions["RQ"]
     assert junctions["RN"] == junctions["RO"]
     groups = {(d.d, d.s) for d in cell("reset_switches").devices() if d.name.startswith("DUMMY")}
-    assert ("OUTN", "OUTP") in groups and ("P", "Q") in groups
+    assert groups == {("P", "Q"), ("OUTN", "OUTP"), ("VDD", "VDD")}
+
+
+@pytest.mark.parametrize("fingers", [1, 3])
+def test_reset_partners_meet_across_a_dummy_at_odd_finger_counts(fingers):
+    sizes = Sizes(COMPARATOR.tail, COMPARATOR.pair, COMPARATOR.latch_n, COMPARATOR.latch_p,
+                  Size(w=0.42, l=0.35, fingers=fingers))
+    switches = block.subcells(sizes)["reset_switches"]
+    assert switches.matched_pairs() == [("P", "Q"), ("OUTN", "OUTP")]
+    assert switches.row.columns[0] == switches.row.columns[-1] == "VDD"
 
 
 def test_junctions_against_a_hand_count():

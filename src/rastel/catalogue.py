@@ -69,7 +69,7 @@ CELLS = {
 }
 
 
-# blocks of catalogued cells, drawn as schematics only so far
+# blocks of catalogued cells, placed and routed from their sub-cells
 BLOCKS = {
     "gated_comparator": lambda: {role: cell(role) for role in gated_comparator.ROLES},
 }

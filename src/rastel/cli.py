@@ -12,7 +12,8 @@ from .errors import ParameterError
 def build(names, out: Path, jobs: int):
     """Build catalogued cells and blocks; a whole build empties the view folders first. Returns the problems.
 
-    A block brings its sub-cells into the build, because its schematic needs their symbols.
+    A block brings its sub-cells into the build, because its schematic needs their symbols and its
+    layout their .mag.
     """
     unknown = [name for name in names if name not in catalogue.CELLS and name not in catalogue.BLOCKS]
     if unknown:
@@ -25,7 +26,7 @@ def build(names, out: Path, jobs: int):
         prepared = [views.prepare(catalogue.cell(name)) for name in cells]
     except ParameterError as error:
         return [str(error)]
-    writers = {name: (lambda out, make=make, name=name: gated_comparator.write(make(), out, name))
+    writers = {name: (lambda out, make=make, name=name: gated_comparator.write_views(make(), out, name))
                for name, make in blocks.items()}
     return views.write_all(prepared, out, jobs, clean=names == everything(), blocks=writers)
 

@@ -277,10 +277,11 @@ class RowStack:
 
     Diffusion tracks lie beyond each row and gate tracks between the rows, each row with its own
     bands, all on metal2 and all of one length. A net on more than one band is joined by a metal1
-    jumper beside the rows, except the tied net, which the guard ring joins.
+    jumper beside the rows, except the tied net, which the guard ring joins. The jumpers of the nets
+    in full_height run over every track of the stack, so that matched nets cross the same tracks.
     """
 
-    def __init__(self, rows, sd_orders, gate_orders, tied, jumpers_left=(), jumpers_right=()):
+    def __init__(self, rows, sd_orders, gate_orders, tied, jumpers_left=(), jumpers_right=(), full_height=()):
         if len(rows) not in (1, 2):
             raise ParameterError(f"rows {len(rows)} is not 1 or 2")
         widths = {row.width() for row in rows}
@@ -294,6 +295,10 @@ class RowStack:
         self.tied = tied
         self.jumpers_left = list(jumpers_left)
         self.jumpers_right = list(jumpers_right)
+        self.full_height = set(full_height)
+        unknown = self.full_height - set(self.jumpers_left) - set(self.jumpers_right)
+        if unknown:
+            raise ParameterError(f"full-height nets {sorted(unknown)} have no jumper")
         for index, row in enumerate(rows):
             missing = set(row.columns) - set(self.sd_orders[index])
             if missing:
@@ -374,8 +379,9 @@ class RowStack:
             own = [t for t in tracks if t.net == net]
             if len({t.group for t in own}) < 2:
                 raise ParameterError(f"jumper for net {net} joins fewer than two bands")
-            y0 = min(t.y0 for t in own) - extra
-            y1 = max(t.y1 for t in own) + extra
+            reach = tracks if net in self.full_height else own
+            y0 = min(t.y0 for t in reach) - extra
+            y1 = max(t.y1 for t in reach) + extra
             for x0, x1 in net_spans:
                 layout.add("metal1", x0, y0, x1, y1)
                 for track in own:
@@ -388,6 +394,19 @@ class RowStack:
             if len(groups) > 1 and net not in jumper_x and net != self.tied:
                 raise ParameterError(f"net {net} lies on {len(groups)} bands and has no jumper")
         return tracks, (x_min, x_max)
+
+
+def matched_band(pairs, shield, centre=(), inner=()):
+    """A track order that reads the same from both ends once each pair is swapped.
+
+    The first pair lies at the middle of the band around the centre nets and each further pair
+    around it, with a shield track of the body net at both ends, so that every net of a pair has
+    its partner's neighbours at the same distance. Unpaired nets come first, nearest the row.
+    """
+    order = list(centre)
+    for a, b in pairs:
+        order = [a] + order + [b]
+    return list(inner) + [shield] + order + [shield]
 
 
 def _via(layout, cx, track):

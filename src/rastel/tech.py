@@ -40,6 +40,19 @@ VIA1_EXTRA_ONE_SIDE = 30  # to reach 85 nm of enclosure on one side
 M2_WIDTH = 140
 M2_SPACE = 140
 
+# via stacks between metal1, metal2 and metal3, from the VIA1, METAL2, VIA2 and METAL3 rules of the
+# kit's Magic technology file ($PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech); a one-side value
+# is Magic's directional surround, met on both ends of one axis
+VIA1_M1_ONE_SIDE = 30  # via.5a - via.4a
+VIA1_M2_ONE_SIDE = 30  # met2.5 - met2.4
+M2_MIN_AREA = 67600  # nm2, met2.6
+VIA2 = 280  # via2.1a + 2 * via2.4, the 200 nm cut with its metal2 border
+VIA2_M2_ONE_SIDE = 45  # via2.4a - via2.4
+VIA2_M3_ENCLOSE = 25  # met3.4, on every side
+M3_WIDTH = 300  # met3.1
+M3_SPACE = 300  # met3.2
+M3_MIN_AREA = 240000  # nm2, met3.6
+
 # wells and taps
 NWELL_ENCLOSE_DIFF = 180
 NWELL_ENCLOSE_TAP = 180

@@ -79,13 +79,13 @@ def paths(name, out: Path):
     }
 
 
-def write(prepared: Prepared, out: Path):
-    """Write every view of a prepared cell under out; return its problems. The caller holds the lock."""
-    name = prepared.name
-    for view in VIEWS:
+def write_layout(layout, out: Path):
+    """Write a layout's Tcl and run Magic on it into out/mag and out/gds; return the problems."""
+    name = layout.name
+    for view in ("tcl", "mag", "gds"):
         (out / view).mkdir(parents=True, exist_ok=True)
     written = paths(name, out)
-    written["tcl"].write_text(prepared.layout.to_tcl(mag_dir=str(out / "mag"), gds_dir=str(out / "gds")))
+    written["tcl"].write_text(layout.to_tcl(mag_dir=str(out / "mag"), gds_dir=str(out / "gds")))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.kit_file("magic", "sky130A.magicrc")),
                str(written["tcl"])]
     problems = []
@@ -102,6 +102,15 @@ def write(prepared: Prepared, out: Path):
     for view in ("mag", "gds"):
         if not written[view].is_file():
             problems.append(f"{name}: magic wrote no {written[view]}")
+    return problems
+
+
+def write(prepared: Prepared, out: Path):
+    """Write every view of a prepared cell under out; return its problems. The caller holds the lock."""
+    name = prepared.name
+    for view in VIEWS:
+        (out / view).mkdir(parents=True, exist_ok=True)
+    problems = write_layout(prepared.layout, out)
 
     schematic.write_views(name, prepared.pins, prepared.devices, out / "xschem")
     try:

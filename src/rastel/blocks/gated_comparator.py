@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import schematic
+from .. import schematic, tech
+from ..layout import Layout, Rect, via_stack
 from ..primitives.device_array import DeviceArray
 from ..primitives.diff_pair import DiffPair
 from ..primitives.latch_pair import LatchPair
@@ -47,7 +48,7 @@ def subcells(sizes: Sizes, prefix=""):
                         fingers=sizes.latch_p.fingers, pattern="AB")
     # one switch for each precharged node, in the order P, Q, OUTN, OUTP; with an odd finger count
     # Q and OUTP are flipped, so that the row ends on VDD, RQ and RN share their VDD source, and each
-    # node has one diffusion beside an off dummy that it shares with its partner
+    # node meets its partner drain to drain across an off dummy
     odd = sizes.reset.fingers % 2 == 1
     reset = DeviceArray(prefix + "reset_switches", "pfet_01v8_lvt", w=sizes.reset.w, l=sizes.reset.l,
                         devices=[{"name": name, "fingers": sizes.reset.fingers, "d": node, "g": "CLK", "s": "VDD",
@@ -75,6 +76,364 @@ def instances(cells):
         primitive = cells[role]
         placed.append(Instance(name, primitive.name, tuple(primitive.pins()), nets))
     return placed
+
+
+# floorplan, in nm
+CELL_GAP = 1500  # between the sub-cells' outlines, over the 1.27 um n-well spacing
+VIA_COLUMN = 500  # from a ring's outer edge to the via that lifts a track onto metal3
+SPINE = tech.VIA2
+SPINE_PITCH = 700
+SPINE_CLEARANCE = 700  # from the outermost via column to the first spine
+STUB = tech.VIA2 + 2 * tech.VIA2_M3_ENCLOSE
+PORT_REACH = 1000  # the bottom ports' spines run this far past the lowest sub-cell
+BAR_RISE = 1130  # from the top sub-cell's outline to the lower of the two bars above it
+TOP_REACH = BAR_RISE + STUB + tech.M3_SPACE + PORT_REACH // 2  # the top ports' spines, past the top sub-cell
+
+# spine columns from the sub-cells outwards, each with its net on the left and on the right
+COLUMNS = (("P", "Q"), ("OUTN", "OUTP"), ("TAIL", "TAIL"), ("INP", "INN"), ("CLK", "CLK"), ("VSS", "VSS"),
+           ("VDD", "VDD"))
+PARTNERS = (("P", "Q"), ("OUTN", "OUTP"), ("INP", "INN"))
+BOTTOM_PORTS = ("INP", "INN", "CLK", "VSS")
+TOP_PORTS = ("OUTN", "OUTP", "VDD")
+
+# the sub-cell tracks that each net is taken from, as (role, pin, band); the band picks one of
+# a pin's tracks (0 below the first row, 1 above it, 2 and 3 of a second row), and a ring pin
+# is taken from the ring's sides, where they are farthest from the sub-cell's other stubs, or with
+# the band "top" from the middle of its top side, up to a metal3 bar between the net's spines
+TAPS = {
+    "P": [("diff_pair_n", "DA", 3), ("latch_pair_n", "SA", 0), ("reset_switches", "P", 0)],
+    "Q": [("diff_pair_n", "DB", 3), ("latch_pair_n", "SB", 0), ("reset_switches", "Q", 0)],
+    "OUTN": [("latch_pair_n", "DA", 1), ("latch_pair_p", "DA", 1), ("reset_switches", "OUTN", 0)],
+    "OUTP": [("latch_pair_n", "DB", 1), ("latch_pair_p", "DB", 1), ("reset_switches", "OUTP", 0)],
+    "TAIL": [("tail_switch", "D", 0), ("diff_pair_n", "S", 0)],
+    "INP": [("diff_pair_n", "GA", 1)],
+    "INN": [("diff_pair_n", "GB", 1)],
+    "CLK": [("tail_switch", "G", 1), ("reset_switches", "CLK", 1)],
+    "VSS": [("tail_switch", "VSS", None), ("diff_pair_n", "VSS", None), ("latch_pair_n", "VSS", None)],
+    "VDD": [("latch_pair_p", "SA", 0), ("latch_pair_p", "SB", 0), ("latch_pair_p", "VDD", None),
+            ("reset_switches", "VDD", "top")],
+}
+# tracks lifted at the middle by a metal3 strap to a bar above the sub-cell, one stub pitch below
+# its ring's bar; the reset switches' stubs of P, Q, OUTN and OUTP mirror each other only upside
+# down, so a clock stub beside them would couple more to the upper stub on each side
+OVER = {("CLK", "reset_switches")}
+# partners whose stubs leave a sub-cell on one line, each track jogging the same length on metal2
+# to the middle of the two; a later pair with the same middle (the reset switches' outer pair)
+# leaves one stub pitch above and below it, each net on its own track's side
+MEET = {
+    "diff_pair_n": (("P", "Q"), ("INP", "INN")),
+    "latch_pair_n": (("P", "Q"), ("OUTN", "OUTP")),
+    "latch_pair_p": (("OUTN", "OUTP"),),
+    "reset_switches": (("P", "Q"), ("OUTN", "OUTP")),
+}
+
+
+@dataclass
+class Placed:
+    """A sub-cell as placed in the block: its primitive, origin, outline, ring and tracks."""
+
+    role: str
+    primitive: object
+    x: int
+    y: int
+    outline: tuple
+    ring: tuple
+    tracks: list
+    track_span: tuple
+
+
+@dataclass
+class BlockLayout:
+    """The drawn block: its layout, the placed sub-cells, and the wires and pads of each net."""
+
+    layout: Layout
+    placed: dict
+    wires: dict
+    pads: dict
+
+
+def _sub_cell_geometry(primitive):
+    drawn = primitive.layout()
+    scratch = Layout(primitive.name)
+    tracks, span = primitive.stack().draw(scratch)
+    return drawn.bbox(), drawn.bbox(["metal1"]), tracks, span
+
+
+def place(cells):
+    """Stack the sub-cells from the tail switch up, each centred on the input pair's axis at x = 0."""
+    placed = {}
+    cursor = 0
+    for role in ROLES:
+        primitive = cells[role]
+        outline, ring, tracks, span = _sub_cell_geometry(primitive)
+        width = primitive.rows[0].width()
+        if width % (2 * tech.GRID):
+            raise ValueError(f"{primitive.name} is {width} nm wide, so its centre is off the {tech.GRID} nm grid")
+        x = -width // 2
+        y = cursor - outline[1]
+        cursor = y + outline[3] + CELL_GAP
+        placed[role] = Placed(role, primitive, x, y, outline, ring, tracks, span)
+    return placed
+
+
+def ring_tap_y(cell, others):
+    """The height on a ring's side, in the sub-cell's own nm, farthest from the other stubs.
+
+    The ring's own tracks already hold vias on its sides, so the tap keeps clear of them.
+    """
+    body = [(t.y0 + t.y1) // 2 for t in cell.tracks if t.net == cell.primitive.body]
+    clear = tech.VIA1 + tech.VIA2 // 2 + tech.M2_SPACE
+    low = cell.ring[1] + tech.RING_WIDTH + STUB
+    high = cell.ring[3] - tech.RING_WIDTH - STUB
+    best, best_y = -1, None
+    for y in range(low + (-low) % (2 * tech.GRID), high + 1, 2 * tech.GRID):
+        if any(abs(y - centre) < clear for centre in body):
+            continue
+        distance = min((abs(y - other) for other in others), default=high - low)
+        if distance > best:
+            best, best_y = distance, y
+    if best_y is None:
+        raise ValueError(f"the ring of {cell.primitive.name} has no room for a tap")
+    return best_y
+
+
+def _track(placed, pin, band):
+    own = [t for t in placed.tracks if t.net == pin and t.group == band]
+    if len(own) != 1:
+        raise ValueError(f"{placed.primitive.name} has {len(own)} tracks of pin {pin} in band {band}")
+    return own[0]
+
+
+def draw(cells, name=NAME) -> BlockLayout:
+    """Place the sub-cells and route the block on metal2 spines and metal3 stubs, mirrored about x = 0."""
+    placed = place(cells)
+    layout = Layout(name)
+    for role, cell in placed.items():
+        layout.place(cell.primitive.name, WIRING[role][0], cell.x, cell.y)
+    wires: dict[str, list[Rect]] = {}
+    pads: dict[str, list[Rect]] = {}
+
+    def wire(net, layer, x0, y0, x1, y1):
+        wires.setdefault(net, []).append(layout.add(layer, x0, y0, x1, y1))
+
+    def stack(net, bottom, top, x, y):
+        pads.setdefault(net, []).extend(via_stack(layout, bottom, top, x, y))
+
+    # the via columns beside each sub-cell, and the spines beyond the widest of them
+    via_x = {role: -(cell.x + cell.ring[0]) + VIA_COLUMN for role, cell in placed.items()}
+    first_spine = max(via_x.values()) + SPINE_CLEARANCE
+    spine_x = {}
+    for index, (left, right) in enumerate(COLUMNS):
+        offset = first_spine + index * SPINE_PITCH
+        spine_x[(left, -1)] = -offset
+        spine_x[(right, 1)] = offset
+
+    # the line on which partners leave a sub-cell
+    meet = {}
+    fanned = {}
+    for role, pairs in MEET.items():
+        middles = []
+        for a, b in pairs:
+            centres = {}
+            for net in (a, b):
+                ((_, pin, band),) = [tap for tap in TAPS[net] if tap[0] == role]
+                track = _track(placed[role], pin, band)
+                centres[net] = (track.y0 + track.y1) // 2
+            middle = sum(centres.values()) // 2
+            if middle % tech.GRID:
+                raise ValueError(f"{a} and {b} of {role} have no meeting line on the grid")
+            out = middles.count(middle) * (STUB + tech.M3_SPACE)
+            middles.append(middle)
+            if out:
+                fanned.setdefault(role, []).extend(placed[role].y + middle + sign * out for sign in (-1, 1))
+            for net, centre in centres.items():
+                meet[(net, role)] = placed[role].y + middle + (out if centre > middle else -out)
+
+    # each side's taps, as (net, side, role, x, y of the stub); rings last, beside the others
+    stubs = []
+    rings = []
+    tops = []
+    overs = []
+    half = tech.VIA1 // 2
+    for net, taps in TAPS.items():
+        sides = [side for side in (-1, 1) if (net, side) in spine_x]
+        for side in sides:
+            joined = {}
+            for role, pin, band in taps:
+                cell = placed[role]
+                if band is None:
+                    rings.append((net, side, role))
+                    continue
+                if band == "top":
+                    if side < 0:
+                        tops.append((net, role))
+                    continue
+                if (net, role) in OVER:
+                    if side < 0:
+                        overs.append((net, role, pin, band))
+                    continue
+                track = _track(cell, pin, band)
+                y = cell.y + (track.y0 + track.y1) // 2
+                end = cell.x + (cell.track_span[0] + tech.VIA1 if side < 0 else cell.track_span[1] - tech.VIA1)
+                column = side * via_x[role]
+                wire(net, "metal2", column, cell.y + track.y0, end, cell.y + track.y1)
+                joined.setdefault(role, []).append(y)
+            for role, ys in joined.items():
+                column = side * via_x[role]
+                if len(ys) > 1:
+                    reach = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
+                    wire(net, "metal2", column - reach, min(ys) - half, column + reach, max(ys) + half)
+                y = ys[0]
+                if (net, role) in meet:
+                    y = meet[(net, role)]
+                    wire(net, "metal2", column - half, min(y, ys[0]) - half, column + half, max(y, ys[0]) + half)
+                stack(net, "metal2", "metal3", column, y)
+                stubs.append((net, side, role, column, y))
+    for net, side, role in rings:
+        cell = placed[role]
+        ring_x = cell.x + (cell.ring[0] + tech.RING_WIDTH // 2 if side < 0 else cell.ring[2] - tech.RING_WIDTH // 2)
+        y = cell.y + ring_tap_y(cell, [y - cell.y for other, _, other_role, _, y in stubs
+                                       if other_role == role and other != net])
+        stack(net, "metal1", "metal3", ring_x, y)
+        stubs.append((net, side, role, ring_x, y))
+
+    clash = crowded(stubs)
+    if clash:
+        net, other, role, distance = clash[0]
+        raise ValueError(f"stubs of {net} and {other} beside {role} are {distance} nm apart, "
+                         f"under the {STUB + tech.M3_SPACE} nm that metal3 needs")
+
+    # stubs out to the spines
+    extents = {}
+    for net, side, role, x, y in stubs:
+        spine = spine_x[(net, side)]
+        wire(net, "metal3", min(x, spine), y - STUB // 2, max(x, spine), y + STUB // 2)
+        stack(net, "metal2", "metal3", spine, y)
+        low, high = extents.get((net, side), (y, y))
+        extents[(net, side)] = (min(low, y), max(high, y))
+
+    # a ring tapped on its top side, which keeps the ring's stubs away from its partners' stubs
+    for net, role in tops:
+        cell = placed[role]
+        ring_y = cell.y + cell.ring[3] - tech.RING_WIDTH // 2
+        bar_y = cell.y + cell.outline[3] + BAR_RISE + STUB + tech.M3_SPACE
+        stack(net, "metal1", "metal2", 0, ring_y)
+        wire(net, "metal2", -half, ring_y - half, half, bar_y + half)
+        stack(net, "metal2", "metal3", 0, bar_y)
+        wire(net, "metal3", spine_x[(net, -1)], bar_y - STUB // 2, spine_x[(net, 1)], bar_y + STUB // 2)
+        for side in (-1, 1):
+            stack(net, "metal2", "metal3", spine_x[(net, side)], bar_y)
+            low, high = extents.get((net, side), (bar_y, bar_y))
+            extents[(net, side)] = (min(low, bar_y), max(high, bar_y))
+
+    # a track lifted to a bar above its sub-cell
+    for net, role, pin, band in overs:
+        cell = placed[role]
+        track = _track(cell, pin, band)
+        # the via's metal2 pad is taller than the track, so it is kept flush with the track's top edge,
+        # away from the next track up
+        track_y = cell.y + track.y1 - tech.VIA2 // 2
+        bar_y = cell.y + cell.outline[3] + BAR_RISE
+        stack(net, "metal2", "metal3", 0, track_y)
+        wire(net, "metal3", -STUB // 2, track_y - STUB // 2, STUB // 2, bar_y + STUB // 2)
+        wire(net, "metal3", spine_x[(net, -1)], bar_y - STUB // 2, spine_x[(net, 1)], bar_y + STUB // 2)
+        for side in (-1, 1):
+            stack(net, "metal2", "metal3", spine_x[(net, side)], bar_y)
+            low, high = extents.get((net, side), (bar_y, bar_y))
+            extents[(net, side)] = (min(low, bar_y), max(high, bar_y))
+
+    # spines; partners span the union of their taps, so the shorter one carries a dummy length
+    bottom = placed[ROLES[0]].y + placed[ROLES[0]].outline[1] - PORT_REACH
+    top = placed[ROLES[-1]].y + placed[ROLES[-1]].outline[3] + TOP_REACH
+    reach = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
+    spans = {key: (low - reach, high + reach) for key, (low, high) in extents.items()}
+    for a, b in PARTNERS:
+        union = (min(spans[(a, -1)][0], spans[(b, 1)][0]), max(spans[(a, -1)][1], spans[(b, 1)][1]))
+        # a pair that another pair fans out around also spans the fanned lines, so that the outer
+        # stubs, one above the middle on the left and one below it on the right, cross both spines
+        for role, lines in fanned.items():
+            if (a, role) in meet and meet[(a, role)] not in lines:
+                union = (min(union[0], min(lines) - reach), max(union[1], max(lines) + reach))
+        spans[(a, -1)] = spans[(b, 1)] = union
+    for (net, side), (low, high) in spans.items():
+        if net in BOTTOM_PORTS:
+            low = bottom
+        if net in TOP_PORTS:
+            high = top
+        x = spine_x[(net, side)]
+        wire(net, "metal2", x - SPINE // 2, low, x + SPINE // 2, high)
+        spans[(net, side)] = (low, high)
+
+    # ports on the spines' ends, in the order of the .subckt line
+    for pin in PINS:
+        side = 1 if pin.name in ("INN", "OUTP") else -1
+        x = spine_x[(pin.name, side)]
+        low, high = spans[(pin.name, side)]
+        y0 = high - SPINE if pin.name in TOP_PORTS else low
+        use = {"VDD": "power", "VSS": "ground"}.get(pin.name, "signal")
+        layout.add_port(pin.name, "metal2", x - SPINE // 2, y0, x + SPINE // 2, y0 + SPINE, pin.direction, use)
+    return BlockLayout(layout, placed, wires, pads)
+
+
+def crowded(stubs):
+    """Pairs of stubs of different nets on one side of one sub-cell that are closer than metal3 allows.
+
+    Each stub is (net, side, role, x, y) with y its centre line; returns (net, other, role, distance).
+    """
+    least = STUB + tech.M3_SPACE
+    found = []
+    for index, (net, side, role, _, y) in enumerate(stubs):
+        for other, other_side, other_role, _, other_y in stubs[index + 1:]:
+            if other != net and other_side == side and other_role == role and abs(other_y - y) < least:
+                found.append((net, other, role, abs(other_y - y)))
+    return found
+
+
+ROUTE_LAYERS = {"metal2": "metal3", "metal3": "metal2"}
+
+
+def _route_rects(wires, net):
+    rects = wires.get(net)
+    if not rects:
+        raise ValueError(f"net {net} has no drawn wires")
+    for rect in rects:
+        if rect.layer not in ROUTE_LAYERS:
+            raise ValueError(f"wire of {net} on {rect.layer}, which is no routing metal of the block")
+    return rects
+
+
+def route_length(wires, net):
+    """Drawn length of a net's wires in nm: the long side of each rectangle, summed."""
+    return sum(max(r.x1 - r.x0, r.y1 - r.y0) for r in _route_rects(wires, net))
+
+
+def crossings(wires, net):
+    """Places where a net's wires cross another net's wires on the other routing metal."""
+    found = 0
+    for rect in _route_rects(wires, net):
+        for other in wires:
+            if other == net:
+                continue
+            for crossing in _route_rects(wires, other):
+                if crossing.layer == ROUTE_LAYERS[rect.layer] and rect.x0 < crossing.x1 and crossing.x0 < rect.x1 \
+                        and rect.y0 < crossing.y1 and crossing.y0 < rect.y1:
+                    found += 1
+    return found
+
+
+def write_layout(cells, out: Path, name=NAME):
+    """Write the block's Tcl, .mag and GDS; the sub-cells' .mag must already be in out/mag."""
+    from .. import views
+
+    problems = views.write_layout(draw(cells, name).layout, Path(out))
+    if problems:
+        raise RuntimeError("; ".join(problems))
+
+
+def write_views(cells, out: Path, name=NAME):
+    """Write the block's layout, symbol, schematic and netlist; returns the netlist."""
+    write_layout(cells, out, name)
+    return write(cells, out, name)
 
 
 def write(cells, out: Path, name=NAME):

@@ -2,7 +2,7 @@
 
 from .. import parameters, tech
 from ..errors import ParameterError
-from ..mos import FingerRow, RowStack, Slot
+from ..mos import FingerRow, RowStack, Slot, matched_band
 from ..schematic import Pin
 from . import Primitive
 
@@ -56,9 +56,33 @@ class DeviceArray(Primitive):
         gates = {d["g"] for d in self.specs} - {d["d"] for d in self.specs} - {d["s"] for d in self.specs}
         return [Pin(net, "in" if net in gates else "inout") for net in self.signal_nets] + self.ring_pins()
 
+    def matched_pairs(self):
+        """Drain nets of two like devices that meet across an off dummy, as (left, right) pairs.
+
+        Like devices have the same finger count, gate and source, as the comparator's reset
+        switches do, which are placed drain to drain so that each node's partner sees the same
+        diffusion.
+        """
+        row = self.row
+        specs = {device["name"]: device for device in self.specs}
+        pairs = []
+        for index in range(row.dummies, len(row.gates) - row.dummies):
+            if row.gates[index][1] is not None:
+                continue
+            left, right = specs[row.gates[index - 1][1]], specs[row.gates[index + 1][1]]
+            if ((left["fingers"], left["g"], left["s"]) == (right["fingers"], right["g"], right["s"])
+                    and (left["d"], right["d"]) == (row.columns[index], row.columns[index + 1])):
+                pairs.append((left["d"], right["d"]))
+        return pairs
+
     def stack(self):
         row = self.row
         sd = ordered(row.columns)
+        pairs = self.matched_pairs()
+        if pairs:
+            # the pairs' tracks read the same from both ends of the band once each pair is swapped
+            paired = {net for pair in pairs for net in pair}
+            sd = matched_band(pairs, self.body, inner=[net for net in sd if net not in paired | {self.body}])
         gates = ordered(gate for gate, _ in row.gates if gate != self.body) + [self.body]
         both = [net for net in sd if net in gates and net != self.body]
         return RowStack([row], [sd], [gates], self.body, jumpers_left=both)

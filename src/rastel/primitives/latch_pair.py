@@ -2,7 +2,7 @@
 
 from .. import parameters, tech
 from ..errors import ParameterError
-from ..mos import FingerRow, RowStack, Slot
+from ..mos import FingerRow, RowStack, Slot, matched_band
 from ..schematic import Pin
 from . import Primitive
 from .diff_pair import pattern_slots
@@ -42,15 +42,21 @@ class LatchPair(Primitive):
         return pins + self.ring_pins()
 
     def stack(self):
-        n = self.nets
-        sources = [n["sa"]] if n["sa"] == n["sb"] else [n["sa"], n["sb"]]
+        # both bands read the same from either end with A and B swapped, and the jumpers run over
+        # the whole stack, so that DA and DB (and SA and SB) see the same tracks at the same distances
+        n, body = self.nets, self.body
+        if n["sa"] == n["sb"]:
+            sd = matched_band([(n["da"], n["db"])], body, centre=[n["sa"]])
+        else:
+            sd = matched_band([(n["da"], n["db"]), (n["sa"], n["sb"])], body)
         return RowStack(
             self.rows,
-            [[n["da"], n["db"]] + sources],
-            [[n["db"], n["da"], self.body]],
-            self.body,
+            [sd],
+            [matched_band([(n["db"], n["da"])], body)],
+            body,
             jumpers_left=[n["da"]],
             jumpers_right=[n["db"]],
+            full_height=[n["da"], n["db"]],
         )
 
     def devices(self):

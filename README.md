@@ -94,7 +94,7 @@ Every cell below passes DRC, LVS and extraction by itself in `signoff run signof
 
 ## The gated comparator
 
-`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols, and `make build` netlists it into `build/netlist/gated_comparator.spice`. It has no layout yet, so sign-off holds its rows on the schematic. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row is out of reach at ss on the schematic (841 ps against 600 ps) and stays on the pending list with that record.
+`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols and its layout from their `.mag`, placed with `getcell` and routed on metal2 and metal3. `make build` netlists it into `build/netlist/gated_comparator.spice` and writes `build/gds/gated_comparator.gds`, which passes drc, lvs and pex in sign-off. Its pins, sub-cells, floorplan, routes, extracted capacitances and the figures of its rows after extraction are in `doc/gated_comparator.md`. After extraction it meets the systematic offset, standby and gating rows, and misses delay and energy, because its wiring (18 fF to 19 fF on each latch node) slows the latch two to three times, which also leaves the offset spread and the noise without a value at some corners. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row was out of reach at ss on the schematic already (841 ps against 600 ps). The rows still missed are on the pending list, each with its figure.
 
 The parameters and ports of each primitive are in `doc/primitives.md`. The project's table of the plan review's findings is `doc/design_review.rst`.
 
@@ -105,11 +105,12 @@ The parameters and ports of each primitive are in `doc/primitives.md`. The proje
 | `src/rastel/` | the package: rule values, geometry and Magic writer, xschem writer, finger rows, primitives, catalogue, command |
 | `xschem/` | the generated symbols and schematics of the signed-off cells, committed and compared with a fresh build by sign-off |
 | `signoff/` | the sign-off configuration, the copied limits file and the open items |
-| `tests/` | pytest tests, inputs written here in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | pytest tests, inputs written here in `tests/cases/`, files made by other tools in `tests/fixtures/`, planted faults in `tests/faults/` |
 | `examples/` | a cells file of a team's own sizes |
 | `scripts/setup` | the install step of `make setup` and CI |
 | `scripts/sizing.py` | runs one attempt of the sizing study on its own netlist |
 | `scripts/layout_png.py` | KLayout pictures of built layouts, run by `make pictures` into `doc/pictures` |
+| `scripts/balance.py` | the extracted capacitance of the comparator's matched nets, partner against partner; exits 1 on a difference over 0.1 fF |
 | `benches/` | the comparator's testbenches, `post.py` that reads their runs, the sizing attempts and the cross-check decks |
 | `doc/` | reference manual, testbenches, sizing study, cross-checks and review table |
 | `.ci/run` | CI: installs what it uses, runs `make test` and the whole sign-off, and prints `signoff/pending` |

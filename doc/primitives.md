@@ -202,7 +202,7 @@ Every primitive takes its ring from its device type: `ntap` with body `VDD` for 
 
 ## DeviceArray
 
-`DeviceArray` draws several devices of one type in one finger row, in the order they are listed, each with its own finger count and nets, and dummies at both ends. Neighbouring devices share their border diffusion where its net is the same, and an off dummy on the body net separates them where it is not. A device with an odd finger count ends on its drain, so the next device starts after an off dummy unless its source is on that net. A device with `flip` true starts on its drain instead, so that two one-finger devices can share a source (`reset_switches` flips its Q and OUTP switches, so that its row ends on VDD and each node's partner sees the same diffusion). Each diffusion net has one metal2 track below the row and each gate net one above it. A net that is both a gate and a diffusion net, such as the drain of a diode-connected device, is joined by a metal1 jumper on the left.
+`DeviceArray` draws several devices of one type in one finger row, in the order they are listed, each with its own finger count and nets, and dummies at both ends. Neighbouring devices share their border diffusion where its net is the same, and an off dummy on the body net separates them where it is not. A device with an odd finger count ends on its drain, so the next device starts after an off dummy unless its source is on that net. A device with `flip` true starts on its drain instead, so that two one-finger devices can share a source (`reset_switches` flips its Q and OUTP switches, so that its row ends on VDD, RQ and RN share their VDD source, and each node meets its partner drain to drain across an off dummy). Each diffusion net has one metal2 track below the row and each gate net one above it. A net that is both a gate and a diffusion net, such as the drain of a diode-connected device, is joined by a metal1 jumper on the left.
 
 | Parameter | Meaning | Unit | Default | Bound |
 |---|---|---|---|---|
