@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -23,13 +22,7 @@ LEFT_OUT, RIGHT, WRONG = "left out", "right", "wrong"
 
 
 def reference_level():
-    text = os.environ.get("SIGNOFF_VREF")
-    if text is None:
-        raise FigureError("SIGNOFF_VREF is not set")
-    try:
-        vref = float(text)
-    except ValueError:
-        raise FigureError(f"SIGNOFF_VREF {text!r} is not a number") from None
+    vref, text = post.environment_number("SIGNOFF_VREF")
     if not 0 < vref < 10:
         raise FigureError(f"SIGNOFF_VREF {text!r} is not a reference level")
     return vref

@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -95,13 +94,7 @@ def read_capacitances(path: Path):
 
 
 def temperature():
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise FigureError("SIGNOFF_TEMP is not set")
-    try:
-        celsius = float(text)
-    except ValueError:
-        raise FigureError(f"SIGNOFF_TEMP {text!r} is not a number") from None
+    celsius, text = post.environment_number("SIGNOFF_TEMP")
     if not celsius > -273.15:
         raise FigureError(f"SIGNOFF_TEMP {text!r} lies below absolute zero")
     return celsius + 273.15

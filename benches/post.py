@@ -293,14 +293,19 @@ def run_folder(argument=None):
     return Path(name)
 
 
-def supply_voltage():
-    text = os.environ.get("SIGNOFF_VDD")
+def environment_number(name):
+    """The number in the environment variable that signoff sets, with its text for messages."""
+    text = os.environ.get(name)
     if text is None:
-        raise FigureError("SIGNOFF_VDD is not set")
+        raise FigureError(f"{name} is not set")
     try:
-        vdd = float(text)
+        return float(text), text
     except ValueError:
-        raise FigureError(f"SIGNOFF_VDD {text!r} is not a number") from None
+        raise FigureError(f"{name} {text!r} is not a number") from None
+
+
+def supply_voltage():
+    vdd, text = environment_number("SIGNOFF_VDD")
     if not vdd > 0:
         raise FigureError(f"SIGNOFF_VDD {text!r} is not positive")
     return vdd
