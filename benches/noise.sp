@@ -2,7 +2,7 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
-.param decisions=400 latchruns=32
+.param decisions=400 latchruns=32 apartstop=50m
 .param sample=25p spot=100meg low=1meg grid=50p lead=40p reach=1.5n
 .param gain=40u charge=5e-18
 * set by alterparam before each transient
@@ -12,6 +12,7 @@
 .param ep0=0 ep1=0 ep2=0 ep3=0 ep4=0 ep5=0 ep6=0 ep7=0 ep8=0 ep9=0 ep10=0 ep11=0 ep12=0 ep13=0 ep14=0 ep15=0
 + ep16=0 ep17=0 ep18=0 ep19=0 ep20=0 ep21=0 ep22=0 ep23=0 ep24=0 ep25=0 ep26=0 ep27=0 ep28=0 ep29=0 ep30=0
 .csparam period={tgate}
+.csparam stoplevel={apartstop}
 .csparam supply={vdd}
 .csparam trip={vref}
 .csparam count={decisions}
@@ -31,6 +32,7 @@ vvdd vdd 0 {vdd}
 vinn inn 0 {vref}
 cp outp 0 {cload}
 cn outn 0 {cload}
+bapart apart 0 v = v(outp) - v(outn)
 
 * Every transient is one decision. It starts from the operating point in reset, with CLK low, and the clock
 * rises with the corner's edge, its middle at lead. vhold lifts the clock to vdd for the small-signal runs.
@@ -112,6 +114,7 @@ let k = 0
 * 1.5 ns after the edge. Both end 3.3 ps off the 25 ps grid of the trnoise samples, because an end on the grid
 * stopped runs with "timestep too small".
 let tend = clockedge + period / 2 - 103.3p
+let stopbelow = -stoplevel
 let tread = clockedge + readlimit - 3.3p
 
 * balanced decision with the noise off: latch turn-on and the common levels after the edge
@@ -222,7 +225,7 @@ end
 * at +gain, and one with a kick into each of P, Q, OUTP and OUTN
 let kickamp = kickcharge / kickwidth
 let gainlevel = trip + inputgain
-save v(outp) v(outn)
+save v(outp) v(outn) v(apart)
 reset
 echo "* run split at each 5 ps from 0" > noise_referral.dat
 tran 5p $&tread 0 25p
@@ -262,9 +265,10 @@ while const.k < latchcount
   let const.k = const.k + 1
 end
 
-* The pair's noise on INP, in decisions at 0, +1, -1, +2 and -2 times sigma in turn. A decision ends when one
-* output falls below 0.2 V, where the latch has regenerated, or else at the end of the run. It is high when
-* OUTN lies below OUTP at the end.
+* The pair's noise on INP, in decisions at 0, +1, -1, +2 and -2 times sigma in turn. A decision ends when the
+* outputs are apartstop (50 mV) apart, or else at the end of the run. It is high when OUTN lies below OUTP at
+* the end. In 2400 decisions that ran on until one output fell below 0.2 V (benches/checks/noise_stop.sp, six
+* corners on the schematic), no split went more than 7.4 mV the other way of its final sign.
 alterparam latch = 0
 alterparam na = $&const.amplitude
 reset
@@ -275,8 +279,8 @@ while const.k < count
   let x = const.mults[$&m] * const.sigma
   let level = trip + x
   alter vbase dc = $&level
-  stop when v(outp) < 0.2
-  stop when v(outn) < 0.2
+  stop when v(apart) > $&stoplevel
+  stop when v(apart) < $&stopbelow
   tran 25p $&tend
   * A condition met at the last time point of the run before leaves a pause pending, which stops this run at
   * its operating point; the run is then taken again.

@@ -66,7 +66,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - A 5 % noise repeatability needed 2000 decisions (up to 27 min), and 80 offset runs of a fault took 10.7 min on one core.
      - medium
      - The noise bench uses 400 decisions with a 25 ps sample time and prints its standard error against a 0.75 mV design target. The narrowed-latch fault needs 6 runs.
-     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. Each decision is a transient of its own that starts from the operating point and ends once the latch has regenerated. With the settled sizes ``sigma_mv`` was 0.331 mV to 0.572 mV, each ±0.027 mV to ±0.042 mV, under the 0.75 mV target at every corner (``doc/noise.md``). The six corners took 187 s of processor time, 4 % over the bench's 3 min share of the CI budget, with ss -40 C at 41 s. The noise bench's share is therefore not quite met, as ``doc/noise.md`` states. The narrowed-latch fault is ``tests/faults/shrink_latch_device.patch``.
+     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. Each decision is a transient of its own that starts from the operating point and ends once its outputs are 50 mV apart, a split that no decision of the ``noise_stop`` check turned back from (``doc/cross_checks.md``). With the settled sizes ``sigma_mv`` was 0.335 mV to 0.677 mV, each ±0.027 mV to ±0.048 mV, under the 0.75 mV target at every corner (``doc/noise.md``, run ``build/checks/noise/bench_stop`` of 2026-12-21). The six corners took 132 s of processor time against the bench's 3 min share of the CI budget, and the slowest, ss -40 C, 28.5 s against its sixth of 30 s (``doc/noise.md``, Cost). Before the decisions ended at the 50 mV split, the six corners took 187 s, 4 % over the share. The narrowed-latch fault is ``tests/faults/shrink_latch_device.patch``.
    * - 10
      - Halving a latch device is not sure to fail ``offset_systematic``.
      - Halving one NMOS latch device moved the offset by -1.9 mV at ff, 85 C, so a clean offset of +1.0 mV would stay inside ±2 mV.
@@ -121,7 +121,7 @@ Four more cases were found later by reading the plan and the specification, with
      - The noise figure holds only the input pair.
      - The noise of the latch and of the reset switches is never added. Shares of 0.74 mV and 0.75 mV give 1.05 mV by root sum of squares, which is over the 1 mV limit.
      - Add the latch and reset-switch share, referred to the input, by root sum of squares before ``sigma_mv`` is printed.
-     - Fixed in ``benches/noise_post.py``: the latch pairs' thermal noise, injected along a decision, and the reset switches' kT/C noise are referred to the input by the input's measured gain and added by root sum of squares before ``sigma_mv`` is printed. ``doc/noise.md`` states each share at each corner (latch 0.059 mV to 0.155 mV, reset 0.070 mV to 0.167 mV), and ``doc/cross_checks.md`` compares both with second means.
+     - Fixed in ``benches/noise_post.py``: the latch pairs' thermal noise, injected along a decision, and the reset switches' kT/C noise are referred to the input by the input's measured gain and added by root sum of squares before ``sigma_mv`` is printed. ``doc/noise.md`` states each share at each corner (in the run of 2026-12-21, latch 0.073 mV to 0.190 mV, reset 0.070 mV to 0.167 mV), and ``doc/cross_checks.md`` compares both with second means.
    * - 3
      - A ``LatchPair`` with one shared source shorts ``P`` to ``Q`` in the StrongARM.
      - The NMOS latch pair stands on the two drains of the input pair, so one source net joins them.

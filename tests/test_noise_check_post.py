@@ -280,6 +280,93 @@ def test_random_fails_on_bad_input(check, tmp_path, damage, message):
         check.random_figures(folder)
 
 
+# stop
+
+def stop_folder(folder, extremes=None, highs=None):
+    """Decisions with full outputs, each with the greatest and least split of its run.
+
+    extremes maps a decision to its (most, least); the others passed no more than 1 mV on the side opposite
+    their final sign.
+    """
+    (folder / "noise_stop.dat").write_text(
+        f"density 1.4e-16\nt_int 1.58e-10\namplitude 1.68e-3\nsigma {SIGMA:g}\n")
+    write_decisions(folder, "noise_stop", highs or rounded_highs(1.0), SIGMA)
+    extremes = extremes or {}
+    lines = []
+    for line in (folder / "noise_stop_decisions.dat").read_text().splitlines():
+        words = line.split()
+        if words[0].startswith("*"):
+            lines.append(line + " most least")
+            continue
+        final = float(words[3]) - float(words[4])
+        default = (final, -1e-3) if final > 0 else (1e-3, final)
+        most, least = extremes.get(int(words[0]), default)
+        lines.append(f"{line} {most:g} {least:g}")
+    (folder / "noise_stop_decisions.dat").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def decision_sign(folder, k):
+    words = (folder / "noise_stop_decisions.dat").read_text().splitlines()[k + 1].split()
+    return float(words[3]) > float(words[4])
+
+
+def test_stop_counts_no_decision_at_risk_when_none_turns(check, tmp_path):
+    log, figures = check.stop_figures(stop_folder(tmp_path))
+    assert figures["stop_undecided"] == 0
+    assert [figures[f"stop_at_risk_{m}mv"] for m in (10, 20, 50, 100, 200)] == [0] * 5
+    assert abs(figures["stop_sigma_mv"] - SIGMA * 1e3) < 3 * figures["stop_error_mv"]
+
+
+@pytest.mark.parametrize("past", [0.0499, 0.0501])
+def test_stop_counts_a_turn_just_past_each_side_of_a_level(check, tmp_path, past):
+    probe = stop_folder(tmp_path)
+    high = [k for k in range(400) if decision_sign(probe, k)][0]
+    low = [k for k in range(400) if not decision_sign(probe, k)][0]
+    folder = stop_folder(tmp_path, {high: (VDD, -past), low: (past, -VDD)})
+    figures = check.stop_figures(folder)[1]
+    expected = 2 if past > 0.05 else 0
+    assert figures["stop_at_risk_50mv"] == expected
+    assert figures["stop_at_risk_20mv"] == 2
+    assert figures["stop_at_risk_100mv"] == 0
+
+
+def test_stop_counts_an_undecided_decision_that_passed_a_level(check, tmp_path):
+    folder = stop_folder(tmp_path)
+    path = folder / "noise_stop_decisions.dat"
+    lines = path.read_text().splitlines()
+    words = lines[1].split()
+    lines[1] = " ".join(words[:3] + ["0.6405", "0.6401", "0.03", "-0.001"])
+    path.write_text("\n".join(lines) + "\n")
+    figures = check.stop_figures(folder)[1]
+    assert figures["stop_undecided"] == 1
+    assert figures["stop_at_risk_20mv"] == 1
+    assert figures["stop_at_risk_50mv"] == 0
+
+
+def replace_extremes(folder, most, least):
+    path = folder / "noise_stop_decisions.dat"
+    lines = path.read_text().splitlines()
+    lines[1] = " ".join(lines[1].split()[:5] + [most, least])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda f: (f / "noise_stop_decisions.dat").unlink(), "no file"),
+    (lambda f: (f / "noise_stop_counts.dat").write_text(""), "counts hold 0 steps"),
+    (lambda f: (f / "noise_stop.dat").write_text("density 1e-16\n"), "lacks t_int"),
+    (lambda f: replace_extremes(f, "-0.5", "0.5"), "lies under the least"),
+    (lambda f: replace_extremes(f, "0.1", "-0.1"), "lies outside"),
+    (lambda f: replace_extremes(f, "0.1", "x"), "not a number"),
+    (lambda f: write_decisions(f, "noise_stop", [0] * 5, SIGMA), "fields, expected 7"),
+])
+def test_stop_fails_on_bad_input(check, tmp_path, damage, message):
+    folder = stop_folder(tmp_path)
+    damage(folder)
+    with pytest.raises(check.FigureError, match=message):
+        check.stop_figures(folder)
+
+
 # shares
 
 def test_shares_by_kicks_and_by_switch_noise(check, tmp_path):
@@ -421,6 +508,7 @@ def test_script_prints_the_shares(repository, tmp_path):
     ("known", known_folder, lambda f: (f / "noise_counts.dat").write_text("")),
     ("random", random_folder, lambda f: (f / "noise_trnoise_decisions.dat").write_text("0 0 0 x 1\n")),
     ("shares", shares_folder, lambda f: (f / "noise_reset_wave.dat").unlink()),
+    ("stop", stop_folder, lambda f: (f / "noise_stop_decisions.dat").write_text("")),
 ])
 def test_script_fails_without_a_figure(repository, tmp_path, mode, make, damage):
     folder = make(tmp_path)

@@ -19,6 +19,7 @@ GRID_POINTS = 31
 RESET_CYCLES = 64  # after a warm-up cycle
 SWITCHES = ("p", "q", "o", "n")
 READ_BEFORE_FALL = 100e-12
+STOP_LEVELS = (0.01, 0.02, 0.05, 0.1, 0.2)  # V of split at which a decision could be stopped
 
 
 # reading
@@ -124,6 +125,53 @@ def random_figures(folder: Path):
         "random_combined_error_mv": combined * 1e3,
         "random_deviation": difference / combined,
     }
+
+
+# stop: the sign of a decision against the split it passed on the way
+
+def at_risk(rows, level):
+    """Decisions whose split passed the level on the side opposite their final sign.
+
+    Rows are (decision, step, input, v(outp), v(outn), most, least), the split being v(outp) - v(outn) over the
+    run; a decision is high where OUTN lies below OUTP at the end. An undecided decision, with its outputs under
+    noise_post.UNDECIDED apart, counts where its split passed the level on either side.
+    """
+    count = 0
+    for _, _, _, outp, outn, most, least in rows:
+        final = outp - outn
+        if abs(final) < noise_post.UNDECIDED:
+            count += most > level or least < -level
+        elif final > 0:
+            count += least < -level
+        else:
+            count += most > level
+    return count
+
+
+def stop_figures(folder: Path):
+    setup = read_values(folder / "noise_stop.dat", ("density", "t_int", "amplitude", "sigma"))
+    rows = noise_post.read_rows(folder / "noise_stop_decisions.dat", 7)
+    for index, (_, _, _, outp, outn, most, least) in enumerate(rows):
+        final = outp - outn
+        if most < least:
+            raise FigureError(f"decision {index}: the greatest split {most:g} V lies under the least {least:g} V")
+        slack = noise_post.PRINTED * max(1.0, abs(final))
+        if not least - slack <= final <= most + slack:
+            raise FigureError(f"decision {index}: the final split {final:g} V lies outside "
+                              f"{least:g} V to {most:g} V")
+    counts = noise_post.read_rows(folder / "noise_stop_counts.dat", 4)
+    inputs, numbers, highs, undecided = noise_post.tally([row[:5] for row in rows], counts, setup["sigma"])
+    mu, fitted, error, iterations = noise_post.probit(inputs, numbers, highs)
+    result = {"mu": mu, "sigma": fitted, "error": error, "iterations": iterations, "highs": highs,
+              "inputs": inputs, "undecided": undecided}
+    risks = {level: at_risk(rows, level) for level in STOP_LEVELS}
+    log = [describe("fit", result),
+           f"{undecided} decisions undecided; at risk if stopped at a split of "
+           + ", ".join(f"{level * 1e3:g} mV: {count}" for level, count in risks.items())]
+    results = {"stop_sigma_mv": fitted * 1e3, "stop_error_mv": error * 1e3, "stop_undecided": undecided}
+    for level, count in risks.items():
+        results[f"stop_at_risk_{level * 1e3:g}mv"] = count
+    return log, results
 
 
 # shares: the latch by kicks along the decision, the reset switches by their own noise
@@ -285,8 +333,8 @@ def shares_figures(folder: Path, vdd, kelvin):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("known", "random", "shares"):
-        print("usage: noise_check_post.py known|random|shares [RUN_DIR], RUN_DIR by default $SIGNOFF_DIR",
+    if len(argv) not in (2, 3) or argv[1] not in ("known", "random", "shares", "stop"):
+        print("usage: noise_check_post.py known|random|shares|stop [RUN_DIR], RUN_DIR by default $SIGNOFF_DIR",
               file=sys.stderr)
         return 1
     try:
@@ -295,6 +343,8 @@ def main(argv):
             log, results = known_figures(folder)
         elif argv[1] == "random":
             log, results = random_figures(folder)
+        elif argv[1] == "stop":
+            log, results = stop_figures(folder)
         else:
             log, results = shares_figures(folder, post.supply_voltage(), noise_post.temperature())
     except FigureError as error:

@@ -2,11 +2,12 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
-.param decisions=400
+.param decisions=400 apartstop=50m
 .param sample=25p spot=100meg lead=40p
 * set by alterparam before each transient
 .param na=0 ra=0
 .csparam period={tgate}
+.csparam stoplevel={apartstop}
 .csparam supply={vdd}
 .csparam trip={vref}
 .csparam count={decisions}
@@ -19,6 +20,7 @@ vvdd vdd 0 {vdd}
 vinn inn 0 {vref}
 cp outp 0 {cload}
 cn outn 0 {cload}
+bapart apart 0 v = v(outp) - v(outn)
 
 * the single clock edge of benches/noise.sp, which vhold lifts to vdd for the small-signal run
 bclk clkb 0 v = {vdd} * max(0, min(1, (time - lead)/edge + 0.5))
@@ -67,6 +69,7 @@ let j = 0
 let k = 0
 let r = 0
 let tend = clockedge + period / 2 - 103.3p
+let stopbelow = -stoplevel
 
 * latch turn-on and P's level there, as in noise.sp
 tran 5p $&tend 0 25p
@@ -105,7 +108,7 @@ alter rho = 1e15
 alter rhn = 1e15
 
 * 400 single decisions with trnoise alone, then 400 with trrandom alone, as in noise.sp
-save v(outp) v(outn)
+save v(outp) v(outn) v(apart)
 let const.r = 0
 while const.r < 2
   if const.r = 0
@@ -127,8 +130,8 @@ while const.r < 2
     let x = const.mults[$&m] * const.sigma
     let level = trip + x
     alter vbase dc = $&level
-    stop when v(outp) < 0.2
-    stop when v(outn) < 0.2
+    stop when v(apart) > $&stoplevel
+    stop when v(apart) < $&stopbelow
     tran 25p $&tend
     if length(time) < 3
       destroy all

@@ -358,14 +358,15 @@ The two-state estimate, printed as `two_state_mv` for the worst case, reads 0.7 
 
 ## Noise figure against a known source, trrandom and hand calculations
 
-The `noise` bench (`doc/noise.md`) was compared with second means for its fit, its noise source, the input pair's share and the latch and reset shares. The second means are the decks `benches/checks/noise_known.sp`, `benches/checks/noise_random.sp` and `benches/checks/noise_shares.sp` with the post script `benches/checks/noise_check_post.py`, listed as `noise_known`, `noise_random` and `noise_shares` in `signoff/cross_checks.toml` and run by hand with `signoff sim`. The first two take their decisions as the bench does, each in a transient of its own that starts from the operating point. The bench figures that they are compared with come from the run in `doc/noise.md` (`build/checks/noise/bench`). Every run below was made on 2026-12-20 on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff).
+The `noise` bench (`doc/noise.md`) was compared with second means for its fit, its noise source, the input pair's share and the latch and reset shares. The second means are the decks `benches/checks/noise_known.sp`, `benches/checks/noise_random.sp`, `benches/checks/noise_shares.sp` and `benches/checks/noise_stop.sp` with the post script `benches/checks/noise_check_post.py`, listed as `noise_known`, `noise_random`, `noise_shares` and `noise_stop` in `signoff/cross_checks.toml` and run by hand with `signoff sim`. The first two take their decisions as the bench does, each in a transient of its own that starts from the operating point and ends when the outputs are 50 mV apart. The fourth checks that end. The bench figures that they are compared with come from the run in `doc/noise.md` (`build/checks/noise/bench_stop`, 2026-12-21). The `noise_shares` run was made on 2026-12-20 and the others on 2026-12-21, all on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff). The runs of 2026-12-20 of the first two, whose decisions ended when one output fell below 0.2 V, are kept in `build/checks/noise/superseded`.
 
 | Check | Second means | Corners | Result |
 |---|---|---|---|
 | probit fit | a held Gaussian input of 4 mV | tt -40 C, ff 85 C | 3.927 ± 0.317 mV, within one standard error |
-| `trnoise` | `trrandom` of the same density | all six | within 2 combined standard errors at five corners, 2.33 at ss 85 C |
-| pair share | 4kTγ/gm over the integration time by hand | all six | between the hand values over `t_int` and over the decision delay at five corners, 0.26 standard errors under the second at tt 85 C |
-| latch share | charge kicks along a decision | tt -40 C, ss 85 C, ff 85 C | within one standard error at tt -40 C, 3.1 and 4.0 standard errors under it at ss 85 C and ff 85 C |
+| end of a decision | the same decisions run on until one output falls below 0.2 V | all six | no split went more than 7.4 mV the other way of its final sign, against the 50 mV end |
+| `trnoise` | `trrandom` of the same density | all six | within 2 combined standard errors at every corner (−0.98 to +1.73); on 2026-12-20, 2.33 at ss 85 C |
+| pair share | 4kTγ/gm over the integration time by hand | all six | between the hand values over `t_int` and over the decision delay at every corner |
+| latch share | charge kicks along a decision | tt -40 C, ss 85 C, ff 85 C | within one standard error at each; on 2026-12-20, 3.1 and 4.0 standard errors under it at ss 85 C and ff 85 C |
 | reset share | the switches' own noise through a copy of the core | tt -40 C, ss 85 C, ff 85 C | 0.71 to 0.79 of the bench's kT/C share |
 
 `tests/test_noise_check_post.py` holds the tests of the post script.
@@ -383,43 +384,62 @@ The `noise` bench (`doc/noise.md`) was compared with second means for its fit, i
 
 The fit recovers the known sigma within its standard error. Both corners give the same decisions, because the draws follow the fixed seed and the comparator's offset is far below 4 mV. A fit off by a factor of 2 would read 7.9 mV or 2.0 mV.
 
+### End of a decision
+
+A decision of the bench ends when its outputs are 50 mV apart, and its sign is read there. `noise_stop.sp` checks that a split of 50 mV no longer turns. It repeats the bench's bias run and `.noise` and takes the bench's 400 decisions with `trnoise` on INP, but ends each as the bench did until 2026-12-21, when one output falls below 0.2 V or else 100 ps before the clock would fall. Each decision writes its final outputs with the greatest and least split `v(outp) − v(outn)` of its run. The post script (`stop`) fits the decisions as the bench does and counts, for stop levels of 10, 20, 50, 100 and 200 mV, the decisions whose split passed the level on the side opposite their final sign, each of which a run stopped at that level could have read the other way. A decision whose outputs end under 1 mV apart counts where its split passed the level on either side.
+
+    signoff sim signoff/cross_checks.toml noise_stop --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/stop
+
+| Corner | Fitted sigma (mV) | Undecided at the end | At risk at 10 / 20 / 50 / 100 / 200 mV | Greatest split the other way (mV) |
+|---|---|---|---|---|
+| tt -40 C | 0.349 ± 0.030 | 0 | 0 / 0 / 0 / 0 / 0 | 5.7 |
+| tt 85 C | 0.542 ± 0.045 | 0 | 0 / 0 / 0 / 0 / 0 | 7.1 |
+| ss -40 C | 0.348 ± 0.029 | 1 | 0 / 0 / 0 / 0 / 0 | 6.7 |
+| ss 85 C | 0.555 ± 0.045 | 0 | 0 / 0 / 0 / 0 / 0 | 7.4 |
+| ff -40 C | 0.371 ± 0.031 | 0 | 0 / 0 / 0 / 0 / 0 | 6.8 |
+| ff 85 C | 0.478 ± 0.042 | 0 | 0 / 0 / 0 / 0 / 0 | 5.9 |
+
+The last column was read from each corner's `noise_stop_decisions.dat` with awk and is not printed by the post script. No split of the 2400 decisions went more than 7.4 mV the other way of its final sign, so the bench's 50 mV end leaves a factor of 6.7, and every decision it reads has the sign that the longer run gives. The undecided decision at ss -40 C ended with its outputs under 1 mV apart at the end of the run and its split passed 10 mV on neither side. `tests/test_noise_check_post.py` holds a high and a low decision whose split went the other way 0.1 mV short of 50 mV and 0.1 mV past it, which the script must count only in the second case, and the same counted at 20 mV and not at 100 mV.
+
 ### trnoise against trrandom
 
 `noise_random.sp` repeats the bench's bias run and `.noise`, then takes the bench's 400 decisions twice, first with `trnoise` of amplitude `NA` and 25 ps sample time in series with INP and then with `trrandom`, which holds a Gaussian value of sigma `NA` for each 25 ps. Held samples and samples joined by straight lines have the same density well below 40 GHz, so both runs must give the same sigma. `trrandom` draws 8.7 ps off the 25 ps grid of `trnoise` and passes through 2.5 ps of RC, because an abrupt `trrandom` step stopped a run at ff 85 C with "timestep too small". The RC leaves its density unchanged below 10 GHz, and its resistor is noiseless so that it does not add to the `.noise` run. `trrandom` continues its sequence from one transient to the next, so each decision sees new values. The post script (`random`) fits both runs and prints their difference and combined standard error.
 
-    signoff sim signoff/cross_checks.toml noise_random --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/noise/random
+    signoff sim signoff/cross_checks.toml noise_random --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/random
 
 | Corner | `trnoise` (mV) | `trrandom` (mV) | Difference (mV) | Combined standard error (mV) | Difference in standard errors |
 |---|---|---|---|---|---|
-| tt -40 C | 0.335 ± 0.029 | 0.359 ± 0.030 | −0.025 | 0.042 | −0.59 |
-| tt 85 C | 0.490 ± 0.042 | 0.525 ± 0.044 | −0.035 | 0.061 | −0.57 |
-| ss -40 C | 0.252 ± 0.024 | 0.306 ± 0.027 | −0.054 | 0.037 | −1.49 |
-| ss 85 C | 0.378 ± 0.036 | 0.509 ± 0.043 | −0.131 | 0.056 | −2.33 |
-| ff -40 C | 0.364 ± 0.031 | 0.327 ± 0.029 | +0.037 | 0.042 | +0.87 |
-| ff 85 C | 0.541 ± 0.045 | 0.542 ± 0.045 | −0.001 | 0.064 | −0.02 |
+| tt -40 C | 0.387 ± 0.032 | 0.314 ± 0.028 | +0.073 | 0.042 | +1.73 |
+| tt 85 C | 0.510 ± 0.043 | 0.529 ± 0.044 | −0.019 | 0.062 | −0.30 |
+| ss -40 C | 0.312 ± 0.027 | 0.320 ± 0.028 | −0.008 | 0.039 | −0.20 |
+| ss 85 C | 0.524 ± 0.044 | 0.496 ± 0.042 | +0.029 | 0.061 | +0.47 |
+| ff -40 C | 0.324 ± 0.029 | 0.366 ± 0.031 | −0.042 | 0.042 | −0.98 |
+| ff 85 C | 0.571 ± 0.047 | 0.558 ± 0.046 | +0.013 | 0.066 | +0.19 |
 
-The two agree within twice the combined standard error at five corners and miss it at ss 85 C, where `trnoise` reads 0.33 combined standard errors past the bound. Six independent comparisons at that bound miss it at one corner or more with a chance of about one in four. A run of the same method with the clock edge at 100 ps instead of 40 ps missed at ff -40 C instead (+2.10), and a repeat of that corner gave +1.27. The ss 85 C miss was not run again, and the `trnoise` sigma there spread from 0.378 mV to 0.632 mV over four runs of this check and the bench with single decisions, wider than their standard errors of about 0.04 mV suggest. That spread is not explained and is listed as open. The `trrandom` sigma of a repeated corner differed between runs with the same seed, and the cause was not looked into. Had `trnoise` taken its amplitude as anything but the RMS of its samples, for example as a density twice as large, its sigma would move by 41 %, 2.8 to 3.6 combined standard errors at each corner.
+The two agree within twice the combined standard error at every corner. Had `trnoise` taken its amplitude as anything but the RMS of its samples, for example as a density twice as large, its sigma would move by 41 %, 3.2 to 3.8 combined standard errors at each corner.
+
+The run of 2026-12-20 (`build/checks/noise/superseded/random_2026-12-20`), whose decisions ended when one output fell below 0.2 V, missed the bound at ss 85 C: `trnoise` 0.378 ± 0.036 mV against `trrandom` 0.509 ± 0.043 mV, −2.33 combined standard errors. Its other corners gave −0.59, −0.57, −1.49, +0.87 and −0.02. That miss stays listed: it was not run again with that deck. Over this check, the bench and the `noise_stop` check, the `trnoise` sigma at ss 85 C spread from 0.378 mV to 0.632 mV in four runs of 2026-12-20 and read 0.524, 0.532 and 0.555 mV in the three of 2026-12-21. At tt 85 C it read 0.425 and 0.490 mV on 2026-12-20 and 0.510, 0.542 and 0.616 mV on 2026-12-21. That is a spread of about 1.5 to 2 times the standard errors of 0.04 mV to 0.05 mV. That spread is not explained and stays open. A test on 2026-12-21 of 12 transients of a lone `trnoise` source in one ngspice run found no repeated value among their samples at 50 ps, 100 ps and 150 ps, so a sequence that restarts with each transient is not the cause. The `trrandom` sigma of a corner also differs between runs with the same seed, because a decision that ends at another time uses another part of the sequence.
 
 ### Input pair against a hand calculation
 
 Each device of the pair contributes an input-referred density of 4kTγ/gm, so the pair's differential input sees `S = 8kTγ/gm`, and white noise of one-sided density `S` averaged over a time `t` has the sigma `sqrt(S / (2t))`. The numbers below are those of the bench run in `doc/noise.md`:
 
-    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/noise/bench
+    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/bench_stop
 
 gm is the gain of its `.noise` run, `t_int` runs from the clock edge to latch turn-on, and the decision delay is `delay_ps` of the decision bench at 10 mV (`doc/sizing.md`, settled sizes at every corner). The `.noise` density corresponds to γ = S·gm / 8kT.
 
 | Corner | T (K) | gm (µS) | γ of `.noise` | `t_int` (ps) | Delay (ps) | sqrt(S / 2t_int) (mV) | sqrt(S / 2·delay) (mV) | Fitted pair share (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt -40 C | 233.15 | 429.5 | 1.61 | 254.6 | 535 | 0.436 | 0.301 | 0.372 ± 0.031 |
-| tt 85 C | 358.15 | 425.2 | 1.89 | 223.5 | 463 | 0.626 | 0.435 | 0.425 ± 0.039 |
-| ss -40 C | 233.15 | 293.9 | 1.56 | 384.6 | 841 | 0.421 | 0.285 | 0.318 ± 0.028 |
-| ss 85 C | 358.15 | 332.4 | 1.87 | 295.9 | 616 | 0.613 | 0.425 | 0.523 ± 0.044 |
-| ff -40 C | 233.15 | 582.8 | 1.64 | 179.9 | 372 | 0.449 | 0.312 | 0.353 ± 0.030 |
-| ff 85 C | 358.15 | 527.2 | 1.89 | 171.9 | 369 | 0.642 | 0.438 | 0.532 ± 0.045 |
+| tt -40 C | 233.15 | 429.5 | 1.61 | 254.6 | 535 | 0.436 | 0.301 | 0.343 ± 0.029 |
+| tt 85 C | 358.15 | 425.2 | 1.89 | 223.5 | 463 | 0.626 | 0.435 | 0.616 ± 0.050 |
+| ss -40 C | 233.15 | 293.9 | 1.56 | 384.6 | 841 | 0.421 | 0.285 | 0.320 ± 0.028 |
+| ss 85 C | 358.15 | 332.4 | 1.87 | 295.9 | 616 | 0.613 | 0.425 | 0.532 ± 0.044 |
+| ff -40 C | 233.15 | 582.8 | 1.64 | 179.9 | 372 | 0.449 | 0.312 | 0.360 ± 0.031 |
+| ff 85 C | 358.15 | 527.2 | 1.89 | 171.9 | 369 | 0.642 | 0.438 | 0.628 ± 0.051 |
 
 As an example at tt -40 C, 8kT is 2.575e-20 J, and with γ = 1.61 and gm = 429.5 µS the density is 9.65e-17 V²/Hz against the 9.684e-17 V²/Hz of `.noise`. Over 254.6 ps this gives sqrt(9.684e-17 / 5.092e-10) = 0.436 mV. The kit's model gives γ of 1.56 to 1.89 at this bias, 2.3 to 2.8 times the long-channel 2/3. With γ = 2/3 the hand sigma over `t_int` would be 0.28 mV to 0.38 mV.
 
-At five corners the fitted share lies between the hand values over `t_int` and over the decision delay. At tt 85 C it lies 0.010 mV under the value over the delay, 0.26 of its standard error. The pair thus integrates its noise over an effective time near or after the latch's turn-on, S / 2σ² of 251 ps to 673 ps. This is expected, because the pair's current keeps reaching P and Q through the first part of regeneration, while the decision is still open. Half the fitted variance would move the share below this range at every corner, and twice it above the range at five of the six.
+At every corner the fitted share lies between the hand values over `t_int` and over the decision delay. In the bench run of 2026-12-20 the share at tt 85 C lay 0.010 mV under the value over the delay, 0.26 of its standard error. The pair thus integrates its noise over an effective time near or after the latch's turn-on, S / 2σ² of 180 ps to 667 ps. This is expected, because the pair's current keeps reaching P and Q through the first part of regeneration, while the decision is still open. Half the fitted variance would move the share below this range at four corners (not at tt 85 C and ff 85 C, where it would lie within 0.006 mV of the value over the delay), and twice it above the range at every corner.
 
 ### Latch and reset shares against a second means
 
@@ -433,10 +453,10 @@ The reset share is found from the switches' own noise instead of kT/C. A copy of
 
 | Corner | Latch, bench (mV) | Latch, kicks (mV) | Difference in standard errors | Reset, kT/C (mV) | Reset, switch noise (mV) | Ratio |
 |---|---|---|---|---|---|---|
-| tt -40 C | 0.070 ± 0.009 | 0.070 | +0.01 | 0.081 | 0.058 ± 0.005 | 0.71 |
-| ss 85 C | 0.098 ± 0.012 | 0.137 | −3.1 | 0.139 | 0.108 ± 0.010 | 0.77 |
-| ff 85 C | 0.128 ± 0.016 | 0.193 | −4.0 | 0.167 | 0.132 ± 0.012 | 0.79 |
+| tt -40 C | 0.076 ± 0.010 | 0.070 | +0.62 | 0.081 | 0.058 ± 0.005 | 0.71 |
+| ss 85 C | 0.135 ± 0.017 | 0.137 | −0.09 | 0.139 | 0.108 ± 0.010 | 0.77 |
+| ff 85 C | 0.190 ± 0.024 | 0.193 | −0.14 | 0.167 | 0.132 ± 0.012 | 0.79 |
 
-The two latch shares agree at tt -40 C and miss at both 85 C corners, where the bench's share lies under the kicks'. The bench run of the same method with the clock edge at 100 ps gave 0.124 ± 0.016 mV at ss 85 C and 0.184 ± 0.023 mV at ff 85 C, both within one standard error of the kicks. Three more runs of the final ff 85 C deck gave 0.157, 0.199 and 0.203 mV, and one of 128 latch decisions gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the kicks. These were run by hand in /tmp from the bench run's `run.sp` and are not kept. So the bench's latch share spreads more from run to run than its standard error, sqrt(1/62) of the share, gives, and the two misses are counted as such. The latch share is under a fifth of the total, and the kicks' value in its place would raise `sigma_mv` by at most 0.018 mV (at ff 85 C).
+The bench's latch shares are those of the run of 2026-12-21 in `doc/noise.md`; the kicks and the reset shares are deterministic and come from the `noise_shares` run of 2026-12-20. The two latch shares agree within one standard error at the three corners. The bench run of 2026-12-20 (`build/checks/noise/superseded/bench_2026-12-20`) gave 0.070 ± 0.009, 0.098 ± 0.012 and 0.128 ± 0.016 mV, +0.01, −3.1 and −4.0 standard errors from the kicks, so it missed at both 85 C corners; those two misses stay listed. The bench run of the same method with the clock edge at 100 ps gave 0.124 ± 0.016 mV at ss 85 C and 0.184 ± 0.023 mV at ff 85 C, both within one standard error of the kicks. Three more runs of the final ff 85 C deck gave 0.157, 0.199 and 0.203 mV, and one of 128 latch decisions gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the kicks. These were run by hand in /tmp from the bench run's `run.sp` and are not kept. So the bench's latch share spreads more from run to run than its standard error, sqrt(1/62) of the share, gives, and the two misses are counted as such. The latch share is under a fifth of the total, and the kicks' value in its place would raise `sigma_mv` by at most 0.018 mV (at ff 85 C).
 
 The reset share from the switches' noise is 0.71 to 0.79 of the bench's kT/C share. The run of commit a8c698b showed one cause. The kit's model gives the on switch a current density of 0.76 to 0.80 of 4kTg, so its node holds 0.76 to 0.80 of kT/C, about 0.88 of the sigma. The rest was not measured separately. A source in series with the switch makes its noise current fall with g² rather than g while the switch opens, so the node keeps less than its equilibrium noise. The bench's kT/C share is therefore the larger of the two. With the smaller reset share the total would fall by at most 0.009 mV (at ff 85 C), against its standard error of 0.042 mV.

@@ -106,7 +106,7 @@ A second run without the fault's entry, as committed, gave the same figures and 
 | `standby_current` | 50 nA | 2.67 nA to 6.44 nA | 2.33 nA to 3.87 nA | met |
 | `gate_errors` | 0 | 0 at every corner | 0 | met |
 | `offset_sigma` | 10 mV | no value: 9 of 240 runs ended without a decision | 4.25 mV to 4.35 mV | not measured |
-| `noise_sigma` | 1 mV | 0.224 mV (ff -40 C), 0.447 mV (ff 85 C), no value at four corners | 0.331 mV to 0.572 mV | not measured |
+| `noise_sigma` | 1 mV | 0.224 mV (ff -40 C), 0.447 mV (ff 85 C), no value at four corners | 0.335 mV to 0.677 mV | not measured |
 | `decision_delay` | 600 ps | 917 ps (ff -40 C), 1257 ps (ff 85 C), 1562 ps (tt -40 C), no value at three corners | 369 ps to 841 ps | missed |
 | `energy` | 100 fJ | 149 fJ (tt -40 C), 165 fJ (ff -40 C), 189 fJ (ff 85 C), no value at three corners | 67 fJ to 86 fJ | missed |
 | `kickback` (stretch) | none | 174 mV to 206 mV | 172 mV to 204 mV | measured |

@@ -10,7 +10,7 @@ The post script also prints each share under its own name (`pair_mv`, `pair_erro
 
 ## Conditions
 
-Every transient of the deck is one decision of its own. It starts from the operating point with CLK low, where the reset switches hold P, Q, OUTP and OUTN at VDD, so every decision starts from the same state and none leans toward the one before it. CLK then rises with the corner's edge (`tedge` from 10 % to 90 %), its middle at 100 ps, and the run ends 1.9 ns after that, 100 ps before the clock would fall at the corner's period `tgate`. The deck instantiates the comparator as the other benches do, with `cload` on each output and INN at `vref`.
+Every transient of the deck is one decision of its own. It starts from the operating point with CLK low, where the reset switches hold P, Q, OUTP and OUTN at VDD, so every decision starts from the same state and none leans toward the one before it. CLK then rises with the corner's edge (`tedge` from 10 % to 90 %), its middle at 40 ps, and a run ends at the latest 1.897 ns after that, 103.3 ps before the clock would fall at the corner's period `tgate`. The deck instantiates the comparator as the other benches do, with `cload` on each output and INN at `vref`.
 
 The `trnoise` sources, even at zero amplitude, make ngspice stop at every 25 ps sample and restart with a short step, so a run costs about 4.7 time points per sample whatever the circuit does. A run is therefore as short as the decision allows. Transients take a 25 ps ceiling on the step and write a 5 ps grid. Runs end 3.3 ps off the 25 ps grid, and the charge kicks below start 12.95 ps after a grid point, because a run that ended on the grid stopped with "timestep too small".
 
@@ -20,7 +20,7 @@ For the small-signal runs, voltage sources hold P, Q, OUTP and OUTN through resi
 
 A noise-free decision at zero input gives the bias. The latch turns on when the common level of OUTP and OUTN falls through 0.98 `vdd` after the edge, and the integration time `t_int` runs from the middle of the edge to turn-on. For `.noise`, CLK is held at `vdd`, INP and INN at `vref`, and P, Q, OUTP and OUTN at the common level of P and Q at turn-on. The latch is then off, and TAIL settles at its level in evaluation. The output is the difference of the currents in the holders of P and Q, and the input is INP. The input-referred density `S` is read at 100 MHz. At 1 MHz it is 5 % to 13 % higher at every corner of the run below, so the flicker part at 100 MHz is near 0.1 % of the white part.
 
-`S` sets the `trnoise` amplitude for a sample time of 25 ps, `NA = sqrt(S / (2 × 25 ps))`, and the expected sigma `σe = sqrt(S / (2 t_int))`, which is the white density averaged over the integration time. 400 decisions are then taken with the `trnoise` source in series with INP and INP's level stepped through 0, +1, −1, +2 and −2 times `σe` in turn, 80 decisions at each step. `trnoise` draws a new sequence in every transient. A decision ends when one output falls below 0.2 V, where the latch has regenerated, or else at the end of the run. It is high when OUTN lies below OUTP at the end. The deck writes every decision to `noise_decisions.dat` and the count at each step to `noise_counts.dat`.
+`S` sets the `trnoise` amplitude for a sample time of 25 ps, `NA = sqrt(S / (2 × 25 ps))`, and the expected sigma `σe = sqrt(S / (2 t_int))`, which is the white density averaged over the integration time. 400 decisions are then taken with the `trnoise` source in series with INP and INP's level stepped through 0, +1, −1, +2 and −2 times `σe` in turn, 80 decisions at each step. `trnoise` draws a new sequence in every transient. A decision ends when the outputs are 50 mV apart (the deck's `apartstop`), or else at the end of the run. It is high when OUTN lies below OUTP at the end. The split passes 50 mV long after the decision is taken: in 2400 decisions run on until one output fell below 0.2 V, no split went more than 7.4 mV the other way of its final sign (`doc/cross_checks.md`, the stop level). Until 2026-12-21 a decision ended when one output fell below 0.2 V, which at ss -40 C took 1.2 ns to 1.9 ns after the edge. The deck writes every decision to `noise_decisions.dat` and the count at each step to `noise_counts.dat`.
 
 A condition met at the last time point of one run leaves ngspice's pause pending, and the next run then stops at its operating point. The deck takes such a run again. In a run at ss -40 C made before the deck did so, 4 of the 400 decisions stopped that way, and none did in the run below.
 
@@ -50,20 +50,22 @@ In reset the four nodes are held at VDD with CLK low, and 1 V at 1 GHz on one ho
 
 The figures below come from one run of
 
-    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 2 --out build/checks/noise/bench
+    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/bench_stop
 
-on 2026-12-20, on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff). Each corner's log is `build/checks/noise/bench/spec/noise/CORNER/post.log`. `trnoise` draws a new sequence in every run, so a second run gives other pair and latch shares, spread by their standard errors.
+on 2026-12-21, on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff). Each corner's log is `build/checks/noise/bench_stop/spec/noise/CORNER/post.log`. `trnoise` draws a new sequence in every run, so a second run gives other pair and latch shares.
 
 | Corner | Pair (mV) | Latch (mV) | Reset (mV) | Total `sigma_mv` (mV) |
 |---|---|---|---|---|
-| tt -40 C | 0.372 ± 0.031 | 0.070 ± 0.009 | 0.081 | 0.387 ± 0.030 |
-| tt 85 C | 0.425 ± 0.039 | 0.155 ± 0.020 | 0.155 | 0.479 ± 0.035 |
-| ss -40 C | 0.318 ± 0.028 | 0.059 ± 0.007 | 0.070 | 0.331 ± 0.027 |
-| ss 85 C | 0.523 ± 0.044 | 0.098 ± 0.012 | 0.139 | 0.550 ± 0.041 |
-| ff -40 C | 0.353 ± 0.030 | 0.083 ± 0.011 | 0.095 | 0.375 ± 0.029 |
-| ff 85 C | 0.532 ± 0.045 | 0.128 ± 0.016 | 0.167 | 0.572 ± 0.042 |
+| tt -40 C | 0.343 ± 0.029 | 0.076 ± 0.010 | 0.081 | 0.361 ± 0.028 |
+| tt 85 C | 0.616 ± 0.050 | 0.171 ± 0.022 | 0.155 | 0.658 ± 0.047 |
+| ss -40 C | 0.320 ± 0.028 | 0.073 ± 0.009 | 0.070 | 0.335 ± 0.027 |
+| ss 85 C | 0.532 ± 0.044 | 0.135 ± 0.017 | 0.139 | 0.567 ± 0.042 |
+| ff -40 C | 0.360 ± 0.031 | 0.099 ± 0.013 | 0.095 | 0.385 ± 0.029 |
+| ff 85 C | 0.628 ± 0.051 | 0.190 ± 0.024 | 0.167 | 0.677 ± 0.048 |
 
-The row is met at every corner. The largest total, 0.572 mV at ff 85 C, lies 0.178 mV under the 0.75 mV target, which is 4.2 of its standard errors. The input pair carries 79 % to 92 % of the variance.
+The row is met at every corner. The largest total, 0.677 mV at ff 85 C, lies 0.073 mV under the 0.75 mV target, 1.5 of its standard errors. The input pair carries 86 % to 91 % of the variance.
+
+The run of 2026-12-20 with the earlier end of a decision (`build/checks/noise/superseded/bench_2026-12-20`) gave pair shares of 0.372, 0.425, 0.318, 0.523, 0.353 and 0.532 mV at the six corners in the order above. At tt 85 C and ff 85 C the two runs differ by 3.0 and 1.3 combined standard errors. The `noise_stop` check of 2026-12-21, which ends its decisions as that run did, fitted 0.542 mV and 0.478 mV there. The pair share at 85 C therefore spreads from run to run by about 1.5 to 2 times its standard error, which is the spread already seen in `doc/cross_checks.md` (trnoise against trrandom) and is not explained.
 
 | Corner | `S` at 100 MHz (V²/Hz) | gm of the pair (µS) | `t_int` (ps) | `σe` (mV) | `NA` (mV) | Reading (ps) | Gain there |
 |---|---|---|---|---|---|---|---|
@@ -74,9 +76,9 @@ The row is met at every corner. The largest total, 0.572 mV at ff 85 C, lies 0.1
 | ff -40 C | 7.256e-17 | 582.8 | 179.9 | 0.449 | 1.205 | 500 | 102.6 |
 | ff 85 C | 1.417e-16 | 527.2 | 171.9 | 0.642 | 1.684 | 515 | 104.0 |
 
-The gm is the gain of the `.noise` run, the difference of the holder currents per volt on INP. The fitted pair share is 0.68 to 0.85 of `σe` (`doc/cross_checks.md`). At ss -40 C one decision ended with its outputs under 1 mV apart and was counted by the sign of its split.
+The gm is the gain of the `.noise` run, the difference of the holder currents per volt on INP. The fitted pair share is 0.76 to 0.98 of `σe` (`doc/cross_checks.md`). No decision ended with its outputs under 1 mV apart. These small-signal figures do not depend on how a decision ends, and the run of 2026-12-20 gave the same values.
 
-The latch shares at 85 C in this run lie under those of the charge-kick check by 3.1 and 4.0 of their standard errors at ss and ff (`doc/cross_checks.md`), while three more runs of the ff 85 C deck gave 0.157, 0.199 and 0.203 mV (each about ± 0.02 mV) and a run of 128 latch decisions there gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the check's 0.193 mV. These runs were made by hand in /tmp with ngspice from the bench run's `run.sp` and are not kept. The latch share is under a fifth of the total at every corner, so this moves `sigma_mv` by less than 0.02 mV.
+In this run the latch shares at ss 85 C and ff 85 C lie 0.1 standard errors under those of the charge-kick check (`doc/cross_checks.md`). In the run of 2026-12-20 they lay under them by 3.1 and 4.0 standard errors, while three more runs of the ff 85 C deck gave 0.157, 0.199 and 0.203 mV (each about ± 0.02 mV) and a run of 128 latch decisions there gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the check's 0.193 mV. These runs were made by hand in /tmp with ngspice from the bench run's `run.sp` and are not kept. The latch share is under a fifth of the total at every corner, so this moves `sigma_mv` by less than 0.02 mV.
 
 The deck of commit a8c698b ran the 400 decisions in one transient of 401 clock cycles, with bench-only switches that equalized P, Q, OUTP and OUTN early in each reset. It gave 0.355 mV to 0.688 mV, and its `t_int` was 6 % to 9 % shorter than that of a decision that starts from the operating point. Both forms meet the row with room at every corner.
 
@@ -97,18 +99,20 @@ At ss 85 C the decisions hardly follow inputs of ±1.3 mV, so the memory there a
 
 ## Cost
 
-Each corner's deck and post script were timed in a folder of their own (`build/checks/noise/cost/CORNER`) with `/usr/bin/time`, from the `run.sp` and `cells.spice` of the run above, two corners at a time while another worker's layout runs used the same 8-core machine. `trnoise` draws anew, so these runs gave other pair and latch shares, and only their times are used.
+Each corner's deck and post script were timed in a folder of their own (`build/checks/noise/cost_stop/CORNER`) with `/usr/bin/time`, from the `run.sp` and `cells.spice` of the run above, two corners at a time on the otherwise idle 8-core machine, on 2026-12-21. `trnoise` draws anew, so these runs gave other pair and latch shares (`sigma_mv` 0.332 mV to 0.676 mV), and only their times are used.
 
 | Corner | ngspice, wall (s) | ngspice, processor (s) | Post script, processor (s) |
 |---|---|---|---|
-| tt -40 C | 33.8 | 32.9 | 0.20 |
-| tt 85 C | 26.3 | 25.5 | 0.19 |
-| ss -40 C | 41.8 | 40.7 | 0.12 |
-| ss 85 C | 33.0 | 32.2 | 0.17 |
-| ff -40 C | 26.8 | 26.0 | 0.15 |
-| ff 85 C | 30.1 | 29.1 | 0.21 |
+| tt -40 C | 23.7 | 23.6 | 0.25 |
+| tt 85 C | 22.6 | 22.6 | 0.26 |
+| ss -40 C | 28.5 | 28.5 | 0.28 |
+| ss 85 C | 22.6 | 22.6 | 0.26 |
+| ff -40 C | 16.8 | 16.8 | 0.27 |
+| ff 85 C | 18.1 | 18.1 | 0.26 |
 
-The six corners take 187 s of processor time, 4 % over the 180 s (3 min) that the plan's CI budget gives the noise bench, and ss -40 C alone takes 41 s against a share of 30 s. The 400 decisions take about 80 % of it, about 0.06 s each at tt 85 C. The deck of commit a8c698b, which ran the decisions in one transient of 401 clock cycles at a 5 ps step, took 132 s to 173 s at each corner.
+The six corners take 132 s of processor time against the 180 s (3 min) that the plan's CI budget gives the noise bench, and the slowest corner, ss -40 C, takes 28.5 s against its sixth of 30 s. The plan's own count, 400 decisions at 0.053 s and a model load of 5.6 s, comes to 26.8 s a corner; ss -40 C is 1.7 s over that count and the other five are under it. The 400 decisions take about 85 % of each run. At ss -40 C they cost 0.06 s each, about 240 time points at 0.25 ms a point, because the latch there regenerates slowly (the input's gain reaches 100 only 1050 ps after the edge).
+
+The decks before this one cost more: ending each decision when one output fell below 0.2 V, the six corners took 187 s (`build/checks/noise/cost`, 2026-12-20, two corners at a time beside another worker's layout runs; 41 s at ss -40 C), and the deck of commit a8c698b, which ran the decisions in one transient of 401 clock cycles at a 5 ps step, took 132 s to 173 s at each corner. The same ss -40 C deck timed alone on the idle machine on 2026-12-21 took 39.2 s with the old end and 3.6 s without its decisions. KLU in place of ngspice's default solver and Gear integration in place of the trapezoid rule were timed on 40 decisions at ss -40 C and saved nothing.
 
 ## Failure conditions
 
