@@ -2,8 +2,8 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
-.param decisions=400 latchruns=32 apartstop=50m
-.param sample=25p spot=100meg low=1meg grid=50p lead=40p reach=1.5n
+.param decisions=400 latchruns=32 apartstop=20m
+.param sample=25p spot=100meg low=1meg grid=50p lead=40p reach=1.85n
 .param gain=40u charge=5e-18
 * set by alterparam before each transient
 .param na=0 latch=0 kp=0 kq=0 ko=0 kn=0
@@ -111,8 +111,9 @@ let s_p = 0
 let j = 0
 let k = 0
 * A decision runs until 100 ps before the clock would fall, and a run that is read on the 5 ps grid runs until
-* 1.5 ns after the edge. Both end 3.3 ps off the 25 ps grid of the trnoise samples, because an end on the grid
-* stopped runs with "timestep too small".
+* 1.85 ns after the edge, because on the extracted comparator at ss the input's gain reaches 100 only after
+* 1.5 ns. Both end 3.3 ps off the 25 ps grid of the trnoise samples, because an end on the grid stopped runs
+* with "timestep too small".
 let tend = clockedge + period / 2 - 103.3p
 let stopbelow = -stoplevel
 let tread = clockedge + readlimit - 3.3p
@@ -266,9 +267,10 @@ while const.k < latchcount
 end
 
 * The pair's noise on INP, in decisions at 0, +1, -1, +2 and -2 times sigma in turn. A decision ends when the
-* outputs are apartstop (50 mV) apart, or else at the end of the run. It is high when OUTN lies below OUTP at
-* the end. In 2400 decisions that ran on until one output fell below 0.2 V (benches/checks/noise_stop.sp, six
-* corners on the schematic), no split went more than 7.4 mV the other way of its final sign.
+* outputs are apartstop (20 mV) apart, or else at the end of the run. It is high when OUTN lies below OUTP at
+* the end. In decisions that ran on until one output fell below 0.2 V (benches/checks/noise_stop.sp, six
+* corners on the schematic and on the extracted netlist), no split went more than 7.7 mV the other way of its
+* final sign.
 alterparam latch = 0
 alterparam na = $&const.amplitude
 reset

@@ -244,6 +244,7 @@ def offset(rows):
     OUTN fell, so that the input read as above the trip point and the trip point lies below it.
     """
     low, high = -OFFSET_RANGE, OFFSET_RANGE
+    metastable = []
     for row in rows:
         middle = (low + high) / 2
         if abs(row[1] - middle) > PRINTED * 2 * OFFSET_RANGE:
@@ -254,8 +255,15 @@ def offset(rows):
         undecided = abs(row[2] - row[3]) < UNDECIDED
         # a circuit without mismatch is balanced at exactly zero input, where either answer is
         # right and the printed voltages may be equal
-        if undecided and abs(middle) > PRINTED * 2 * OFFSET_RANGE:
-            raise FigureError(f"offset step {int(row[0])}: no decision (v(outp) {row[2]:g} V, v(outn) {row[3]:g} V)")
+        balanced = abs(middle) <= PRINTED * 2 * OFFSET_RANGE
+        # a latch still metastable at the reading had its input at the trip point, within what it
+        # resolves in one evaluation; the deck goes on by the sign of the split, and the steps after
+        # must then close in on that input
+        if undecided and not balanced:
+            if metastable:
+                raise FigureError(f"offset step {int(row[0])}: no decision (v(outp) {row[2]:g} V, "
+                                  f"v(outn) {row[3]:g} V), after step {int(metastable[0][0])} gave none")
+            metastable.append((row[0], middle))
         if not undecided and (row[3] < row[2]) != (row[4] == 1.0):
             raise FigureError(f"offset step {int(row[0])}: the flag disagrees with v(outp) and v(outn)")
         if row[4] == 1.0:
@@ -265,7 +273,12 @@ def offset(rows):
     if len({row[4] for row in rows}) == 1:
         raise FigureError(f"every step read the same way, so the trip point lies at or past the "
                           f"+-{OFFSET_RANGE * 1e3:g} mV range")
-    return (low + high) / 2
+    found = (low + high) / 2
+    for step, middle in metastable:
+        if abs(found - middle) > high - low + PRINTED * 2 * OFFSET_RANGE:
+            raise FigureError(f"offset step {int(step)}: no decision at {middle * 1e3:g} mV, and the search "
+                              f"ended at {found * 1e3:g} mV, not within one last step of it")
+    return found
 
 
 # standby

@@ -18,13 +18,13 @@ The plan of the first release was reviewed before any design work. The table bel
      - With ``CLK`` low, the pull-ups of the last clock inverter and of the outputs are off across 1.2 V. Long devices are too slow, and at L = 0.35 um they leak 1.6 uA to 6 uA at ff, 85 C.
      - high
      - The clock buffer and output stage are removed. ``CLK`` drives the tail and reset gates, and the latch nodes are the outputs.
-     - ``benches/standby.sp`` and ``benches/decision.sp`` in every sign-off run, on the schematic for now. With the settled sizes the clock-low current was 3.46 nA at ff, 85 C and the worst delay 841 ps at ss, -40 C (``signoff run signoff/gated_comparator.toml``, ``doc/sizing.md``). The delay row is out of reach and stays pending with that record.
+     - ``benches/standby.sp`` and ``benches/decision.sp`` in every sign-off run, on the extracted comparator. With the sizes of attempt a7 the clock-low current was at most 6.95 nA (ss, 85 C) after extraction and 4.64 nA on the schematic, and the worst delay 1341 ps at ss, -40 C after extraction and 701 ps on the schematic (``build/checks/extracted/resize`` and ``build/checks/resize_schematic`` of 2026-12-21, ``doc/gated_comparator.md``, ``doc/sizing.md``). The delay row is out of reach and stays pending with that record.
    * - 2
      - The energy budget does not close at the starting sizes.
      - The latch and the clocked gates alone took 106 fJ at ff, 85 C, before any output stage or ``cload``.
      - high
      - The energy row counts the charge from ``CLK`` as well as from ``VDD``. The shares are set from hand netlists without an output stage, and the sizing study cuts the clock charge first.
-     - ``energy_fj`` of ``benches/decision.sp`` at every corner: 86.1 fJ at ff, 85 C with the settled sizes, of which 20.6 fJ from ``CLK`` (``doc/sizing.md``). The sum of C·V² over the switching nodes is compared in ``doc/cross_checks.md``.
+     - ``energy_fj`` of ``benches/decision.sp`` at every corner: 86.1 fJ at ff, 85 C on the schematic with the sizes of a6, of which 20.6 fJ from ``CLK``, and 105.8 fJ with those of a7 (``doc/sizing.md``). After extraction a7 takes 168 fJ there, of which 47.2 fJ from ``CLK``, so the energy row stays pending. The sum of C·V² over the switching nodes is compared in ``doc/cross_checks.md``.
    * - 3
      - The delay split does not close on the plan's own latch figure.
      - The latch alone took 455 ps at ss, 85 C against its 430 ps share.
@@ -36,7 +36,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - Narrowing one NMOS latch device from 2 um to 1 um moved the systematic offset by 2.9 mV, well inside the sigma rows.
      - high
      - A binding ``offset_systematic`` row of ±2 mV at every corner is added, and the fault is aimed at it.
-     - Partly. The fault is ``tests/faults/shrink_latch_device.patch``. In signoff's faults check of the run of 2026-12-20 on the extracted comparator (``doc/gated_comparator.md``) it moved the offset to 6.9 mV to 8.1 mV at 85 C, but at ss -40 C the offset bench gave no value, so the check did not count the fault as caught. Its ``[[fault]]`` entry stays out of the configuration, and ``rastel:fault:shrink_latch_device`` stays on the pending list.
+     - The fault is ``tests/faults/shrink_latch_device.patch``, entered as ``[[fault]] shrink_latch_device`` with ``fails = "spec:offset_systematic"``. In signoff's faults check of 2026-12-21 (``signoff run signoff/gated_comparator.toml --only faults``) the extracted offset with the fault was 6.375 mV to 7.125 mV at 85 C against a clean 0.125 mV, so the row fails with the fault and passes without it, and the check counted the fault as caught (``doc/gated_comparator.md``). At -40 C the shift is only 0.5 mV to 1 mV.
    * - 5
      - A project row and the second fault could never be listed as pending.
      - ``gate_errors`` fails while the comparator has no layout, and ``delete_guard_ring`` had no locked row, so every run would end in a sign-off failure.
@@ -66,19 +66,19 @@ The plan of the first release was reviewed before any design work. The table bel
      - A 5 % noise repeatability needed 2000 decisions (up to 27 min), and 80 offset runs of a fault took 10.7 min on one core.
      - medium
      - The noise bench uses 400 decisions with a 25 ps sample time and prints its standard error against a 0.75 mV design target. The narrowed-latch fault needs 6 runs.
-     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. Each decision is a transient of its own that starts from the operating point and ends once its outputs are 50 mV apart, a split that no decision of the ``noise_stop`` check turned back from (``doc/cross_checks.md``). With the settled sizes ``sigma_mv`` was 0.335 mV to 0.677 mV, each ±0.027 mV to ±0.048 mV, under the 0.75 mV target at every corner (``doc/noise.md``, run ``build/checks/noise/bench_stop`` of 2026-12-21). The six corners took 132 s of processor time against the bench's 3 min share of the CI budget, and the slowest, ss -40 C, 28.5 s against its sixth of 30 s (``doc/noise.md``, Cost). Before the decisions ended at the 50 mV split, the six corners took 187 s, 4 % over the share. The narrowed-latch fault is ``tests/faults/shrink_latch_device.patch``.
+     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. Each decision is a transient of its own that starts from the operating point and ends once its outputs are 20 mV apart, a split that no decision of the ``noise_stop`` check turned back from (``doc/cross_checks.md``). With the sizes of attempt a7 ``sigma_mv`` was 0.288 mV to 0.569 mV on the schematic, each ±0.023 mV to ±0.041 mV, under the 0.75 mV target at every corner (``doc/noise.md``, run ``build/checks/noise/bench_a7`` of 2026-12-21). The six corners took 148 s of processor time against the bench's 3 min share of the CI budget, and the slowest, ss -40 C, 27.4 s against its sixth of 30 s (``doc/noise.md``, Cost). Before the decisions ended at a split, the six corners took 187 s, 4 % over the share. The narrowed-latch fault is ``tests/faults/shrink_latch_device.patch``. Signoff's faults check runs the whole specification on a clean copy besides the offset on the faulty one, which took 720 s of wall time and 43.7 min of processor time on 2026-12-21, far over the plan's 3 min for this fault.
    * - 10
      - Halving a latch device is not sure to fail ``offset_systematic``.
      - Halving one NMOS latch device moved the offset by -1.9 mV at ff, 85 C, so a clean offset of +1.0 mV would stay inside ±2 mV.
      - high
      - The fault narrows the device to the least width, and the study records its shift at every corner beside the clean offset.
-     - ``doc/sizing.md`` records the offset with device A of ``latch_pair_n`` narrowed to 0.42 um at every corner, -3.875 mV to -6.125 mV against a clean ±0.125 mV on the schematic. On the extracted comparator the planted fault moved it by +1.5 mV at -40 C (tt, ff) and +6.25 mV to +7.5 mV at 85 C against a clean 0.375 mV to 0.625 mV, and gave no value at ss -40 C (``doc/gated_comparator.md``). The -40 C shift is under 2 mV, so the fault would pass the row there.
+     - ``doc/sizing.md`` records the offset with device A of ``latch_pair_n`` narrowed to 0.42 um at every corner, -3.875 mV to -6.125 mV against a clean ±0.125 mV on the schematic with the sizes of a6, and -2.125 mV to -5.125 mV with those of a7. On the extracted comparator of 2026-12-21 the planted fault moved it by +0.5 mV to +1.0 mV at -40 C and +6.25 mV to +7.0 mV at 85 C against a clean 0.125 mV (``doc/gated_comparator.md``). The -40 C shift is under 2 mV, so the fault passes the row at those three corners and is caught at the other three. The sign differs between schematic and extraction, and its cause was not looked into.
    * - 11
      - The 2 mV systematic row needs a capacitance match that the floorplan could not give.
      - 0.2 fF more on one input-pair drain moved the offset by 1.9 mV to 3.1 mV. A mirror maps each net of a one-row ABBA pair onto itself, and the latch cross-straps cross.
      - high
      - A two-row common-centroid input pair, matched straps of equal length and crossings, a tested script that fails on a difference over 0.1 fF in the extracted netlist, and a 0.3 fF load-match tolerance.
-     - Partly, by drawing. ``diff_pair_n`` is drawn in two rows, ABBA over BAAB, with every metal2 track of one length and the A and B jumpers of one length, and ``tests/test_rows.py`` checks the track and jumper lengths. In the comparator's layout the routes of ``P`` and ``Q``, ``OUTP`` and ``OUTN``, and ``INP`` and ``INN`` are of equal length and crossings, which ``tests/test_comparator_layout.py`` checks from the drawn rectangles. ``scripts/balance.py`` reads the extracted block and passed on 2026-12-20 with every partner difference within 0.1 fF, the largest being 0.099 fF between the totals of ``OUTN`` and ``OUTP`` (``doc/gated_comparator.md``). ``tests/test_balance.py`` extracts the comparator with ``signoff extract`` and fails on any difference over 0.1 fF. The extracted offset with equal loads was 0.375 mV to 0.625 mV in the sign-off run of 2026-12-20. The extraction still gives ``P`` about 0.2 fF more junction capacitance than ``Q``, through the terminal areas of the end dummies of ``latch_pair_n``, which the script does not read.
+     - Partly, by drawing. ``diff_pair_n`` is drawn in two rows, ABBA over BAAB, with every metal2 track of one length and the A and B jumpers of one length, and ``tests/test_rows.py`` checks the track and jumper lengths. In the comparator's layout the routes of ``P`` and ``Q``, ``OUTP`` and ``OUTN``, and ``INP`` and ``INN`` are of equal length and crossings, which ``tests/test_comparator_layout.py`` checks from the drawn rectangles. ``scripts/balance.py`` reads the extracted block and passed on 2026-12-21 with every partner difference within 0.1 fF, the largest being 0.088 fF, between the totals of ``OUTN`` and ``OUTP`` and between ``P`` and ``Q`` to ``VSS`` (``doc/gated_comparator.md``). ``tests/test_balance.py`` extracts the comparator with ``signoff extract`` and fails on any difference over 0.1 fF. The extracted offset with equal loads was 0.125 mV at every corner (``build/checks/extracted/resize``). Since the end dummies' outer columns are tied to the body, ``P`` and ``Q`` carry the same junction area, 1.798 um² each, which a hand count of the drawn columns matches.
    * - 12
      - The clock part of the energy row depended on an undefined integration window.
      - The same run read 27.6 fJ, 3.4 fJ or -0.03 fJ from ``CLK`` depending on the window.
@@ -131,4 +131,4 @@ Four more cases were found later by reading the plan and the specification, with
      - The allowed 0.3 fF load mismatch alone can exceed the 2 mV systematic-offset row.
      - 1 fF on one output moved the offset by 4.4 mV to 7.6 mV in the plan's hand netlist, so 0.3 fF can move it by up to 2.3 mV.
      - State a load match of 0.1 fF, hold the extracted offset with equal loads within 1.2 mV, and run the offset bench with 0.1 fF added to each output in turn.
-     - Partly. The offset bench takes ``loadp`` and ``loadn``, and was run on the extracted comparator with 0.1 fF on each output in turn at tt -40 C, tt 85 C, ss 85 C and ff 85 C (``doc/gated_comparator.md``). Where it gave a value the offset was 0.375 mV to 0.875 mV, inside ±2 mV, and the offset with equal loads, 0.375 mV to 0.625 mV, is within 1.2 mV. At ss 85 C with 0.1 fF on ``OUTP`` the run gave no value, so ``rastel:bench:load_mismatch`` stays open.
+     - Fixed. The offset bench takes ``loadp`` and ``loadn``, and was run on the extracted comparator with 0.1 fF on each output in turn at all six corners on 2026-12-21 (``build/checks/load_mismatch2``, ``doc/gated_comparator.md``). The offset was -0.125 mV with the load on ``OUTP`` and 0.125 mV to 0.375 mV with it on ``OUTN``, inside ±2 mV, and the offset with equal loads, 0.125 mV, is within 1.2 mV.

@@ -1,4 +1,6 @@
+import os
 import shutil
+import sys
 import subprocess
 
 import pytest
@@ -68,15 +70,34 @@ def test_committed_xschem_views_are_current(built, repository):
     assert [name for name in committed if committed[name] != fresh[name]] == []
 
 
-def test_fault_patch_applies(repository, tmp_path):
+FAULTS = ["delete_guard_ring.patch", "shrink_latch_device.patch"]
+
+
+@pytest.mark.parametrize("name", FAULTS)
+def test_fault_patch_applies(repository, tmp_path, name):
     shutil.copytree(repository / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__"))
-    patch = repository / "tests" / "faults" / "delete_guard_ring.patch"
+    patch = repository / "tests" / "faults" / name
     run = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "fuzz" not in run.stdout and "FAILED" not in run.stdout
 
 
-def test_fault_patch_is_marked(repository):
-    patch = repository / "tests" / "faults" / "delete_guard_ring.patch"
+@pytest.mark.parametrize("name", FAULTS)
+def test_fault_patch_is_marked(repository, name):
+    patch = repository / "tests" / "faults" / name
     assert "deliberate test bug" in patch.read_text().splitlines()[0]
+
+
+def test_narrowed_latch_fault_narrows_one_device_only(repository, tmp_path):
+    shutil.copytree(repository / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = repository / "tests" / "faults" / "shrink_latch_device.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True, timeout=60)
+    probe = ("from rastel.catalogue import cell\n"
+             "for name in ('latch_pair_n', 'latch_pair_p'):\n"
+             "    print(name, sorted((d.name, d.w) for d in cell(name).devices() if d.name in 'AB'))\n")
+    run = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, env={**os.environ, "PYTHONPATH": "src"},
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines() == ["latch_pair_n [('A', 420), ('B', 1000)]",
+                                       "latch_pair_p [('A', 420), ('B', 420)]"]

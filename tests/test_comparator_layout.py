@@ -300,11 +300,19 @@ def test_reset_pairs_fan_out_from_one_middle(drawn):
     assert (outn - p, outp - q) == (pitch, -pitch)
 
 
-def test_reset_clock_leaves_by_a_bar_above_the_cell(drawn):
-    assert stub_lines(drawn, "CLK", "reset_switches") == []
+def test_clock_runs_up_the_axis_on_one_trunk(drawn):
+    assert not any(stub_lines(drawn, "CLK", role) for role in block.ROLES)
+    (trunk,) = [r for r in drawn.wires["CLK"] if r.layer == "metal3"]
+    assert not [r for r in drawn.wires["CLK"] if r.layer == "metal2"]
+    assert trunk.x0 + trunk.x1 == 0
+    assert trunk.y0 < min(cell.y + cell.outline[1] for cell in drawn.placed.values())
+    reset = drawn.placed["reset_switches"]
+    assert reset.y + reset.outline[1] < trunk.y1 < reset.y + reset.outline[3]
+    assert all(left != "CLK" for left, _ in block.COLUMNS)
+
+
+def test_supply_bar_above_the_reset_switches(drawn):
     cell = drawn.placed["reset_switches"]
     top = cell.y + cell.outline[3]
-    bars = [r for r in drawn.wires["CLK"] if r.layer == "metal3" and r.y0 > top and r.x0 < 0 < r.x1]
+    bars = [r for r in drawn.wires["VDD"] if r.layer == "metal3" and r.y0 > top and r.x0 < 0 < r.x1]
     assert len(bars) == 1
-    vdd = [r for r in drawn.wires["VDD"] if r.layer == "metal3" and r.y0 > top and r.x0 < 0 < r.x1]
-    assert len(vdd) == 1 and vdd[0].y0 - bars[0].y1 == tech.M3_SPACE

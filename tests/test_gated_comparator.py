@@ -68,7 +68,7 @@ def test_sub_cells_are_catalogued_at_the_settled_sizes():
     assert [c.name for c in cells.values()] == list(block.ROLES)
     assert all(name in CELLS for name in block.ROLES)
     pair = cell("diff_pair_n")
-    assert (pair.rows[0].w, pair.rows[0].l) == (750, 350)
+    assert (pair.rows[0].w, pair.rows[0].l) == (1000, 350)
     assert COMPARATOR.pair.fingers == 8
 
 
@@ -79,11 +79,18 @@ def test_reset_row_gives_each_partner_the_same_diffusion():
     assert junctions["RP"] == junctions["RQ"]
     assert junctions["RN"] == junctions["RO"]
     groups = {(d.d, d.s) for d in cell("reset_switches").devices() if d.name.startswith("DUMMY")}
-    assert groups == {("P", "Q"), ("OUTN", "OUTP"), ("VDD", "VDD")}
+    assert groups == {("VDD", "VDD")}
+
+
+def test_reset_row_shorts_each_pair_of_nodes_while_the_clock_is_low():
+    devices = {d.name: d for d in cell("reset_switches").devices()}
+    shorts = {name: ({d.d, d.s}, d.g, d.m) for name, d in devices.items() if "VDD" not in (d.d, d.s)}
+    assert shorts == {"EPQ": ({"P", "Q"}, "CLK", 1), "EOUT": ({"OUTN", "OUTP"}, "CLK", 1)}
+    assert devices["EPQ"].junctions == devices["EOUT"].junctions
 
 
 @pytest.mark.parametrize("fingers", [1, 3])
-def test_reset_partners_meet_across_a_dummy_at_odd_finger_counts(fingers):
+def test_reset_partners_meet_across_an_equaliser_at_odd_finger_counts(fingers):
     sizes = Sizes(COMPARATOR.tail, COMPARATOR.pair, COMPARATOR.latch_n, COMPARATOR.latch_p,
                   Size(w=0.42, l=0.35, fingers=fingers))
     switches = block.subcells(sizes)["reset_switches"]

@@ -40,6 +40,12 @@ def normal(z):
     return 0.5 * math.erfc(-z / math.sqrt(2))
 
 
+def refused(check, figures, folder, damage, message):
+    damage(folder)
+    with pytest.raises(check.FigureError, match=message):
+        figures(folder)
+
+
 # decisions as the decks write them
 
 def write_decisions(folder, stem, highs, sigma, per_step=80):
@@ -239,10 +245,7 @@ def test_known_fit_follows_the_decisions(check, tmp_path, ratio):
     (lambda f: write_decisions(f, "noise", [80] * 5, KNOWN), "every decision read high"),
 ])
 def test_known_fails_on_bad_input(check, tmp_path, damage, message):
-    folder = known_folder(tmp_path)
-    damage(folder)
-    with pytest.raises(check.FigureError, match=message):
-        check.known_figures(folder)
+    refused(check, check.known_figures, known_folder(tmp_path), damage, message)
 
 
 def test_draws_out_of_order_fail(check, tmp_path):
@@ -274,10 +277,7 @@ def test_random_compares_both_fits_in_either_order(check, tmp_path, first, secon
     (lambda f: (f / "noise_random.dat").write_text("density 1e-16\nsigma 1e-3\n"), "lacks t_int, amplitude"),
 ])
 def test_random_fails_on_bad_input(check, tmp_path, damage, message):
-    folder = random_folder(tmp_path)
-    damage(folder)
-    with pytest.raises(check.FigureError, match=message):
-        check.random_figures(folder)
+    refused(check, check.random_figures, random_folder(tmp_path), damage, message)
 
 
 # stop
@@ -361,10 +361,7 @@ def replace_extremes(folder, most, least):
     (lambda f: write_decisions(f, "noise_stop", [0] * 5, SIGMA), "fields, expected 7"),
 ])
 def test_stop_fails_on_bad_input(check, tmp_path, damage, message):
-    folder = stop_folder(tmp_path)
-    damage(folder)
-    with pytest.raises(check.FigureError, match=message):
-        check.stop_figures(folder)
+    refused(check, check.stop_figures, stop_folder(tmp_path), damage, message)
 
 
 # shares

@@ -272,6 +272,39 @@ def test_no_decision_away_from_zero_fails(post):
         post.offset(offset_rows(0.0213, undecided_at=3))
 
 
+@pytest.mark.parametrize("step", [1, 3, 6, 8])
+def test_metastable_step_at_the_trip_point_is_accepted(post, step):
+    middle = offset_rows(0.0213)[step][1]
+    trip = middle + 1e-6
+    rows = offset_rows(trip, undecided_at=step)
+    assert rows[step][1] == middle
+    # the metastable step may go either way, so the search ends within one last half step of its input
+    assert post.offset(rows) == pytest.approx(middle, abs=0.125e-3 + 1e-9)
+
+
+@pytest.mark.parametrize("step", [3, 5])
+def test_metastable_step_away_from_the_trip_point_fails(post, step):
+    with pytest.raises(post.FigureError, match=f"offset step {step}: no decision .* not within one last step"):
+        post.offset(offset_rows(0.0213, undecided_at=step))
+
+
+@pytest.mark.parametrize("first, second", [(7, 8), (8, 7)])
+def test_two_metastable_steps_fail(post, first, second):
+    rows = offset_rows(0.0213, undecided_at=first)
+    rows[second][2], rows[second][3] = (0.6512, 0.6509) if rows[second][4] else (0.6509, 0.6512)
+    with pytest.raises(post.FigureError, match=f"offset step {max(first, second)}: no decision"):
+        post.offset(rows)
+
+
+def test_split_of_one_millivolt_is_a_decision(post):
+    rows = offset_rows(0.0213)
+    high = rows[8][4] == 1.0
+    rows[8][2], rows[8][3] = (0.6515, 0.6505) if high else (0.6505, 0.6515)
+    assert post.offset(rows) == pytest.approx(0.0213, abs=0.125e-3)
+    rows[8][2] = rows[8][3] + (0.99e-3 if high else -0.99e-3)
+    assert post.offset(rows) == pytest.approx(0.0213, abs=0.125e-3)
+
+
 def test_offset_flag_against_outputs_fails(post):
     rows = offset_rows(0.0213)
     rows[2][4] = 1.0 - rows[2][4]

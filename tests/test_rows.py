@@ -31,7 +31,7 @@ def jumpers(layout, tracks, net, width):
 
 def test_diff_pair_columns():
     row = DiffPair("x", fingers=4, rows=1, pattern="ABBA").rows[0]
-    assert row.columns == ["S", "S", "DA", "S", "DB", "S", "DB", "S", "DA", "S", "S"]
+    assert row.columns == ["VSS", "S", "DA", "S", "DB", "S", "DB", "S", "DA", "S", "VSS"]
 
 
 def test_diff_pair_slots_end_on_source():
@@ -44,12 +44,12 @@ def test_diff_pair_slots_end_on_source():
         start = end
 
 
-def test_diff_pair_end_dummies_border_source():
+def test_diff_pair_end_dummies_border_source_and_body():
     row = DiffPair("x", fingers=4, rows=1, pattern="ABBA").rows[0]
     ends = list(range(row.dummies)) + list(range(len(row.gates) - row.dummies, len(row.gates)))
     for gate in ends:
         assert row.gates[gate] == ("VSS", None)
-        assert sides(row, gate) == {"S"}
+        assert sides(row, gate) == {"S", "VSS"}
 
 
 # latch pair
@@ -92,15 +92,39 @@ def test_rects_on_grid_and_not_empty(name):
         assert rect.x1 > rect.x0 and rect.y1 > rect.y0, rect
 
 
-def test_diff_pair_tracks_of_one_length():
-    layout, tracks = stack_of(CELLS["diff_pair_n"]())
-    spans = {}
+def test_diff_pair_tracks_mirror_each_other_half_a_turn_round():
+    pair = CELLS["diff_pair_n"]()
+    layout = Layout(pair.name)
+    tracks, (x_min, x_max) = pair.stack().draw(layout)
+    bottom = min(track.y0 for track in tracks)
+    top = max(track.y1 for track in tracks)
+
+    def turned(net):
+        return {(bottom + top - track.y1, x_min + x_max - track.x1, x_min + x_max - track.x0)
+                for track in tracks if track.net == net}
+
+    def drawn(net):
+        return {(track.y0, track.x0, track.x1) for track in tracks if track.net == net}
+
+    assert len(drawn("DA")) == 2
+    assert drawn("DA") == turned("DB")
+    assert drawn("GA") == turned("GB")
+    assert drawn("S") == turned("S")
     for track in tracks:
-        spans.setdefault(track.net, set()).update(
-            (rect.x0, rect.x1) for rect in layout.rects
-            if rect.layer == "metal2" and (rect.y0, rect.y1) == (track.y0, track.y1))
-    assert len(spans["DA"]) == 1
-    assert spans["DA"] == spans["DB"]
+        assert ("metal2", track.x0, track.y0, track.x1, track.y1) in [
+            (r.layer, r.x0, r.y0, r.x1, r.y1) for r in layout.rects]
+
+
+def test_diff_pair_drains_leave_on_their_own_sides():
+    pair = CELLS["diff_pair_n"]()
+    tracks, (x_min, x_max) = pair.stack().draw(Layout(pair.name))
+    for track in tracks:
+        if track.net in ("DA", "GA"):
+            assert track.x0 == x_min and track.x1 < x_max
+        if track.net in ("DB", "GB"):
+            assert track.x0 > x_min and track.x1 == x_max
+        if track.net in ("S", "VSS"):
+            assert (track.x0, track.x1) == (x_min, x_max)
 
 
 def test_diff_pair_jumpers_of_one_height():
@@ -117,10 +141,41 @@ def test_diff_pair_jumpers_of_one_height():
 def test_diff_pair_devices():
     devices = {device.name: device for device in CELLS["diff_pair_n"]().devices()}
     for name in ("A", "B"):
-        assert (devices[name].m, devices[name].w, devices[name].l) == (8, 750, 350)
+        assert (devices[name].m, devices[name].w, devices[name].l) == (8, 1000, 350)
 
 
 def test_diff_pair_dummy_count():
     pair = CELLS["diff_pair_n"]()
     fingers = sum(owner is None for row in pair.rows for _, owner in row.gates)
     assert sum(device.m for device in pair.devices() if device.name.startswith("DUMMY")) == fingers
+
+
+def test_no_dummy_has_both_terminals_on_one_signal_net():
+    from rastel.catalogue import CELLS, cell
+
+    for name in CELLS:
+        primitive = cell(name)
+        for device in primitive.devices():
+            if device.name.startswith("DUMMY") and device.d == device.s:
+                assert device.d == primitive.body, (name, device)
+
+
+def test_end_columns_are_tied_to_the_dummy_gates_by_li():
+    from rastel.catalogue import cell
+    from rastel import tech
+
+    row = cell("latch_pair_n").rows[0]
+    assert row.columns[0] == row.columns[-1] == "VSS"
+    assert row.tied() == {0, len(row.columns) - 1}
+    assert "VSS" not in row.strapped_nets()
+    rects = row.draw(sd_reach=[None if i in row.tied() else 1000 for i in range(len(row.columns))],
+                     gate_reach=[2000] * len(row.gates))
+    pad0, pad1 = row.gate_pad_y()
+    centres = row.column_centres()
+    gates = [(x0 + x1) // 2 for x0, x1 in row.gate_spans()]
+    li = [r for r in rects if r[0] == "locali" and r[2] < pad0 and r[4] > pad1]
+    assert any(r[1] <= centres[0] and r[3] >= gates[0] for r in li)
+    assert any(r[1] <= gates[-1] and r[3] >= centres[-1] for r in li)
+    strips = [r for r in rects if r[0] == "metal1" and r[2] < 0]
+    assert not any(r[1] <= centres[0] <= r[3] for r in strips)
+    assert not any(r[1] <= centres[-1] <= r[3] for r in strips)

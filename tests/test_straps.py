@@ -112,11 +112,12 @@ def test_one_jumper_five_nm_longer_is_caught(grow, alike):
     jumper = max((r for r, net in nets.items() if net == "DB" and r.layer == "metal1" and r.x0 > width),
                  key=lambda r: r.y1 - r.y0)
     layout.rects[layout.rects.index(jumper)] = Rect("metal1", jumper.x0, jumper.y0 - grow, jumper.x1, jumper.y1)
+    # each drain's strip crosses its own side's source track, so both pairs are swapped
     if alike:
-        assert_partners_alike(layout, [("DA", "DB")])
+        assert_partners_alike(layout, [("DA", "DB"), ("SA", "SB")])
     else:
         with pytest.raises(AssertionError):
-            assert_partners_alike(layout, [("DA", "DB")])
+            assert_partners_alike(layout, [("DA", "DB"), ("SA", "SB")])
 
 
 def test_net_without_straps_fails():
@@ -162,6 +163,10 @@ def switch(name, fingers, d, s="VDD", flip=False):
     ([switch("RP", 1, "P"), switch("RQ", 3, "Q", flip=True)], []),
     ([switch("RP", 1, "P"), switch("RQ", 1, "Q", s="VX", flip=True)], []),
     ([switch("RP", 2, "P"), switch("RQ", 2, "Q")], []),
+    ([switch("RP", 1, "P"), switch("EPQ", 1, "Q", s="P"), switch("RQ", 1, "Q", flip=True)], [("P", "Q")]),
+    ([switch("RP", 1, "P"), switch("EPQ", 1, "P", s="Q", flip=True), switch("RQ", 1, "Q", flip=True)], [("P", "Q")]),
+    ([switch("RP", 1, "P"), switch("EPQ", 3, "Q", s="P"), switch("RQ", 1, "Q", flip=True)], []),
+    ([switch("RP", 1, "P"), switch("EPX", 1, "X", s="P"), switch("RX", 1, "X", s="Q", flip=True)], []),
 ])
 def test_pairs_are_like_devices_drain_to_drain(devices, pairs):
     array = DeviceArray("x", "pfet_01v8_lvt", w=0.42, devices=devices)

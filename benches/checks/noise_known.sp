@@ -2,9 +2,8 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
-.param decisions=400 known=4m lead=40p apartstop=50m
+.param decisions=400 known=4m lead=40p
 .csparam period={tgate}
-.csparam stoplevel={apartstop}
 .csparam count={decisions}
 .csparam spread={known}
 .csparam reference={vref}
@@ -15,14 +14,16 @@ vvdd vdd 0 {vdd}
 vinn inn 0 {vref}
 cp outp 0 {cload}
 cn outn 0 {cload}
-bapart apart 0 v = v(outp) - v(outn)
 
 * the single clock edge of benches/noise.sp
 bclk clk 0 v = {vdd} * max(0, min(1, (time - lead)/edge + 0.5))
 vbase inp 0 {vref}
 
 * Single decisions as in noise.sp, at 0, +1, -1, +2 and -2 times the known sigma in turn. Each adds a
-* Gaussian value of that sigma, drawn by sgauss from the run's seed and held for the whole decision.
+* Gaussian value of that sigma, drawn by sgauss from the run's seed and held for the whole decision. A decision
+* ends when one output falls below 0.2 V, not when the outputs are 20 mV apart as in noise.sp: the split first
+* swings about 3 mV the wrong way for each millivolt of input, which inputs of up to 20 mV take past any such
+* level.
 .control
 set num_threads=1
 let mults = vector(5)
@@ -35,10 +36,9 @@ let highs = vector(5) * 0
 let j = 0
 let k = 0
 let tend = clockedge + period / 2 - 103.3p
-let stopbelow = -stoplevel
 echo "sigma $&spread" > noise_known.dat
 
-save v(outp) v(outn) v(apart)
+save v(outp) v(outn)
 echo "* decision step input v(outp) v(outn)" > noise_decisions.dat
 echo "* decision drawn" > noise_known_draws.dat
 let const.k = 0
@@ -48,8 +48,8 @@ while const.k < count
   let drawn = sgauss(0) * spread
   let level = reference + x + drawn
   alter vbase dc = $&level
-  stop when v(apart) > $&stoplevel
-  stop when v(apart) < $&stopbelow
+  stop when v(outp) < 0.2
+  stop when v(outn) < 0.2
   tran 25p $&tend
   if length(time) < 3
     destroy all

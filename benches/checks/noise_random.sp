@@ -2,7 +2,7 @@
 
 .param vdd=1.2 vref=0.7 overdrive=0.01 cload=5f tedge=50p tgate=4n
 .param edge={tedge/0.8}
-.param decisions=400 apartstop=50m
+.param decisions=400 apartstop=20m
 .param sample=25p spot=100meg lead=40p
 * set by alterparam before each transient
 .param na=0 ra=0

@@ -102,10 +102,19 @@ class FingerRow:
             for net in nets[1:]:
                 gates.append((slot.gate, slot.device))
                 columns.append(net)
-        head, tail = columns[0], columns[-1]
-        columns = [head] * self.dummies + columns + [tail] * self.dummies
+        # the outer columns of the end dummies are tied to their gates, so that no dummy has both
+        # terminals on a signal net; the extraction counted such a net's whole diffusion twice
+        columns = [self.dummy_gate] * self.dummies + columns + [self.dummy_gate] * self.dummies
         gates = [(self.dummy_gate, None)] * self.dummies + gates + [(self.dummy_gate, None)] * self.dummies
         return columns, gates
+
+    def tied(self):
+        """Indices of the end columns that li joins to the end dummies' gates, and that have no strip."""
+        last = len(self.columns)
+        return set(range(self.dummies)) | set(range(last - self.dummies, last))
+
+    def strapped_nets(self):
+        return [net for index, net in enumerate(self.columns) if index not in self.tied()]
 
     # geometry, x from the left end of the diffusion
 
@@ -147,7 +156,7 @@ class FingerRow:
         return self.gate_pad_y()[1] + LI_PAST_CONTACT + LI_AREA_MARGIN
 
     def draw(self, sd_reach, gate_reach):
-        """Shapes with the gates pointing up; strips run down to -sd_reach, stubs up to gate_reach."""
+        """Shapes with the gates pointing up; strip i runs down to -sd_reach[i], stub i up to gate_reach[i]."""
         kind = self.kind
         if kind.thick_oxide:
             raise ParameterError(
@@ -160,7 +169,7 @@ class FingerRow:
         add(kind.diff, 0, 0, width, w)
 
         pad0, pad1 = self.gate_pad_y()
-        for gx0, gx1 in self.gate_spans():
+        for (gx0, gx1), reach in zip(self.gate_spans(), gate_reach):
             add("poly", gx0, -tech.POLY_ENDCAP, gx1, pad1 + tech.POLY_ENCLOSE_LICON_ONE_SIDE)
             add(kind.channel, gx0, 0, gx1, w)
             cx = (gx0 + gx1) // 2
@@ -169,16 +178,30 @@ class FingerRow:
             add("locali", cx - h, pad0 - LI_PAST_CONTACT, cx + h, self.height_above())
             add("viali", cx - h, pad0, cx + h, pad1)
             s = STRIP // 2
-            add("metal1", cx - s, pad0 - tech.M1_ENCLOSE_MCON_ONE_SIDE, cx + s, gate_reach)
+            add("metal1", cx - s, pad0 - tech.M1_ENCLOSE_MCON_ONE_SIDE, cx + s, reach)
 
-        for cx in self.column_centres():
+        tied = self.tied()
+        for index, (cx, reach) in enumerate(zip(self.column_centres(), sd_reach)):
             h = tech.LICON // 2
             c0, c1 = SD_CONTACT_Y0, w - SD_CONTACT_Y0
             add(kind.diff_contact, cx - h, c0, cx + h, c1)
+            if index in tied:
+                add("locali", cx - h, c0 - LI_PAST_CONTACT, cx + h, pad1 + LI_PAST_CONTACT)
+                continue
             add("locali", cx - h, c0 - LI_PAST_CONTACT, cx + h, c1 + LI_PAST_CONTACT)
-            add("viali", cx - h, c0, cx + h, c1)
+            # one mcon at the end nearest the tracks; metal1 over the whole column would couple to
+            # the neighbouring columns' strips along the diffusion
+            add("viali", cx - h, c0, cx + h, c0 + tech.MCON)
             s = STRIP // 2
-            add("metal1", cx - s, -sd_reach, cx + s, c1 + tech.M1_ENCLOSE_MCON_ONE_SIDE)
+            add("metal1", cx - s, -reach, cx + s, c0 + tech.MCON + tech.M1_ENCLOSE_MCON_ONE_SIDE)
+
+        # li bars at the gate pads' height from the tied columns to the end dummies' gates
+        h = tech.LICON // 2
+        centres = self.column_centres()
+        gates = [(gx0 + gx1) // 2 for gx0, gx1 in self.gate_spans()]
+        y0, y1 = pad0 - LI_PAST_CONTACT, pad1 + LI_PAST_CONTACT
+        add("locali", centres[0] - h, y0, gates[self.dummies - 1] + h, y1)
+        add("locali", gates[len(gates) - self.dummies] - h, y0, centres[-1] + h, y1)
         return rects
 
     def junction_shares(self):
@@ -270,18 +293,33 @@ class Track:
     group: int
     y0: int
     y1: int
+    x0: int = 0
+    x1: int = 0
+
+
+SIDES = {"left": ("left",), "right": ("right",), "both": ("left", "right")}
+
+
+def line_nets(entry):
+    """The nets of one entry of a track order: a net, a tuple of nets sharing one line from left to right, or None."""
+    if entry is None:
+        return ()
+    return tuple(entry) if isinstance(entry, tuple) else (entry,)
 
 
 class RowStack:
     """One row with its gates up, or two rows with their gates facing each other.
 
     Diffusion tracks lie beyond each row and gate tracks between the rows, each row with its own
-    bands, all on metal2 and all of one length. A net on more than one band is joined by a metal1
-    jumper beside the rows, except the tied net, which the guard ring joins. The jumpers of the nets
-    in full_height run over every track of the stack, so that matched nets cross the same tracks.
+    bands, all on metal2. A track runs from its first via to its last, and on to the stack's edge
+    on each side that `exits` names for its net (both sides unless named). A net on more than one
+    band is joined by a metal1 jumper beside the rows, except the tied net, which the guard ring
+    joins. A strip or stub ends at its own track, except those of the nets in `common_reach`, which
+    all reach the farthest track of any of those nets in their band.
     """
 
-    def __init__(self, rows, sd_orders, gate_orders, tied, jumpers_left=(), jumpers_right=(), full_height=()):
+    def __init__(self, rows, sd_orders, gate_orders, tied, jumpers_left=(), jumpers_right=(), full_height=(),
+                 exits=None, common_reach=()):
         if len(rows) not in (1, 2):
             raise ParameterError(f"rows {len(rows)} is not 1 or 2")
         widths = {row.width() for row in rows}
@@ -296,57 +334,77 @@ class RowStack:
         self.jumpers_left = list(jumpers_left)
         self.jumpers_right = list(jumpers_right)
         self.full_height = set(full_height)
+        self.exits = dict(exits or {})
+        self.common_reach = set(common_reach)
         unknown = self.full_height - set(self.jumpers_left) - set(self.jumpers_right)
         if unknown:
             raise ParameterError(f"full-height nets {sorted(unknown)} have no jumper")
+        for net, sides in self.exits.items():
+            if sides not in SIDES:
+                raise ParameterError(f"exit {sides!r} of net {net} is not one of {', '.join(SIDES)}")
         for index, row in enumerate(rows):
-            missing = set(row.columns) - set(self.sd_orders[index])
+            missing = set(row.strapped_nets()) - set(self._nets(self.sd_orders[index]))
             if missing:
                 raise ParameterError(f"diffusion nets {sorted(missing)} of row {index} have no track")
-            missing = {g for g, _ in row.gates} - set(self.gate_orders[index])
+            missing = {g for g, _ in row.gates} - set(self._nets(self.gate_orders[index]))
             if missing:
                 raise ParameterError(f"gate nets {sorted(missing)} of row {index} have no track")
+
+    @staticmethod
+    def _nets(order):
+        return [net for entry in order for net in line_nets(entry)]
+
+    def sides(self, net):
+        if net == self.tied:
+            return SIDES["both"]
+        return SIDES[self.exits.get(net, "both")]
 
     def draw(self, layout: Layout):
         """Paint the stack with the first row's diffusion starting at y = 0; return the tracks.
 
         Bands are numbered upwards: 0 diffusion and 1 gates of the first row, then 2 gates and
-        3 diffusion of the second, mirrored row.
+        3 diffusion of the second, mirrored row. An order's None leaves its pitch empty.
         """
         rows = self.rows
         tracks: list[Track] = []
 
-        def band(nets, group, start, upward):
-            for index, net in enumerate(nets):
+        def band(order, group, start, upward):
+            for index, entry in enumerate(order):
                 if upward:
                     y0 = start + index * TRACK_PITCH
                 else:
                     y0 = start - TRACK - index * TRACK_PITCH
-                tracks.append(Track(net, group, y0, y0 + TRACK))
+                for net in line_nets(entry):
+                    tracks.append(Track(net, group, y0, y0 + TRACK))
 
-        def extent(group):
-            own = [t for t in tracks if t.group == group]
-            return min(t.y0 for t in own), max(t.y1 for t in own)
+        def reach(group, net, upward):
+            nets = self.common_reach if net in self.common_reach else {net}
+            own = [t for t in tracks if t.group == group and t.net in nets]
+            return max(t.y1 for t in own) if upward else min(t.y0 for t in own)
 
         extra = tech.VIA1_EXTRA_ONE_SIDE
         band(self.sd_orders[0], 0, -GROUP_GAP, upward=False)
         band(self.gate_orders[0], 1, rows[0].height_above() + GROUP_GAP, upward=True)
-        row0 = rows[0].draw(sd_reach=-extent(0)[0] + extra, gate_reach=extent(1)[1] + extra)
+        row0 = rows[0].draw(sd_reach=[None if i in rows[0].tied() else -reach(0, net, False) + extra
+                                      for i, net in enumerate(rows[0].columns)],
+                            gate_reach=[reach(1, net, True) + extra for net, _ in rows[0].gates])
         for rect in row0:
             layout.add(*rect)
-        placements = [(rows[0], False, 0, 1)]
+        placements = [(rows[0], 0, 1)]
 
         if len(rows) == 2:
-            gates_top = extent(1)[1] + GROUP_GAP + (len(self.gate_orders[1]) - 1) * TRACK_PITCH + TRACK
+            gates_top = (rows[0].height_above() + 2 * GROUP_GAP
+                         + (len(self.gate_orders[0]) + len(self.gate_orders[1]) - 2) * TRACK_PITCH + 2 * TRACK)
             band(self.gate_orders[1], 2, gates_top, upward=False)
             # the second row is mirrored: its own y maps to top - y
             top = gates_top + GROUP_GAP + rows[1].height_above()
             band(self.sd_orders[1], 3, top + GROUP_GAP, upward=True)
-            row1 = rows[1].draw(sd_reach=extent(3)[1] + extra - top,
-                                gate_reach=top - extent(2)[0] + extra)
+            row1 = rows[1].draw(sd_reach=[None if i in rows[1].tied() else reach(3, net, True) + extra - top
+                                          for i, net in enumerate(rows[1].columns)],
+                                gate_reach=[top - reach(2, net, False) + extra for net, _ in rows[1].gates])
             for layer, x0, y0, x1, y1 in row1:
                 layout.add(layer, x0, top - y1, x1, top - y0)
-            placements.append((rows[1], True, 3, 2))
+            placements.append((rows[1], 3, 2))
 
         # jumper columns beside the rows
         width = rows[0].width()
@@ -361,31 +419,58 @@ class RowStack:
         strip_half = STRIP // 2
         x_min = min([rows[0].column_centres()[0] - strip_half] + [s[0] for s in spans]) - extra
         x_max = max([rows[0].column_centres()[-1] + strip_half] + [s[1] for s in spans]) + extra
-        for track in tracks:
-            layout.add("metal2", x_min, track.y0, x_max, track.y1)
 
         # vias from strips and stubs onto their own tracks
-        for row, flipped, sd_group, gate_group in placements:
-            for net, cx in zip(row.columns, row.column_centres()):
+        half = tech.VIA1 // 2
+        vias = {id(track): [] for track in tracks}
+        for row, sd_group, gate_group in placements:
+            for index, (net, cx) in enumerate(zip(row.columns, row.column_centres())):
+                if index in row.tied():
+                    continue
                 for track in tracks:
                     if track.group == sd_group and track.net == net:
-                        _via(layout, cx, track)
+                        vias[id(track)].append((cx - half, cx + half))
             for (net, _), (gx0, gx1) in zip(row.gates, row.gate_spans()):
                 for track in tracks:
                     if track.group == gate_group and track.net == net:
-                        _via(layout, (gx0 + gx1) // 2, track)
+                        cx = (gx0 + gx1) // 2
+                        vias[id(track)].append((cx - half, cx + half))
+        for net, net_spans in jumper_x.items():
+            for track in tracks:
+                if track.net == net:
+                    vias[id(track)].extend(net_spans)
+
+        # each track from its first via to its last, and out to the edges of its exits
+        for track in tracks:
+            own = vias[id(track)]
+            sides = self.sides(track.net)
+            if not own and len(sides) < 2:
+                raise ParameterError(f"track of net {track.net} in band {track.group} has no via")
+            x0 = x_min if "left" in sides or not own else min(v[0] for v in own) - extra
+            x1 = x_max if "right" in sides or not own else max(v[1] for v in own) + extra
+            track.x0, track.x1 = x0, x1
+            for x, _ in own:
+                layout.add("via1", x, track.y0, x + tech.VIA1, track.y1)
+            layout.add("metal2", x0, track.y0, x1, track.y1)
+        lines = {}
+        for track in tracks:
+            lines.setdefault((track.group, track.y0), []).append(track)
+        for line in lines.values():
+            line.sort(key=lambda t: t.x0)
+            for left, right in zip(line, line[1:]):
+                if right.x0 - left.x1 < tech.M2_SPACE:
+                    raise ParameterError(f"tracks of nets {left.net} and {right.net} share a line "
+                                         f"but lie {right.x0 - left.x1} nm apart")
 
         for net, net_spans in jumper_x.items():
             own = [t for t in tracks if t.net == net]
             if len({t.group for t in own}) < 2:
                 raise ParameterError(f"jumper for net {net} joins fewer than two bands")
-            reach = tracks if net in self.full_height else own
-            y0 = min(t.y0 for t in reach) - extra
-            y1 = max(t.y1 for t in reach) + extra
+            reach_tracks = [t for t in tracks if t.net in self.full_height] if net in self.full_height else own
+            y0 = min(t.y0 for t in reach_tracks) - extra
+            y1 = max(t.y1 for t in reach_tracks) + extra
             for x0, x1 in net_spans:
                 layout.add("metal1", x0, y0, x1, y1)
-                for track in own:
-                    layout.add("via1", x0, track.y0, x1, track.y1)
 
         bands = {}
         for track in tracks:
@@ -407,8 +492,3 @@ def matched_band(pairs, shield, centre=(), inner=()):
     for a, b in pairs:
         order = [a] + order + [b]
     return list(inner) + [shield] + order + [shield]
-
-
-def _via(layout, cx, track):
-    h = tech.VIA1 // 2
-    layout.add("via1", cx - h, track.y0, cx + h, track.y1)

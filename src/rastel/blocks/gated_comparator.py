@@ -48,13 +48,17 @@ def subcells(sizes: Sizes, prefix=""):
                         fingers=sizes.latch_p.fingers, pattern="AB")
     # one switch for each precharged node, in the order P, Q, OUTN, OUTP; with an odd finger count
     # Q and OUTP are flipped, so that the row ends on VDD, RQ and RN share their VDD source, and each
-    # node meets its partner drain to drain across an off dummy
+    # node meets its partner drain to drain across a one-finger switch that shorts the two in reset
+    # (EPQ and EOUT), so that no difference is left over from the last decision
     odd = sizes.reset.fingers % 2 == 1
+    switch = lambda name, node, flip: {"name": name, "fingers": sizes.reset.fingers, "d": node, "g": "CLK",
+                                       "s": "VDD", "flip": odd and flip}
+    equaliser = lambda name, left, right: {"name": name, "fingers": 1, "d": right, "g": "CLK", "s": left,
+                                           "flip": False}
     reset = DeviceArray(prefix + "reset_switches", "pfet_01v8_lvt", w=sizes.reset.w, l=sizes.reset.l,
-                        devices=[{"name": name, "fingers": sizes.reset.fingers, "d": node, "g": "CLK", "s": "VDD",
-                                  "flip": odd and flip}
-                                 for name, node, flip in (("RP", "P", False), ("RQ", "Q", True),
-                                                          ("RN", "OUTN", False), ("RO", "OUTP", True))])
+                        devices=[switch("RP", "P", False), equaliser("EPQ", "P", "Q"), switch("RQ", "Q", True),
+                                 switch("RN", "OUTN", False), equaliser("EOUT", "OUTN", "OUTP"),
+                                 switch("RO", "OUTP", True)])
     return dict(zip(ROLES, (tail, pair, latch_n, latch_p, reset)))
 
 
@@ -90,8 +94,7 @@ BAR_RISE = 1130  # from the top sub-cell's outline to the lower of the two bars 
 TOP_REACH = BAR_RISE + STUB + tech.M3_SPACE + PORT_REACH // 2  # the top ports' spines, past the top sub-cell
 
 # spine columns from the sub-cells outwards, each with its net on the left and on the right
-COLUMNS = (("P", "Q"), ("OUTN", "OUTP"), ("TAIL", "TAIL"), ("INP", "INN"), ("CLK", "CLK"), ("VSS", "VSS"),
-           ("VDD", "VDD"))
+COLUMNS = (("P", "Q"), ("OUTN", "OUTP"), ("TAIL", "TAIL"), ("INP", "INN"), ("VSS", "VSS"), ("VDD", "VDD"))
 PARTNERS = (("P", "Q"), ("OUTN", "OUTP"), ("INP", "INN"))
 BOTTOM_PORTS = ("INP", "INN", "CLK", "VSS")
 TOP_PORTS = ("OUTN", "OUTP", "VDD")
@@ -114,9 +117,12 @@ TAPS = {
             ("reset_switches", "VDD", "top")],
 }
 # tracks lifted at the middle by a metal3 strap to a bar above the sub-cell, one stub pitch below
-# its ring's bar; the reset switches' stubs of P, Q, OUTN and OUTP mirror each other only upside
-# down, so a clock stub beside them would couple more to the upper stub on each side
-OVER = {("CLK", "reset_switches")}
+# its ring's bar
+OVER = set()
+# nets joined by one metal3 trunk on the axis, over the sub-cells, from the block's bottom edge to
+# the highest tap; the clock thus needs no spine on either side, and every sub-cell's partners
+# cross it alike
+TRUNK = ("CLK",)
 # partners whose stubs leave a sub-cell on one line, each track jogging the same length on metal2
 # to the middle of the two; a later pair with the same middle (the reset switches' outer pair)
 # leaves one stub pitch above and below it, each net on its own track's side
@@ -254,8 +260,11 @@ def draw(cells, name=NAME) -> BlockLayout:
     rings = []
     tops = []
     overs = []
+    tapped = set()
     half = tech.VIA1 // 2
     for net, taps in TAPS.items():
+        if net in TRUNK:
+            continue
         sides = [side for side in (-1, 1) if (net, side) in spine_x]
         for side in sides:
             joined = {}
@@ -273,8 +282,11 @@ def draw(cells, name=NAME) -> BlockLayout:
                         overs.append((net, role, pin, band))
                     continue
                 track = _track(cell, pin, band)
+                if (track.x0 if side < 0 else track.x1) != cell.track_span[0 if side < 0 else 1]:
+                    continue
+                tapped.add((net, role, pin, band))
                 y = cell.y + (track.y0 + track.y1) // 2
-                end = cell.x + (cell.track_span[0] + tech.VIA1 if side < 0 else cell.track_span[1] - tech.VIA1)
+                end = cell.x + (track.x0 + tech.VIA1 if side < 0 else track.x1 - tech.VIA1)
                 column = side * via_x[role]
                 wire(net, "metal2", column, cell.y + track.y0, end, cell.y + track.y1)
                 joined.setdefault(role, []).append(y)
@@ -285,10 +297,19 @@ def draw(cells, name=NAME) -> BlockLayout:
                     wire(net, "metal2", column - reach, min(ys) - half, column + reach, max(ys) + half)
                 y = ys[0]
                 if (net, role) in meet:
+                    # the jog is as wide as the via's metal2 pad, which would otherwise leave a notch
+                    # under the metal2 spacing between the pad and a track that ends just past it
                     y = meet[(net, role)]
-                    wire(net, "metal2", column - half, min(y, ys[0]) - half, column + half, max(y, ys[0]) + half)
+                    pad = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
+                    wire(net, "metal2", column - pad, min(y, ys[0]) - half, column + pad, max(y, ys[0]) + half)
                 stack(net, "metal2", "metal3", column, y)
                 stubs.append((net, side, role, column, y))
+    # a track is taken on each of its net's sides that it reaches, and on one at least
+    for net, taps in TAPS.items():
+        for role, pin, band in taps:
+            if isinstance(band, int) and (net, role) not in OVER and net not in TRUNK \
+                    and (net, role, pin, band) not in tapped:
+                raise ValueError(f"track of {pin} of {role} in band {band} reaches no side of {net}")
     for net, side, role in rings:
         cell = placed[role]
         ring_x = cell.x + (cell.ring[0] + tech.RING_WIDTH // 2 if side < 0 else cell.ring[2] - tech.RING_WIDTH // 2)
@@ -364,8 +385,28 @@ def draw(cells, name=NAME) -> BlockLayout:
         wire(net, "metal2", x - SPINE // 2, low, x + SPINE // 2, high)
         spans[(net, side)] = (low, high)
 
+    # trunks, each lifted from its taps' tracks at the axis; the via's metal2 pad is kept flush with
+    # the track's top edge, away from the next track up
+    for net in TRUNK:
+        highest = bottom
+        for role, pin, band in TAPS[net]:
+            cell = placed[role]
+            track = _track(cell, pin, band)
+            pad = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
+            if not cell.x + track.x0 <= -pad < pad <= cell.x + track.x1:
+                raise ValueError(f"track of {pin} of {role} does not pass the axis, where {net} is lifted")
+            track_y = cell.y + track.y1 - tech.VIA2 // 2
+            stack(net, "metal2", "metal3", 0, track_y)
+            highest = max(highest, track_y)
+        wire(net, "metal3", -STUB // 2, bottom, STUB // 2, highest + STUB // 2)
+        spans[(net, 0)] = (bottom, highest + STUB // 2)
+
     # ports on the spines' ends, in the order of the .subckt line
     for pin in PINS:
+        if pin.name in TRUNK:
+            low, _ = spans[(pin.name, 0)]
+            layout.add_port(pin.name, "metal3", -STUB // 2, low, STUB // 2, low + STUB, pin.direction, "signal")
+            continue
         side = 1 if pin.name in ("INN", "OUTP") else -1
         x = spine_x[(pin.name, side)]
         low, high = spans[(pin.name, side)]

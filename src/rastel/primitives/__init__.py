@@ -127,6 +127,8 @@ class Primitive:
             own = [t for t in tracks if t.net == pin.name]
             if not own:
                 raise ParameterError(f"pin {pin.name} of {self.name} has no track")
+            # on the end where the track leaves the stack, the left end when it leaves on both
             track = own[0]
-            layout.add_port(pin.name, "metal2", x_min, track.y0, x_min + tech.VIA1, track.y1, pin.direction)
+            x0 = track.x0 if track.x0 == x_min else track.x1 - tech.VIA1
+            layout.add_port(pin.name, "metal2", x0, track.y0, x0 + tech.VIA1, track.y1, pin.direction)
         return layout

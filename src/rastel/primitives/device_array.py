@@ -57,17 +57,21 @@ class DeviceArray(Primitive):
         return [Pin(net, "in" if net in gates else "inout") for net in self.signal_nets] + self.ring_pins()
 
     def matched_pairs(self):
-        """Drain nets of two like devices that meet across an off dummy, as (left, right) pairs.
+        """Drain nets of two like devices that meet across one finger, as (left, right) pairs.
 
         Like devices have the same finger count, gate and source, as the comparator's reset
         switches do, which are placed drain to drain so that each node's partner sees the same
-        diffusion.
+        diffusion. The finger between them is an off dummy or a device from one drain to the other.
         """
         row = self.row
         specs = {device["name"]: device for device in self.specs}
         pairs = []
         for index in range(row.dummies, len(row.gates) - row.dummies):
-            if row.gates[index][1] is not None:
+            between = row.gates[index][1]
+            if between is not None and (specs[between]["fingers"] != 1 or {specs[between]["d"], specs[between]["s"]}
+                                        != {row.columns[index], row.columns[index + 1]}):
+                continue
+            if row.gates[index - 1][1] is None or row.gates[index + 1][1] is None:
                 continue
             left, right = specs[row.gates[index - 1][1]], specs[row.gates[index + 1][1]]
             if ((left["fingers"], left["g"], left["s"]) == (right["fingers"], right["g"], right["s"])
@@ -77,15 +81,18 @@ class DeviceArray(Primitive):
 
     def stack(self):
         row = self.row
-        sd = ordered(row.columns)
-        pairs = self.matched_pairs()
-        if pairs:
-            # the pairs' tracks read the same from both ends of the band once each pair is swapped
-            paired = {net for pair in pairs for net in pair}
-            sd = matched_band(pairs, self.body, inner=[net for net in sd if net not in paired | {self.body}])
+        sd = ordered(row.strapped_nets())
         gates = ordered(gate for gate, _ in row.gates if gate != self.body) + [self.body]
         both = [net for net in sd if net in gates and net != self.body]
-        return RowStack([row], [sd], [gates], self.body, jumpers_left=both)
+        pairs = self.matched_pairs()
+        if not pairs:
+            return RowStack([row], [sd], [gates], self.body, jumpers_left=both)
+        # the pairs' tracks read the same from both ends of the band once each pair is swapped, and
+        # the pairs' strips all reach the farthest of them, so that partners cross the same tracks;
+        # the first pair lies at the middle, where the comparator's stubs meet
+        paired = {net for pair in pairs for net in pair}
+        sd = matched_band(pairs, self.body, inner=[net for net in sd if net not in paired | {self.body}])
+        return RowStack([row], [sd], [gates], self.body, jumpers_left=both, common_reach=paired)
 
     def devices(self):
         return self.devices_of(self.rows)

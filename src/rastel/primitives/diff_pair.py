@@ -61,18 +61,25 @@ class DiffPair(Primitive):
                 Pin(n["s"], "inout")] + self.ring_pins()
 
     def stack(self):
-        n = self.nets
+        n, body = self.nets, self.body
         if len(self.rows) == 1:
-            return RowStack(self.rows, [[n["da"], n["db"], n["s"]]], [[n["ga"], n["gb"], self.body]],
-                            self.body)
-        # the second row's bands list B first, so that the A and B jumpers are of one length
+            return RowStack(self.rows, [[n["da"], n["db"], n["s"]]], [[n["ga"], n["gb"], body]], body,
+                            common_reach=[n["da"], n["db"]])
+        # the second row's bands are the first's with A and B swapped, so that the stack turned half
+        # a turn is its own image with the partners swapped; the source lies nearest each row, where
+        # its many strips cross nothing, and the drains two and five pitches beyond it, B's nearer in
+        # the first row, which balances the comparator's P and Q best
+        sd = [n["s"], None, n["db"], None, None, n["da"]]
+        gates = [n["ga"], body, n["gb"]]
+        swap = {n["da"]: n["db"], n["db"]: n["da"], n["ga"]: n["gb"], n["gb"]: n["ga"]}
         return RowStack(
             self.rows,
-            [[n["da"], n["db"], n["s"]], [n["db"], n["da"], n["s"]]],
-            [[n["ga"], n["gb"], self.body], [n["gb"], n["ga"], self.body]],
-            self.body,
-            jumpers_left=[n["s"], n["ga"], n["da"]],
-            jumpers_right=[n["s"], n["gb"], n["db"]],
+            [sd, [swap.get(net, net) for net in sd]],
+            [gates, [swap.get(net, net) for net in gates]],
+            body,
+            jumpers_left=[n["da"], n["ga"], n["s"]],
+            jumpers_right=[n["db"], n["gb"], n["s"]],
+            exits={n["da"]: "left", n["ga"]: "left", n["db"]: "right", n["gb"]: "right"},
         )
 
     def devices(self):

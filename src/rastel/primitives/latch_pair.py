@@ -30,6 +30,7 @@ class LatchPair(Primitive):
             "A": Slot("A", per_slot, n["db"], n["sa"], n["da"]),
             "B": Slot("B", per_slot, n["da"], n["sb"], n["db"]),
         }
+        self.pattern = pattern
         self.rows = [FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"), [slot[c] for c in pattern],
                                self.body, dummies)]
         self.inner = inner
@@ -42,22 +43,40 @@ class LatchPair(Primitive):
         return pins + self.ring_pins()
 
     def stack(self):
-        # both bands read the same from either end with A and B swapped, and the jumpers run over
-        # the whole stack, so that DA and DB (and SA and SB) see the same tracks at the same distances
         n, body = self.nets, self.body
+        if self.halves():
+            return self.split_stack()
+        # both bands read the same from either end with A and B swapped, and every strip, stub and
+        # jumper runs over the pairs' tracks, so that DA and DB (and SA and SB) cross the same tracks
         if n["sa"] == n["sb"]:
             sd = matched_band([(n["da"], n["db"])], body, centre=[n["sa"]])
         else:
             sd = matched_band([(n["da"], n["db"]), (n["sa"], n["sb"])], body)
-        return RowStack(
-            self.rows,
-            [sd],
-            [matched_band([(n["db"], n["da"])], body)],
-            body,
-            jumpers_left=[n["da"]],
-            jumpers_right=[n["db"]],
-            full_height=[n["da"], n["db"]],
-        )
+        gates = matched_band([(n["db"], n["da"])], body)
+        return RowStack(self.rows, [sd], [gates], body, jumpers_left=[n["da"]], jumpers_right=[n["db"]],
+                        full_height=[n["da"], n["db"]], common_reach=set(sd) | set(gates))
+
+    def halves(self):
+        """True when the sources differ and all of one side's fingers lie left of the other's."""
+        pattern = self.pattern
+        return self.nets["sa"] != self.nets["sb"] and pattern.count("AB") + pattern.count("BA") == 1
+
+    def split_stack(self):
+        """Each side's tracks leave on its own side of the row, so partners share a diffusion line.
+
+        The gate tracks of DA and DB both cross the row, so they take two lines three pitches apart,
+        each two pitches from a body track. Their stubs and jumpers all reach the farther line, so
+        that each crosses the other's track alike. The right side's drain takes the farther line,
+        which offsets the comparator's own lean towards OUTN.
+        """
+        n, body = self.nets, self.body
+        left, right = ("a", "b") if self.pattern[0] == "A" else ("b", "a")
+        sd = [(n["s" + left], n["s" + right]), None, (n["d" + left], n["d" + right])]
+        gates = [body, None, n["d" + left], None, None, n["d" + right], None, body]
+        exits = {n["d" + left]: "left", n["s" + left]: "left", n["d" + right]: "right", n["s" + right]: "right"}
+        return RowStack(self.rows, [sd], [gates], body, jumpers_left=[n["d" + left]],
+                        jumpers_right=[n["d" + right]], full_height=[n["da"], n["db"]], exits=exits,
+                        common_reach=[n["da"], n["db"]])
 
     def devices(self):
         return self.devices_of(self.rows)

@@ -94,7 +94,7 @@ Every cell below passes DRC, LVS and extraction by itself in `signoff run signof
 
 ## The gated comparator
 
-`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols and its layout from their `.mag`, placed with `getcell` and routed on metal2 and metal3. `make build` netlists it into `build/netlist/gated_comparator.spice` and writes `build/gds/gated_comparator.gds`, which passes drc, lvs and pex in sign-off. Its pins, sub-cells, floorplan, routes, extracted capacitances and the figures of its rows after extraction are in `doc/gated_comparator.md`. After extraction it meets the systematic offset, standby and gating rows, and misses delay and energy, because its wiring (18 fF to 19 fF on each latch node) slows the latch two to three times, which also leaves the offset spread and the noise without a value at some corners. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row was out of reach at ss on the schematic already (841 ps against 600 ps). The rows still missed are on the pending list, each with its figure.
+`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs; the reset row also shorts `P` to `Q` and `OUTN` to `OUTP` while `CLK` is low. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols and its layout from their `.mag`, placed with `getcell`, routed on metal2 and metal3, with `CLK` on one metal3 trunk along the axis. `make build` netlists it into `build/netlist/gated_comparator.spice` and writes `build/gds/gated_comparator.gds`, which passes drc, lvs and pex in sign-off. Its pins, sub-cells, floorplan, routes, extracted capacitances and the figures of its rows after extraction are in `doc/gated_comparator.md`. After extraction every binding row is measured at all six corners: it meets the offset, noise, standby and gating rows and misses delay (556 ps to 1341 ps against 600 ps) and energy (132 fJ to 168 fJ against 100 fJ) in the run `build/checks/extracted/resize` of 2026-12-21, and signoff's faults check catches the narrowed latch device. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row was out of reach at ss on the schematic already (701 ps against 600 ps, `build/checks/resize_schematic`). The rows still missed are on the pending list, each with its figure.
 
 The parameters and ports of each primitive are in `doc/primitives.md`. The project's table of the plan review's findings is `doc/design_review.rst`.
 

@@ -23,7 +23,7 @@ The clock is a pulse of period `tgate` with 0 % to 100 % edges of `tedge`/0.8, l
 
 `aperture_ps` is the latest instant after the clock edge at which reversing the input still turns the decision over. The input starts at `vref` + `overdrive` and steps to `vref` - `overdrive` at `tflip` after the edge. The search tries 0 ps, where the decision must follow the reversal, and 1000 ps, where it must not, and then halves the interval eight times to 3.9 ps.
 
-`offset_mv` is the signed differential input at which the decision changes. Each step is one reset and one evaluation, read at 3.9 ns into the period. A step that reads `OUTN` low found the input above the trip point. The sign of `v(outp)` - `v(outn)` is the decision, because near the trip point the latch can still be resolving when it is read, and a split under 1 mV is no decision. Only at exactly zero input, where a circuit without mismatch is balanced, is no decision accepted. A search that reads the same way in all nine steps stops with no figure, because the trip point then lies at or past the edge of the range.
+`offset_mv` is the signed differential input at which the decision changes. Each step is one reset and one evaluation, read at 3.9 ns into the period. A step that reads `OUTN` low found the input above the trip point. The sign of `v(outp)` - `v(outn)` is the decision, because near the trip point the latch can still be resolving when it is read, and a split under 1 mV is no decision. No decision is accepted in two cases. At exactly zero input a circuit without mismatch is balanced, so either answer is right. At any other step a latch still metastable at the reading had its input at the trip point, within what it resolves in one evaluation. The deck then goes on by the sign of the split, so the later steps close in on that input, and the post script accepts the step when the search ends within one last step (0.25 mV) of it. A second step without a decision, or a search that ends farther from it, stops the post script with no figure. Until 2026-12-21 every step without a decision stopped it, and one of the 240 mismatch runs on the schematic at ss -40 C, and 9 on the extracted comparator, gave no value for that reason. A search that reads the same way in all nine steps stops with no figure, because the trip point then lies at or past the edge of the range.
 
 `current_na` and `current_high_na` are the mean supply currents from 100 ns after the last clock edge to the end of the run, 260 ns after the start. A window under 50 ns stops the script.
 

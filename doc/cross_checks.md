@@ -358,22 +358,22 @@ The two-state estimate, printed as `two_state_mv` for the worst case, reads 0.7 
 
 ## Noise figure against a known source, trrandom and hand calculations
 
-The `noise` bench (`doc/noise.md`) was compared with second means for its fit, its noise source, the input pair's share and the latch and reset shares. The second means are the decks `benches/checks/noise_known.sp`, `benches/checks/noise_random.sp`, `benches/checks/noise_shares.sp` and `benches/checks/noise_stop.sp` with the post script `benches/checks/noise_check_post.py`, listed as `noise_known`, `noise_random`, `noise_shares` and `noise_stop` in `signoff/cross_checks.toml` and run by hand with `signoff sim`. The first two take their decisions as the bench does, each in a transient of its own that starts from the operating point and ends when the outputs are 50 mV apart. The fourth checks that end. The bench figures that they are compared with come from the run in `doc/noise.md` (`build/checks/noise/bench_stop`, 2026-12-21). The `noise_shares` run was made on 2026-12-20 and the others on 2026-12-21, all on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff). The runs of 2026-12-20 of the first two, whose decisions ended when one output fell below 0.2 V, are kept in `build/checks/noise/superseded`.
+The `noise` bench (`doc/noise.md`) was compared with second means for its fit, its noise source, the input pair's share and the latch and reset shares. The second means are the decks `benches/checks/noise_known.sp`, `benches/checks/noise_random.sp`, `benches/checks/noise_shares.sp` and `benches/checks/noise_stop.sp` with the post script `benches/checks/noise_check_post.py`, listed as `noise_known`, `noise_random`, `noise_shares` and `noise_stop` in `signoff/cross_checks.toml` and run by hand with `signoff sim`. The first two take their decisions as the bench does, each in a transient of its own that starts from the operating point; `noise_random` ends them when the outputs are 20 mV apart, as the bench does, and `noise_known`, whose inputs are larger, when one output falls below 0.2 V. The fourth checks the bench's end of a decision. The bench figures that they are compared with come from the run in `doc/noise.md` (`build/checks/noise/bench_a7`). Every run below was made on 2026-12-21 on `build/netlist/gated_comparator.spice` with the sizes of attempt a7 (sha256 15fbc488edf3b26c04f7f95252ec7c3422c8e2d624254c960624011f287c9073), except where a run on the extracted netlist or an earlier one is named. The runs on the netlist of a6 are kept in `build/checks/noise/superseded`.
 
 | Check | Second means | Corners | Result |
 |---|---|---|---|
 | probit fit | a held Gaussian input of 4 mV | tt -40 C, ff 85 C | 3.927 ± 0.317 mV, within one standard error |
-| end of a decision | the same decisions run on until one output falls below 0.2 V | all six | no split went more than 7.4 mV the other way of its final sign, against the 50 mV end |
-| `trnoise` | `trrandom` of the same density | all six | within 2 combined standard errors at every corner (−0.98 to +1.73); on 2026-12-20, 2.33 at ss 85 C |
+| end of a decision | the same decisions run on until one output falls below 0.2 V | all six, schematic and extracted | no split went more than 7.7 mV the other way of its final sign, against the 20 mV end |
+| `trnoise` | `trrandom` of the same density | all six | within 2 combined standard errors at every corner (−0.67 to +1.86); with the netlist of a6 on 2026-12-20, 2.33 at ss 85 C |
 | pair share | 4kTγ/gm over the integration time by hand | all six | between the hand values over `t_int` and over the decision delay at every corner |
-| latch share | charge kicks along a decision | tt -40 C, ss 85 C, ff 85 C | within one standard error at each; on 2026-12-20, 3.1 and 4.0 standard errors under it at ss 85 C and ff 85 C |
-| reset share | the switches' own noise through a copy of the core | tt -40 C, ss 85 C, ff 85 C | 0.71 to 0.79 of the bench's kT/C share |
+| latch share | charge kicks along a decision | tt -40 C, ss 85 C, ff 85 C | within one standard error at each; with the netlist of a6 on 2026-12-20, 3.1 and 4.0 standard errors under it at ss 85 C and ff 85 C |
+| reset share | the switches' own noise through a copy of the core | tt -40 C, ss 85 C, ff 85 C | 0.76 to 0.95 of the bench's kT/C share |
 
 `tests/test_noise_check_post.py` holds the tests of the post script.
 
 ### Probit fit against a known Gaussian
 
-`noise_known.sp` takes the bench's 400 decisions with no noise source but a Gaussian of 4 mV on INP, several times the comparator's own noise. Before each decision the control script draws a value with `sgauss`, which follows the run's seed, and holds it on INP for the whole decision, so each decision is the sign of the step plus the draw. The steps are 0, ±4 mV and ±8 mV, 80 decisions each. The deck also writes every draw, and the post script logs their spread. The post script (`known`) fits the decisions with the bench's own code and prints `known_fit_mv` and `known_error_mv`.
+`noise_known.sp` takes the bench's 400 decisions with no noise source but a Gaussian of 4 mV on INP, several times the comparator's own noise. Before each decision the control script draws a value with `sgauss`, which follows the run's seed, and holds it on INP for the whole decision, so each decision is the sign of the step plus the draw. The steps are 0, ±4 mV and ±8 mV, 80 decisions each, and each decision ends when one output falls below 0.2 V (End of a decision, above). The deck also writes every draw, and the post script logs their spread. The post script (`known`) fits the decisions with the bench's own code and prints `known_fit_mv` and `known_error_mv`.
 
     signoff sim signoff/cross_checks.toml noise_known --schematic --corner tt_m40,ff_85 -j 2 --out build/checks/noise/known
 
@@ -386,60 +386,63 @@ The fit recovers the known sigma within its standard error. Both corners give th
 
 ### End of a decision
 
-A decision of the bench ends when its outputs are 50 mV apart, and its sign is read there. `noise_stop.sp` checks that a split of 50 mV no longer turns. It repeats the bench's bias run and `.noise` and takes the bench's 400 decisions with `trnoise` on INP, but ends each as the bench did until 2026-12-21, when one output falls below 0.2 V or else 100 ps before the clock would fall. Each decision writes its final outputs with the greatest and least split `v(outp) − v(outn)` of its run. The post script (`stop`) fits the decisions as the bench does and counts, for stop levels of 10, 20, 50, 100 and 200 mV, the decisions whose split passed the level on the side opposite their final sign, each of which a run stopped at that level could have read the other way. A decision whose outputs end under 1 mV apart counts where its split passed the level on either side.
+A decision of the bench ends when its outputs are 20 mV apart, and its sign is read there. `noise_stop.sp` checks that a split of that size no longer turns. It repeats the bench's bias run and `.noise` and takes the bench's 400 decisions with `trnoise` on INP, but ends each as the bench did until 2026-12-21, when one output falls below 0.2 V or else 100 ps before the clock would fall. Each decision writes its final outputs with the greatest and least split `v(outp) − v(outn)` of its run. The post script (`stop`) fits the decisions as the bench does and counts, for stop levels of 10, 20, 50, 100 and 200 mV, the decisions whose split passed the level on the side opposite their final sign, each of which a run stopped at that level could have read the other way. A decision whose outputs end under 1 mV apart counts where its split passed the level on either side. The check was run on the schematic and, with the same deck, on the netlist that `signoff extract` wrote from the layout (copied to /tmp/extnet):
 
-    signoff sim signoff/cross_checks.toml noise_stop --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/stop
+    signoff sim signoff/cross_checks.toml noise_stop --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/stop_a7
+    signoff sim signoff/cross_checks.toml noise_stop --schematic -D netlists=/tmp/extnet --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/stop_a7_extracted
 
-| Corner | Fitted sigma (mV) | Undecided at the end | At risk at 10 / 20 / 50 / 100 / 200 mV | Greatest split the other way (mV) |
+| Corner | Fitted sigma, schematic (mV) | Undecided at the end | At risk at 10 / 20 / 50 / 100 / 200 mV | Greatest split the other way, schematic / extracted (mV) |
 |---|---|---|---|---|
-| tt -40 C | 0.349 ± 0.030 | 0 | 0 / 0 / 0 / 0 / 0 | 5.7 |
-| tt 85 C | 0.542 ± 0.045 | 0 | 0 / 0 / 0 / 0 / 0 | 7.1 |
-| ss -40 C | 0.348 ± 0.029 | 1 | 0 / 0 / 0 / 0 / 0 | 6.7 |
-| ss 85 C | 0.555 ± 0.045 | 0 | 0 / 0 / 0 / 0 / 0 | 7.4 |
-| ff -40 C | 0.371 ± 0.031 | 0 | 0 / 0 / 0 / 0 / 0 | 6.8 |
-| ff 85 C | 0.478 ± 0.042 | 0 | 0 / 0 / 0 / 0 / 0 | 5.9 |
+| tt -40 C | 0.358 ± 0.029 | 0 / 1 | 0 / 0 / 0 / 0 / 0 | 5.7 / 1.3 |
+| tt 85 C | 0.522 ± 0.042 | 0 / 0 | 0 / 0 / 0 / 0 / 0 | 6.3 / 1.1 |
+| ss -40 C | 0.354 ± 0.029 | 1 / 2 | 0 / 0 / 0 / 0 / 0 | 7.7 / 2.5 |
+| ss 85 C | 0.528 ± 0.043 | 0 / 0 | 0 / 0 / 0 / 0 / 0 | 6.6 / 1.3 |
+| ff -40 C | 0.335 ± 0.028 | 0 / 0 | 0 / 0 / 0 / 0 / 0 | 6.0 / 1.9 |
+| ff 85 C | 0.551 ± 0.044 | 0 / 0 | 0 / 0 / 0 / 0 / 0 | 6.0 / 1.2 |
 
-The last column was read from each corner's `noise_stop_decisions.dat` with awk and is not printed by the post script. No split of the 2400 decisions went more than 7.4 mV the other way of its final sign, so the bench's 50 mV end leaves a factor of 6.7, and every decision it reads has the sign that the longer run gives. The undecided decision at ss -40 C ended with its outputs under 1 mV apart at the end of the run and its split passed 10 mV on neither side. `tests/test_noise_check_post.py` holds a high and a low decision whose split went the other way 0.1 mV short of 50 mV and 0.1 mV past it, which the script must count only in the second case, and the same counted at 20 mV and not at 100 mV.
+The at-risk counts are those of both runs. The last column was read from each corner's `noise_stop_decisions.dat` with awk and is not printed by the post script. No split of the 4800 decisions went more than 7.7 mV the other way of its final sign, so the bench's 20 mV end leaves a factor of 2.6, and every decision it reads has the sign that the longer run gives. The undecided decisions ended with their outputs under 1 mV apart at the end of the run, and their splits passed 10 mV on neither side. The same check on the netlist of a6 (`build/checks/noise/superseded/stop_2026-12-21_a6`) gave at most 7.4 mV, which first set the end at 50 mV.
+
+The wrong-way swing grows with the input. A decision at +1 mV, +8 mV and +20 mV on the schematic at tt -40 C, run by hand in /tmp (not kept), swung the split to −3.3 mV, −25.5 mV and −58.6 mV before it turned, because `P` falls first and pulls `OUTP`, the gate of the NMOS latch device on `P`, down with it. The bench's inputs stay within a few times `σe`, under 2 mV, but those of the known-Gaussian check reach 20 mV. With a 20 mV end the known-Gaussian check read its decisions the wrong way at tt -40 C and fitted 7.97 mV for the known 4 mV at ff 85 C (run of 2026-12-21, not kept), so that deck ends its decisions when one output falls below 0.2 V. `tests/test_noise_check_post.py` holds a high and a low decision whose split went the other way 0.1 mV short of 50 mV and 0.1 mV past it, which the script must count only in the second case, and the same counted at 20 mV and not at 100 mV.
 
 ### trnoise against trrandom
 
 `noise_random.sp` repeats the bench's bias run and `.noise`, then takes the bench's 400 decisions twice, first with `trnoise` of amplitude `NA` and 25 ps sample time in series with INP and then with `trrandom`, which holds a Gaussian value of sigma `NA` for each 25 ps. Held samples and samples joined by straight lines have the same density well below 40 GHz, so both runs must give the same sigma. `trrandom` draws 8.7 ps off the 25 ps grid of `trnoise` and passes through 2.5 ps of RC, because an abrupt `trrandom` step stopped a run at ff 85 C with "timestep too small". The RC leaves its density unchanged below 10 GHz, and its resistor is noiseless so that it does not add to the `.noise` run. `trrandom` continues its sequence from one transient to the next, so each decision sees new values. The post script (`random`) fits both runs and prints their difference and combined standard error.
 
-    signoff sim signoff/cross_checks.toml noise_random --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/random
+    signoff sim signoff/cross_checks.toml noise_random --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 4 --out build/checks/noise/random
 
 | Corner | `trnoise` (mV) | `trrandom` (mV) | Difference (mV) | Combined standard error (mV) | Difference in standard errors |
 |---|---|---|---|---|---|
-| tt -40 C | 0.387 ± 0.032 | 0.314 ± 0.028 | +0.073 | 0.042 | +1.73 |
-| tt 85 C | 0.510 ± 0.043 | 0.529 ± 0.044 | −0.019 | 0.062 | −0.30 |
-| ss -40 C | 0.312 ± 0.027 | 0.320 ± 0.028 | −0.008 | 0.039 | −0.20 |
-| ss 85 C | 0.524 ± 0.044 | 0.496 ± 0.042 | +0.029 | 0.061 | +0.47 |
-| ff -40 C | 0.324 ± 0.029 | 0.366 ± 0.031 | −0.042 | 0.042 | −0.98 |
-| ff 85 C | 0.571 ± 0.047 | 0.558 ± 0.046 | +0.013 | 0.066 | +0.19 |
+| tt -40 C | 0.357 ± 0.029 | 0.322 ± 0.027 | +0.035 | 0.040 | +0.87 |
+| tt 85 C | 0.542 ± 0.044 | 0.557 ± 0.045 | −0.015 | 0.063 | −0.24 |
+| ss -40 C | 0.323 ± 0.027 | 0.312 ± 0.026 | +0.011 | 0.037 | +0.29 |
+| ss 85 C | 0.527 ± 0.043 | 0.423 ± 0.036 | +0.104 | 0.056 | +1.86 |
+| ff -40 C | 0.399 ± 0.032 | 0.404 ± 0.032 | −0.005 | 0.046 | −0.10 |
+| ff 85 C | 0.501 ± 0.041 | 0.541 ± 0.044 | −0.040 | 0.060 | −0.67 |
 
-The two agree within twice the combined standard error at every corner. Had `trnoise` taken its amplitude as anything but the RMS of its samples, for example as a density twice as large, its sigma would move by 41 %, 3.2 to 3.8 combined standard errors at each corner.
+The two agree within twice the combined standard error at every corner. Had `trnoise` taken its amplitude as anything but the RMS of its samples, for example as a density twice as large, its sigma would move by 41 %, 3.4 to 3.9 combined standard errors at each corner. The run on the netlist of a6 with the 50 mV end (`build/checks/noise/superseded/random_2026-12-21_50mv`) gave −0.98 to +1.73.
 
-The run of 2026-12-20 (`build/checks/noise/superseded/random_2026-12-20`), whose decisions ended when one output fell below 0.2 V, missed the bound at ss 85 C: `trnoise` 0.378 ± 0.036 mV against `trrandom` 0.509 ± 0.043 mV, −2.33 combined standard errors. Its other corners gave −0.59, −0.57, −1.49, +0.87 and −0.02. That miss stays listed: it was not run again with that deck. Over this check, the bench and the `noise_stop` check, the `trnoise` sigma at ss 85 C spread from 0.378 mV to 0.632 mV in four runs of 2026-12-20 and read 0.524, 0.532 and 0.555 mV in the three of 2026-12-21. At tt 85 C it read 0.425 and 0.490 mV on 2026-12-20 and 0.510, 0.542 and 0.616 mV on 2026-12-21. That is a spread of about 1.5 to 2 times the standard errors of 0.04 mV to 0.05 mV. That spread is not explained and stays open. A test on 2026-12-21 of 12 transients of a lone `trnoise` source in one ngspice run found no repeated value among their samples at 50 ps, 100 ps and 150 ps, so a sequence that restarts with each transient is not the cause. The `trrandom` sigma of a corner also differs between runs with the same seed, because a decision that ends at another time uses another part of the sequence.
+The run of 2026-12-20 (`build/checks/noise/superseded/random_2026-12-20`), whose decisions ended when one output fell below 0.2 V, missed the bound at ss 85 C: `trnoise` 0.378 ± 0.036 mV against `trrandom` 0.509 ± 0.043 mV, −2.33 combined standard errors. Its other corners gave −0.59, −0.57, −1.49, +0.87 and −0.02. That miss stays listed: it was not run again with that deck and netlist. Over this check, the bench and the `noise_stop` check, the `trnoise` sigma at ss 85 C spread from 0.378 mV to 0.632 mV in four runs of 2026-12-20 and read 0.524, 0.532 and 0.555 mV in the three of 2026-12-21. At tt 85 C it read 0.425 and 0.490 mV on 2026-12-20 and 0.510, 0.542 and 0.616 mV on 2026-12-21. That is a spread of about 1.5 to 2 times the standard errors of 0.04 mV to 0.05 mV. That spread is not explained and stays open. A test on 2026-12-21 of 12 transients of a lone `trnoise` source in one ngspice run found no repeated value among their samples at 50 ps, 100 ps and 150 ps, so a sequence that restarts with each transient is not the cause. The `trrandom` sigma of a corner also differs between runs with the same seed, because a decision that ends at another time uses another part of the sequence.
 
 ### Input pair against a hand calculation
 
 Each device of the pair contributes an input-referred density of 4kTγ/gm, so the pair's differential input sees `S = 8kTγ/gm`, and white noise of one-sided density `S` averaged over a time `t` has the sigma `sqrt(S / (2t))`. The numbers below are those of the bench run in `doc/noise.md`:
 
-    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/bench_stop
+    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 4 --out build/checks/noise/bench_a7
 
-gm is the gain of its `.noise` run, `t_int` runs from the clock edge to latch turn-on, and the decision delay is `delay_ps` of the decision bench at 10 mV (`doc/sizing.md`, settled sizes at every corner). The `.noise` density corresponds to γ = S·gm / 8kT.
+gm is the gain of its `.noise` run, `t_int` runs from the clock edge to latch turn-on, and the decision delay is `delay_ps` of the decision bench at 10 mV (`doc/sizing.md`, attempt a7 at every corner, run `build/checks/resize_schematic`). The `.noise` density corresponds to γ = S·gm / 8kT.
 
 | Corner | T (K) | gm (µS) | γ of `.noise` | `t_int` (ps) | Delay (ps) | sqrt(S / 2t_int) (mV) | sqrt(S / 2·delay) (mV) | Fitted pair share (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt -40 C | 233.15 | 429.5 | 1.61 | 254.6 | 535 | 0.436 | 0.301 | 0.343 ± 0.029 |
-| tt 85 C | 358.15 | 425.2 | 1.89 | 223.5 | 463 | 0.626 | 0.435 | 0.616 ± 0.050 |
-| ss -40 C | 233.15 | 293.9 | 1.56 | 384.6 | 841 | 0.421 | 0.285 | 0.320 ± 0.028 |
-| ss 85 C | 358.15 | 332.4 | 1.87 | 295.9 | 616 | 0.613 | 0.425 | 0.532 ± 0.044 |
-| ff -40 C | 233.15 | 582.8 | 1.64 | 179.9 | 372 | 0.449 | 0.312 | 0.360 ± 0.031 |
-| ff 85 C | 358.15 | 527.2 | 1.89 | 171.9 | 369 | 0.642 | 0.438 | 0.628 ± 0.051 |
+| tt -40 C | 233.15 | 565.9 | 1.63 | 254.6 | 454 | 0.382 | 0.286 | 0.304 ± 0.026 |
+| tt 85 C | 358.15 | 570.9 | 1.90 | 220.2 | 391 | 0.547 | 0.411 | 0.528 ± 0.043 |
+| ss -40 C | 233.15 | 386.7 | 1.58 | 384.1 | 701 | 0.370 | 0.274 | 0.274 ± 0.024 |
+| ss 85 C | 358.15 | 450.5 | 1.90 | 289.4 | 506 | 0.537 | 0.406 | 0.529 ± 0.043 |
+| ff -40 C | 233.15 | 766.2 | 1.65 | 180.9 | 320 | 0.392 | 0.295 | 0.377 ± 0.031 |
+| ff 85 C | 358.15 | 701.2 | 1.90 | 170.8 | 315 | 0.560 | 0.412 | 0.526 ± 0.043 |
 
-As an example at tt -40 C, 8kT is 2.575e-20 J, and with γ = 1.61 and gm = 429.5 µS the density is 9.65e-17 V²/Hz against the 9.684e-17 V²/Hz of `.noise`. Over 254.6 ps this gives sqrt(9.684e-17 / 5.092e-10) = 0.436 mV. The kit's model gives γ of 1.56 to 1.89 at this bias, 2.3 to 2.8 times the long-channel 2/3. With γ = 2/3 the hand sigma over `t_int` would be 0.28 mV to 0.38 mV.
+As an example at tt -40 C, 8kT is 2.575e-20 J, and with γ = 1.63 and gm = 565.9 µS the density is 7.42e-17 V²/Hz against the 7.423e-17 V²/Hz of `.noise`. Over 254.6 ps this gives sqrt(7.423e-17 / 5.092e-10) = 0.382 mV. The kit's model gives γ of 1.58 to 1.90 at this bias, 2.4 to 2.9 times the long-channel 2/3. With γ = 2/3 the hand sigma over `t_int` would be 0.24 mV to 0.33 mV.
 
-At every corner the fitted share lies between the hand values over `t_int` and over the decision delay. In the bench run of 2026-12-20 the share at tt 85 C lay 0.010 mV under the value over the delay, 0.26 of its standard error. The pair thus integrates its noise over an effective time near or after the latch's turn-on, S / 2σ² of 180 ps to 667 ps. This is expected, because the pair's current keeps reaching P and Q through the first part of regeneration, while the decision is still open. Half the fitted variance would move the share below this range at four corners (not at tt 85 C and ff 85 C, where it would lie within 0.006 mV of the value over the delay), and twice it above the range at every corner.
+At every corner the fitted share lies between the hand values over `t_int` and over the decision delay, at ss -40 C on the value over the delay. The pair thus integrates its noise over an effective time near or after the latch's turn-on, S / 2σ² of 194 ps to 701 ps. This is expected, because the pair's current keeps reaching P and Q through the first part of regeneration, while the decision is still open. Half the fitted variance would move the share below this range at every corner, and twice it above the range at every corner. With the netlist of a6 on 2026-12-20 the share at tt 85 C lay 0.26 standard errors under the value over the delay.
 
 ### Latch and reset shares against a second means
 
@@ -453,10 +456,14 @@ The reset share is found from the switches' own noise instead of kT/C. A copy of
 
 | Corner | Latch, bench (mV) | Latch, kicks (mV) | Difference in standard errors | Reset, kT/C (mV) | Reset, switch noise (mV) | Ratio |
 |---|---|---|---|---|---|---|
-| tt -40 C | 0.076 ± 0.010 | 0.070 | +0.62 | 0.081 | 0.058 ± 0.005 | 0.71 |
-| ss 85 C | 0.135 ± 0.017 | 0.137 | −0.09 | 0.139 | 0.108 ± 0.010 | 0.77 |
-| ff 85 C | 0.190 ± 0.024 | 0.193 | −0.14 | 0.167 | 0.132 ± 0.012 | 0.79 |
+| tt -40 C | 0.060 ± 0.008 | 0.065 | −0.59 | 0.075 | 0.066 ± 0.006 | 0.88 |
+| ss 85 C | 0.125 ± 0.016 | 0.129 | −0.27 | 0.126 | 0.121 ± 0.011 | 0.95 |
+| ff 85 C | 0.165 ± 0.021 | 0.181 | −0.79 | 0.143 | 0.109 ± 0.010 | 0.76 |
 
-The bench's latch shares are those of the run of 2026-12-21 in `doc/noise.md`; the kicks and the reset shares are deterministic and come from the `noise_shares` run of 2026-12-20. The two latch shares agree within one standard error at the three corners. The bench run of 2026-12-20 (`build/checks/noise/superseded/bench_2026-12-20`) gave 0.070 ± 0.009, 0.098 ± 0.012 and 0.128 ± 0.016 mV, +0.01, −3.1 and −4.0 standard errors from the kicks, so it missed at both 85 C corners; those two misses stay listed. The bench run of the same method with the clock edge at 100 ps gave 0.124 ± 0.016 mV at ss 85 C and 0.184 ± 0.023 mV at ff 85 C, both within one standard error of the kicks. Three more runs of the final ff 85 C deck gave 0.157, 0.199 and 0.203 mV, and one of 128 latch decisions gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the kicks. These were run by hand in /tmp from the bench run's `run.sp` and are not kept. So the bench's latch share spreads more from run to run than its standard error, sqrt(1/62) of the share, gives, and the two misses are counted as such. The latch share is under a fifth of the total, and the kicks' value in its place would raise `sigma_mv` by at most 0.018 mV (at ff 85 C).
+The bench's shares are those of the run `build/checks/noise/bench_a7` in `doc/noise.md`, and the kicks and the switches' noise come from
 
-The reset share from the switches' noise is 0.71 to 0.79 of the bench's kT/C share. The run of commit a8c698b showed one cause. The kit's model gives the on switch a current density of 0.76 to 0.80 of 4kTg, so its node holds 0.76 to 0.80 of kT/C, about 0.88 of the sigma. The rest was not measured separately. A source in series with the switch makes its noise current fall with g² rather than g while the switch opens, so the node keeps less than its equilibrium noise. The bench's kT/C share is therefore the larger of the two. With the smaller reset share the total would fall by at most 0.009 mV (at ff 85 C), against its standard error of 0.042 mV.
+    signoff sim signoff/cross_checks.toml noise_shares --schematic --corner tt_m40,ss_85,ff_85 -j 3 --out build/checks/noise/shares
+
+on the same netlist. The two latch shares agree within one standard error at the three corners. The reset row of this netlist also holds the equalising switches EPQ and EOUT, which lie between the row's pins, so in the copy the series sources carry their noise as well as that of the four reset switches. With the netlist of a6 the shares check of 2026-12-20 (`build/checks/noise/superseded/shares_2026-12-20`) gave kicks of 0.070, 0.137 and 0.193 mV and switch-noise shares of 0.71 to 0.79 of kT/C. The bench run of 2026-12-21 on that netlist gave latch shares within one standard error of those kicks, but the bench run of 2026-12-20 gave 0.070 ± 0.009, 0.098 ± 0.012 and 0.128 ± 0.016 mV, +0.01, −3.1 and −4.0 standard errors from them, so it missed at both 85 C corners; those two misses stay listed. On that netlist a bench run with the clock edge at 100 ps gave 0.124 ± 0.016 mV at ss 85 C and 0.184 ± 0.023 mV at ff 85 C, three more runs of the ff 85 C deck gave 0.157, 0.199 and 0.203 mV, and one of 128 latch decisions gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the kicks. These were run by hand in /tmp from the bench run's `run.sp` and are not kept. So the bench's latch share spreads more from run to run than its standard error, sqrt(1/62) of the share, gives. The latch share is under a fifth of the total, and the kicks' value in its place would raise `sigma_mv` by at most 0.005 mV in the run of a7 (at ff 85 C).
+
+The reset share from the switches' noise is 0.76 to 0.95 of the bench's kT/C share, and was 0.71 to 0.79 with the netlist of a6. The run of commit a8c698b showed one cause. The kit's model gives the on switch a current density of 0.76 to 0.80 of 4kTg, so its node holds 0.76 to 0.80 of kT/C, about 0.88 of the sigma. The rest was not measured separately. A source in series with the switch makes its noise current fall with g² rather than g while the switch opens, so the node keeps less than its equilibrium noise. The bench's kT/C share is therefore the larger of the two. With the smaller reset share the total would fall by at most 0.008 mV (at ff 85 C), against its standard error of 0.040 mV.

@@ -20,7 +20,7 @@ For the small-signal runs, voltage sources hold P, Q, OUTP and OUTN through resi
 
 A noise-free decision at zero input gives the bias. The latch turns on when the common level of OUTP and OUTN falls through 0.98 `vdd` after the edge, and the integration time `t_int` runs from the middle of the edge to turn-on. For `.noise`, CLK is held at `vdd`, INP and INN at `vref`, and P, Q, OUTP and OUTN at the common level of P and Q at turn-on. The latch is then off, and TAIL settles at its level in evaluation. The output is the difference of the currents in the holders of P and Q, and the input is INP. The input-referred density `S` is read at 100 MHz. At 1 MHz it is 5 % to 13 % higher at every corner of the run below, so the flicker part at 100 MHz is near 0.1 % of the white part.
 
-`S` sets the `trnoise` amplitude for a sample time of 25 ps, `NA = sqrt(S / (2 × 25 ps))`, and the expected sigma `σe = sqrt(S / (2 t_int))`, which is the white density averaged over the integration time. 400 decisions are then taken with the `trnoise` source in series with INP and INP's level stepped through 0, +1, −1, +2 and −2 times `σe` in turn, 80 decisions at each step. `trnoise` draws a new sequence in every transient. A decision ends when the outputs are 50 mV apart (the deck's `apartstop`), or else at the end of the run. It is high when OUTN lies below OUTP at the end. The split passes 50 mV long after the decision is taken: in 2400 decisions run on until one output fell below 0.2 V, no split went more than 7.4 mV the other way of its final sign (`doc/cross_checks.md`, the stop level). Until 2026-12-21 a decision ended when one output fell below 0.2 V, which at ss -40 C took 1.2 ns to 1.9 ns after the edge. The deck writes every decision to `noise_decisions.dat` and the count at each step to `noise_counts.dat`.
+`S` sets the `trnoise` amplitude for a sample time of 25 ps, `NA = sqrt(S / (2 × 25 ps))`, and the expected sigma `σe = sqrt(S / (2 t_int))`, which is the white density averaged over the integration time. 400 decisions are then taken with the `trnoise` source in series with INP and INP's level stepped through 0, +1, −1, +2 and −2 times `σe` in turn, 80 decisions at each step. `trnoise` draws a new sequence in every transient. A decision ends when the outputs are 20 mV apart (the deck's `apartstop`), or else at the end of the run. It is high when OUTN lies below OUTP at the end. The split passes 20 mV after the decision is taken: in 2400 decisions on the schematic and 2400 on the extracted netlist, each run on until one output fell below 0.2 V, no split went more than 7.7 mV the other way of its final sign (`doc/cross_checks.md`, End of a decision). That holds for the bench's own inputs, a few times `σe`. Early in a decision the split swings the wrong way by about 3 mV for each millivolt of input, so a larger input can pass a fixed level the wrong way first. Until 2026-12-21 a decision ended when one output fell below 0.2 V, which at ss -40 C took 1.2 ns to 1.9 ns after the edge, and from then on for a while when the outputs were 50 mV apart. The deck writes every decision to `noise_decisions.dat` and the count at each step to `noise_counts.dat`.
 
 A condition met at the last time point of one run leaves ngspice's pause pending, and the next run then stops at its operating point. The deck takes such a run again. In a run at ss -40 C made before the deck did so, 4 of the 400 decisions stopped that way, and none did in the run below.
 
@@ -36,7 +36,7 @@ The latch noise is taken in 32 decisions at zero input, with the input's `trnois
 
 ## Referral to the input
 
-Six noise-free decisions refer both the latch and the reset shares to the input: one at zero input, one at +40 µV, and four with a kick of 5 aC (5e-18 C) into P, Q, OUTP and OUTN in turn just after the reset switches open. Each writes its split on the 5 ps grid to `noise_referral.dat`. The input's gain is the split of the +40 µV decision less that of the zero-input decision, per volt. The reading instant is the first grid point after the middle of the rising edge at which this gain reaches 100. The latch is regenerating there and still linear, and the script checks that no read split exceeds 200 mV. Each kick's split less the zero-input split, per coulomb, is the node's gain `h`.
+Six noise-free decisions refer both the latch and the reset shares to the input: one at zero input, one at +40 µV, and four with a kick of 5 aC (5e-18 C) into P, Q, OUTP and OUTN in turn just after the reset switches open. Each writes its split on the 5 ps grid to `noise_referral.dat`. The input's gain is the split of the +40 µV decision less that of the zero-input decision, per volt. The reading instant is the first grid point after the middle of the rising edge at which this gain reaches 100, which the runs must reach within 1.85 ns of the edge. On the extracted comparator at ss -40 C the gain reaches 100 only 1615 ps after the edge, so the runs were lengthened from 1.5 ns on 2026-12-21. The latch is regenerating there and still linear, and the script checks that no read split exceeds 200 mV. Each kick's split less the zero-input split, per coulomb, is the node's gain `h`.
 
 ## Reset switches
 
@@ -50,69 +50,75 @@ In reset the four nodes are held at VDD with CLK low, and 1 V at 1 GHz on one ho
 
 The figures below come from one run of
 
-    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 6 --out build/checks/noise/bench_stop
+    signoff sim signoff/cross_checks.toml noise --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 4 --out build/checks/noise/bench_a7
 
-on 2026-12-21, on `build/netlist/gated_comparator.spice` (sha256 46c37f69149e09d15894bca394e7bb997a4b685b3ec208109d10b0b343782cff). Each corner's log is `build/checks/noise/bench_stop/spec/noise/CORNER/post.log`. `trnoise` draws a new sequence in every run, so a second run gives other pair and latch shares.
+on 2026-12-21, on `build/netlist/gated_comparator.spice` with the sizes of attempt a7, the reset row's equalising switches and the tied end columns (sha256 15fbc488edf3b26c04f7f95252ec7c3422c8e2d624254c960624011f287c9073). Each corner's log is `build/checks/noise/bench_a7/spec/noise/CORNER/post.log`. `trnoise` draws a new sequence in every run, so a second run gives other pair and latch shares.
 
 | Corner | Pair (mV) | Latch (mV) | Reset (mV) | Total `sigma_mv` (mV) |
 |---|---|---|---|---|
-| tt -40 C | 0.343 ± 0.029 | 0.076 ± 0.010 | 0.081 | 0.361 ± 0.028 |
-| tt 85 C | 0.616 ± 0.050 | 0.171 ± 0.022 | 0.155 | 0.658 ± 0.047 |
-| ss -40 C | 0.320 ± 0.028 | 0.073 ± 0.009 | 0.070 | 0.335 ± 0.027 |
-| ss 85 C | 0.532 ± 0.044 | 0.135 ± 0.017 | 0.139 | 0.567 ± 0.042 |
-| ff -40 C | 0.360 ± 0.031 | 0.099 ± 0.013 | 0.095 | 0.385 ± 0.029 |
-| ff 85 C | 0.628 ± 0.051 | 0.190 ± 0.024 | 0.167 | 0.677 ± 0.048 |
+| tt -40 C | 0.304 ± 0.026 | 0.060 ± 0.008 | 0.075 | 0.319 ± 0.025 |
+| tt 85 C | 0.528 ± 0.043 | 0.141 ± 0.018 | 0.136 | 0.563 ± 0.040 |
+| ss -40 C | 0.274 ± 0.024 | 0.058 ± 0.007 | 0.065 | 0.288 ± 0.023 |
+| ss 85 C | 0.529 ± 0.043 | 0.125 ± 0.016 | 0.126 | 0.558 ± 0.041 |
+| ff -40 C | 0.377 ± 0.031 | 0.075 ± 0.010 | 0.086 | 0.394 ± 0.029 |
+| ff 85 C | 0.526 ± 0.043 | 0.165 ± 0.021 | 0.143 | 0.569 ± 0.040 |
 
-The row is met at every corner. The largest total, 0.677 mV at ff 85 C, lies 0.073 mV under the 0.75 mV target, 1.5 of its standard errors. The input pair carries 86 % to 91 % of the variance.
-
-The run of 2026-12-20 with the earlier end of a decision (`build/checks/noise/superseded/bench_2026-12-20`) gave pair shares of 0.372, 0.425, 0.318, 0.523, 0.353 and 0.532 mV at the six corners in the order above. At tt 85 C and ff 85 C the two runs differ by 3.0 and 1.3 combined standard errors. The `noise_stop` check of 2026-12-21, which ends its decisions as that run did, fitted 0.542 mV and 0.478 mV there. The pair share at 85 C therefore spreads from run to run by about 1.5 to 2 times its standard error, which is the spread already seen in `doc/cross_checks.md` (trnoise against trrandom) and is not explained.
+The row is met at every corner. The largest total, 0.569 mV at ff 85 C, lies 0.181 mV under the 0.75 mV target, 4.5 of its standard errors. The input pair carries 86 % to 92 % of the variance. On the extracted netlist the same bench gave 0.231 mV to 0.402 mV in the run `build/checks/extracted/resize` (`doc/gated_comparator.md`); the extracted comparator integrates longer before its latch turns on, which averages the pair's white noise over more time.
 
 | Corner | `S` at 100 MHz (V²/Hz) | gm of the pair (µS) | `t_int` (ps) | `σe` (mV) | `NA` (mV) | Reading (ps) | Gain there |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | 9.684e-17 | 429.5 | 254.6 | 0.436 | 1.392 | 695 | 101.3 |
-| tt 85 C | 1.754e-16 | 425.2 | 223.5 | 0.626 | 1.873 | 640 | 100.4 |
-| ss -40 C | 1.366e-16 | 293.9 | 384.6 | 0.421 | 1.653 | 1050 | 101.6 |
-| ss 85 C | 2.226e-16 | 332.4 | 295.9 | 0.613 | 2.110 | 840 | 101.8 |
-| ff -40 C | 7.256e-17 | 582.8 | 179.9 | 0.449 | 1.205 | 500 | 102.6 |
-| ff 85 C | 1.417e-16 | 527.2 | 171.9 | 0.642 | 1.684 | 515 | 104.0 |
+| tt -40 C | 7.423e-17 | 565.9 | 254.6 | 0.382 | 1.219 | 580 | 102.3 |
+| tt 85 C | 1.319e-16 | 570.9 | 220.2 | 0.547 | 1.624 | 545 | 101.9 |
+| ss -40 C | 1.052e-16 | 386.7 | 384.1 | 0.370 | 1.451 | 855 | 102.1 |
+| ss 85 C | 1.668e-16 | 450.5 | 289.4 | 0.537 | 1.826 | 700 | 102.4 |
+| ff -40 C | 5.553e-17 | 766.2 | 180.9 | 0.392 | 1.054 | 425 | 101.7 |
+| ff 85 C | 1.071e-16 | 701.2 | 170.8 | 0.560 | 1.463 | 445 | 105.0 |
 
-The gm is the gain of the `.noise` run, the difference of the holder currents per volt on INP. The fitted pair share is 0.76 to 0.98 of `σe` (`doc/cross_checks.md`). No decision ended with its outputs under 1 mV apart. These small-signal figures do not depend on how a decision ends, and the run of 2026-12-20 gave the same values.
+The gm is the gain of the `.noise` run, the difference of the holder currents per volt on INP. At 1 MHz the density is 5 % to 13 % higher than at 100 MHz. The fitted pair share is 0.74 to 0.99 of `σe` (`doc/cross_checks.md`). No decision ended with its outputs under 1 mV apart. The latch shares lie within one standard error of the charge-kick check at the three corners where it was run.
 
-In this run the latch shares at ss 85 C and ff 85 C lie 0.1 standard errors under those of the charge-kick check (`doc/cross_checks.md`). In the run of 2026-12-20 they lay under them by 3.1 and 4.0 standard errors, while three more runs of the ff 85 C deck gave 0.157, 0.199 and 0.203 mV (each about ± 0.02 mV) and a run of 128 latch decisions there gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the check's 0.193 mV. These runs were made by hand in /tmp with ngspice from the bench run's `run.sp` and are not kept. The latch share is under a fifth of the total at every corner, so this moves `sigma_mv` by less than 0.02 mV.
+### Earlier runs
 
-The deck of commit a8c698b ran the 400 decisions in one transient of 401 clock cycles, with bench-only switches that equalized P, Q, OUTP and OUTN early in each reset. It gave 0.355 mV to 0.688 mV, and its `t_int` was 6 % to 9 % shorter than that of a decision that starts from the operating point. Both forms meet the row with room at every corner.
+With the sizes of a6 and no equalising switches (sha256 46c37f69…cff), the bench gave 0.331 mV to 0.572 mV on 2026-12-20 with decisions that ended when one output fell below 0.2 V (`build/checks/noise/superseded/bench_2026-12-20`) and 0.335 mV to 0.677 mV on 2026-12-21 with the 50 mV end (`build/checks/noise/superseded/bench_stop_2026-12-21_50mv`). Their pair shares at tt 85 C, 0.425 mV and 0.616 mV, differ by 3.0 combined standard errors, and the `noise_stop` check of that netlist fitted 0.542 mV there. The pair share at 85 C spread from run to run by about 1.5 to 2 times its standard error in those runs, which is the spread seen in `doc/cross_checks.md` (trnoise against trrandom) and is not explained.
+
+In the run of 2026-12-20 the latch shares at ss 85 C and ff 85 C lay under those of the charge-kick check by 3.1 and 4.0 standard errors, while three more runs of the ff 85 C deck gave 0.157, 0.199 and 0.203 mV (each about ± 0.02 mV) and a run of 128 latch decisions there gave 0.188 ± 0.012 mV, all within 1.8 standard errors of the check's 0.193 mV. These runs were made by hand in /tmp with ngspice from the bench run's `run.sp` and are not kept. The latch share is under a fifth of the total at every corner, so this moved `sigma_mv` by less than 0.02 mV.
+
+The deck of commit a8c698b ran the 400 decisions in one transient of 401 clock cycles, with bench-only switches that equalized P, Q, OUTP and OUTN early in each reset. It gave 0.355 mV to 0.688 mV, and its `t_int` was 6 % to 9 % shorter than that of a decision that starts from the operating point.
 
 ## Decision memory
 
-At ss the reset switches do not bring the losing output level with the other within the 2 ns of reset, so in continuous operation each decision leans toward the one before it. The bench keeps this out of `sigma_mv`, because each of its decisions starts from the operating point. The memory was measured with the deck of commit a8c698b, in a copy with its equalizing switches left open (`build/checks/noise/memory/noise_memory.sp`), run with
+Until 2026-12-21 the reset switches alone precharged P, Q, OUTP and OUTN, and at ss they did not bring the losing output level with the other within the 2 ns of reset, so in continuous operation each decision leaned toward the one before it. `reset_switches` now holds two more switches on `CLK`, EPQ from P to Q and EOUT from OUTN to OUTP, in the places of the off dummies that stood between the partners, so that every difference is shorted out while the clock is low. The bench keeps any such memory out of `sigma_mv` anyway, because each of its decisions starts from the operating point.
+
+The memory was measured with the deck of commit a8c698b, which runs 401 clock cycles in one transient, in a copy with its bench-only equalizing switches left open (`build/checks/noise/memory/noise_memory.sp`), run with
 
     signoff sim build/checks/noise/memory/memory.toml noise --schematic --corner tt_m40,ss_85 -j 2 --out build/checks/noise/memory/run
 
-on 2026-12-20. The counts of high decisions at 0, +1, −1, +2 and −2 times `σe` were these:
+on 2026-12-20 without the equalizing switches in the comparator, and again on 2026-12-21 with them (`--out build/checks/noise/memory/run_equaliser`). The counts of high decisions at 0, +1, −1, +2 and −2 times `σe` were these:
 
-| Corner | `σe` (mV) | High of 80 at each step | Post script |
+| Corner | Comparator | `σe` (mV) | High of 80 at each step |
 |---|---|---|---|
-| tt -40 C | 0.451 | 33, 77, 5, 79, 1 | 0.336 ± 0.028 mV |
-| ss 85 C | 0.645 | 34, 39, 32, 59, 32 | stopped, a referral split of 1024 mV at 1455 ps |
+| tt -40 C | reset switches only | 0.451 | 33, 77, 5, 79, 1 |
+| tt -40 C | with EPQ and EOUT | 0.415 | 43, 71, 13, 80, 0 |
+| ss 85 C | reset switches only | 0.645 | 34, 39, 32, 59, 32 |
+| ss 85 C | with EPQ and EOUT | 0.592 | 38, 72, 12, 80, 0 |
 
-At ss 85 C the decisions hardly follow inputs of ±1.3 mV, so the memory there amounts to more than a millivolt at the input. At tt -40 C it is too small to show against the standard error. The memory belongs to the comparator in continuous operation at this clock period, not to its noise, and no row covers it.
+Without the equalizing switches the decisions at ss 85 C hardly followed inputs of ±1.3 mV, so the memory there amounted to more than a millivolt at the input. With them they follow the input as they do at tt -40 C. The post script of that deck no longer reads the current file formats, so only the counts in `noise_counts.dat` were read from the second run.
 
 ## Cost
 
-Each corner's deck and post script were timed in a folder of their own (`build/checks/noise/cost_stop/CORNER`) with `/usr/bin/time`, from the `run.sp` and `cells.spice` of the run above, two corners at a time on the otherwise idle 8-core machine, on 2026-12-21. `trnoise` draws anew, so these runs gave other pair and latch shares (`sigma_mv` 0.332 mV to 0.676 mV), and only their times are used.
+Each corner's deck was timed in a folder of its own (`build/checks/noise/cost_a7s20/CORNER`) with `/usr/bin/time`, from the `run.sp` and `cells.spice` of the run `build/checks/noise/bench_a7`, two corners at a time on the otherwise idle 8-core machine, on 2026-12-21. `trnoise` draws anew, so these runs gave other pair and latch shares, and only their times are used. The post script takes 0.2 s to 0.3 s of processor time at each corner.
 
-| Corner | ngspice, wall (s) | ngspice, processor (s) | Post script, processor (s) |
-|---|---|---|---|
-| tt -40 C | 23.7 | 23.6 | 0.25 |
-| tt 85 C | 22.6 | 22.6 | 0.26 |
-| ss -40 C | 28.5 | 28.5 | 0.28 |
-| ss 85 C | 22.6 | 22.6 | 0.26 |
-| ff -40 C | 16.8 | 16.8 | 0.27 |
-| ff 85 C | 18.1 | 18.1 | 0.26 |
+| Corner | ngspice, wall (s) | ngspice, processor (s) |
+|---|---|---|
+| tt -40 C | 25.5 | 24.9 |
+| tt 85 C | 25.0 | 24.5 |
+| ss -40 C | 27.7 | 27.4 |
+| ss 85 C | 27.5 | 26.8 |
+| ff -40 C | 24.6 | 23.8 |
+| ff 85 C | 20.9 | 20.2 |
 
-The six corners take 132 s of processor time against the 180 s (3 min) that the plan's CI budget gives the noise bench, and the slowest corner, ss -40 C, takes 28.5 s against its sixth of 30 s. The plan's own count, 400 decisions at 0.053 s and a model load of 5.6 s, comes to 26.8 s a corner; ss -40 C is 1.7 s over that count and the other five are under it. The 400 decisions take about 85 % of each run. At ss -40 C they cost 0.06 s each, about 240 time points at 0.25 ms a point, because the latch there regenerates slowly (the input's gain reaches 100 only 1050 ps after the edge).
+The six corners take 148 s of processor time against the 180 s (3 min) that the plan's CI budget gives the noise bench, and the slowest, ss -40 C, takes 27.4 s against its sixth of 30 s. The plan's own count, 400 decisions at 0.053 s and a model load of 5.6 s, comes to 26.8 s a corner, which ss -40 C and ss 85 C exceed by 0.6 s and by 0.03 s. The 400 decisions take about three quarters of each run; at ss -40 C a decision costs about 0.25 ms for each of its time points. These times are of the schematic netlist, as the plan's are, and the bench costs more on the extracted one.
 
-The decks before this one cost more: ending each decision when one output fell below 0.2 V, the six corners took 187 s (`build/checks/noise/cost`, 2026-12-20, two corners at a time beside another worker's layout runs; 41 s at ss -40 C), and the deck of commit a8c698b, which ran the decisions in one transient of 401 clock cycles at a 5 ps step, took 132 s to 173 s at each corner. The same ss -40 C deck timed alone on the idle machine on 2026-12-21 took 39.2 s with the old end and 3.6 s without its decisions. KLU in place of ngspice's default solver and Gear integration in place of the trapezoid rule were timed on 40 decisions at ss -40 C and saved nothing.
+The same decks with the 50 mV end took 164 s in all and 35.2 s at ss -40 C (`build/checks/noise/cost_a7`), because the split passes 50 mV about 0.3 ns later there. With the netlist of a6 they took 132 s in all and 28.5 s at ss -40 C (`build/checks/noise/cost_stop`); the longer referral runs (1.85 ns against 1.5 ns) and the equalising switches cost about 3 s of that difference at ss -40 C. Ending each decision when one output fell below 0.2 V, the six corners took 187 s (`build/checks/noise/cost`, 2026-12-20, two corners at a time beside another worker's layout runs; 41 s at ss -40 C), and the deck of commit a8c698b, which ran the decisions in one transient of 401 clock cycles at a 5 ps step, took 132 s to 173 s at each corner. KLU in place of ngspice's default solver and Gear integration in place of the trapezoid rule were timed on 40 decisions at ss -40 C and saved nothing.
 
 ## Failure conditions
 

@@ -8,9 +8,9 @@ All geometry is held in integer nanometres on the 5 nm grid. Primitive parameter
 
 ### Finger rows
 
-A finger row is a row of gates on one shared diffusion, described here with its gates pointing up. Every diffusion between or beside the gates is a contact column (licon, local interconnect and viali), and a metal1 strip runs from each column down to the metal2 diffusion tracks below the row. Each gate has a poly contact above the row, and a metal1 stub runs from it up to the metal2 gate tracks. A strip or stub crosses every track of its band and drops a via1 only on the track of its own net, so the strips of a row are all of one length, and so are the stubs.
+A finger row is a row of gates on one shared diffusion, described here with its gates pointing up. Every diffusion between or beside the gates is a contact column of licon and local interconnect, with one viali at its lower end, and a metal1 strip runs from that viali down to the metal2 diffusion tracks below the row. Metal1 is kept off the rest of the column because strips side by side along the diffusion couple to each other. Each gate has a poly contact above the row, and a metal1 stub runs from it up to the metal2 gate tracks. A strip or stub ends at the track of its own net, where it drops a via1, so it crosses only the tracks nearer the row. The strips and stubs of a stack's `common_reach` nets all run on to the farthest track of any of those nets in their band, so that partners cross the same tracks.
 
-The fingers are grouped in slots. A slot is a run of fingers of one device whose diffusions alternate between source and drain, starting with the source, so a slot with an even finger count has its source at both ends. Two adjacent slots share their border diffusion where its net is the same. Where the nets differ, an off dummy finger is placed between the slots. Every row also has end dummies, one per end by default. The gates of all dummies are on the body net, which is the net of the ring.
+The fingers are grouped in slots. A slot is a run of fingers of one device whose diffusions alternate between source and drain, starting with the source, so a slot with an even finger count has its source at both ends. Two adjacent slots share their border diffusion where its net is the same. Where the nets differ, an off dummy finger is placed between the slots. Every row also has end dummies, one per end by default. The gates of all dummies are on the body net, which is the net of the ring. The outer diffusion columns of the end dummies are on the body net too: li joins each of them to the gate pads of the end dummies, and they have no strip or track. No dummy therefore has both terminals on a signal net, which Magic's extraction would give the whole diffusion of that net a second time.
 
 ### Stacks and tracks
 
@@ -23,13 +23,13 @@ A stack holds one row with its gates pointing up, or two rows with their gates f
 | 2 | gate tracks of the second row, below it |
 | 3 | diffusion tracks of the second row, above it |
 
-Every metal2 track of a stack spans the same width, so every track of a stack is of one length. A net with tracks in more than one band is joined by a metal1 jumper beside the rows, with a via1 onto each of its tracks. The body net has no jumper, because the ring joins its tracks.
+A metal2 track runs from its first via to its last, and on to the edge of the stack on each side where its net leaves the stack. A net leaves on both sides unless the stack's `exits` names one side for it, and the body net always leaves on both. Two nets can share one line of a band when each leaves on its own side and their tracks stay the metal2 spacing apart. An empty pitch can be left between two lines. A net with tracks in more than one band is joined by a metal1 jumper beside the rows, with a via1 onto each of its tracks. The jumpers of the stack's `full_height` nets all run over the tracks of every one of those nets, so that partners' jumpers are of one length. The body net has no jumper, because the ring joins its tracks.
 
-In a two-row pair the second row swaps A and B, so ABBA in the first row stands over BAAB in the second. The second row's bands list the B nets before the A nets, so that the A and B jumpers are of one length. The A jumpers are placed on the left of the stack and the B jumpers on the right.
+In a two-row pair the second row swaps A and B, so ABBA in the first row stands over BAAB in the second, and its bands are those of the first row with A and B swapped. The stack turned half a turn is therefore its own image with the partners swapped. The A nets leave the stack on the left, where their jumpers lie, and the B nets on the right. The source lies on the track nearest each row, where its many strips cross no other track. The drains lie two and five pitches beyond it, B's drain the nearer in the first row, and the gates of A and B lie on either side of the body track.
 
 ### Rings and ports
 
-Every primitive is drawn inside its own tap ring. Unless an inner box is given, the ring's inner box is the extent of every shape of the stack grown by 0.4 um on each side. Each metal2 track of the body net is carried out over both sides of the ring and dropped onto the ring's metal1 with a via1 on each side. The body port is a label on the ring's metal1 on its lower side. Every other port is a label on metal2 at the left end of the first track of its net.
+Every primitive is drawn inside its own tap ring. Unless an inner box is given, the ring's inner box is the extent of every shape of the stack grown by 0.4 um on each side. Each metal2 track of the body net is carried out over both sides of the ring and dropped onto the ring's metal1 with a via1 on each side. The body port is a label on the ring's metal1 on its lower side. Every other port is a label on metal2 at the end of the first track of its net where the track leaves the stack, the left end when it leaves on both sides.
 
 ### Schematic
 
@@ -85,6 +85,8 @@ A row that would be longer than 1000 um is refused before its fingers are laid o
 | ring inner box | not holding every shape of the stack with 0.4 um clearance (the message gives the least box) | `GuardRing.check_encloses` |
 | rows of a stack | of different widths, or without a diffusion and a gate track order each | `RowStack` |
 | track orders | a diffusion or gate net of a row with no track | `RowStack` |
+| exits | a side other than `left`, `right` or `both` | `RowStack` |
+| tracks | a track that leaves on one side only and has no via, or two tracks on one line closer than the metal2 spacing | `RowStack.draw` |
 | jumpers | a jumper whose net lies on fewer than two bands, or a net other than the body on two bands with no jumper | `RowStack.draw` |
 | device nets | one device with different nets in two rows | `mos.merge_devices` |
 | pins | a pin with no track | `Primitive.layout` |
@@ -180,6 +182,8 @@ Every primitive takes its ring from its device type: `ntap` with body `VDD` for 
 
 `LatchPair` draws a cross-coupled pair in one row. The gate of A is on the drain of B and the gate of B on the drain of A, and a metal1 jumper on each side joins a drain's diffusion track to its gate track inside the cell. Each side has its own source, because the NMOS pair of a StrongARM stands on the two drains of the input pair. Where the sources of adjacent A and B slots differ, an off dummy with its gate on the body net separates them, so the pattern `AB` holds one such dummy. When `sa` and `sb` are given the same name, the sides share one source track, no dummy separates them, and the port `SB` is left out.
 
+When the sources differ and the pattern holds all of one side's slots left of the other's (such as `AB`), each side's drain and source tracks leave the stack on that side's own edge. The partners then share a line below the row, the sources nearest it and the drains two pitches beyond. The gate tracks of both drains cross the row, so they lie on two lines three pitches apart, with a body track two pitches beyond each. The right side's drain takes the farther line. Both drains' stubs and jumpers reach the farther line, so that each crosses the other's track alike. Any other pattern keeps every track across the whole stack, in bands that read the same from either end with A and B swapped, and every strip, stub and jumper runs over all the pairs' tracks.
+
 | Parameter | Meaning | Unit | Default | Bound |
 |---|---|---|---|---|
 | `name` | cell name | | required | letters, digits and underscores |
@@ -202,7 +206,7 @@ Every primitive takes its ring from its device type: `ntap` with body `VDD` for 
 
 ## DeviceArray
 
-`DeviceArray` draws several devices of one type in one finger row, in the order they are listed, each with its own finger count and nets, and dummies at both ends. Neighbouring devices share their border diffusion where its net is the same, and an off dummy on the body net separates them where it is not. A device with an odd finger count ends on its drain, so the next device starts after an off dummy unless its source is on that net. A device with `flip` true starts on its drain instead, so that two one-finger devices can share a source (`reset_switches` flips its Q and OUTP switches, so that its row ends on VDD, RQ and RN share their VDD source, and each node meets its partner drain to drain across an off dummy). Each diffusion net has one metal2 track below the row and each gate net one above it. A net that is both a gate and a diffusion net, such as the drain of a diode-connected device, is joined by a metal1 jumper on the left.
+`DeviceArray` draws several devices of one type in one finger row, in the order they are listed, each with its own finger count and nets, and dummies at both ends. Neighbouring devices share their border diffusion where its net is the same, and an off dummy on the body net separates them where it is not. A device with an odd finger count ends on its drain, so the next device starts after an off dummy unless its source is on that net. A device with `flip` true starts on its drain instead, so that two one-finger devices can share a source (`reset_switches` flips its Q and OUTP switches, so that its row ends on VDD, RQ and RN share their VDD source, and each node meets its partner drain to drain across a one-finger switch from one to the other). Each diffusion net has one metal2 track below the row and each gate net one above it. Where two like devices meet drain to drain across one finger, an off dummy or a device from one drain to the other, their drains are a matched pair, whose tracks read the same from both ends of the band with the partners swapped, and whose strips all reach the farthest of the pairs' tracks. A net that is both a gate and a diffusion net, such as the drain of a diode-connected device, is joined by a metal1 jumper on the left.
 
 | Parameter | Meaning | Unit | Default | Bound |
 |---|---|---|---|---|
@@ -285,11 +289,14 @@ The primitives above are built from three classes in `mos.py`. They work in nano
 | Parameter | Meaning | Default | Bound |
 |---|---|---|---|
 | `rows` | one row, or two rows of one width | required | 1 or 2 rows |
-| `sd_orders` | diffusion track order of each row, nearest the row first | required | one per row, naming every diffusion net of its row |
-| `gate_orders` | gate track order of each row, nearest the row first | required | one per row, naming every gate net of its row |
+| `sd_orders` | diffusion track order of each row, nearest the row first; an entry is a net, a tuple of nets sharing a line from left to right, or None for an empty pitch | required | one per row, naming every diffusion net of its row |
+| `gate_orders` | gate track order of each row, in the same form | required | one per row, naming every gate net of its row |
 | `tied` | the net that the ring joins across bands | required | |
 | `jumpers_left` | nets joined by jumpers on the left, nearest the row first | none | each net on at least two bands |
 | `jumpers_right` | nets joined by jumpers on the right, nearest the row first | none | each net on at least two bands |
+| `full_height` | nets whose jumpers all span the tracks of every one of them | none | each net with a jumper |
+| `exits` | side on which each named net leaves the stack: `left`, `right` or `both` | `both` for every net | |
+| `common_reach` | nets whose strips and stubs all reach the farthest of their tracks in each band | none | |
 
 ## Signed-off cells
 
@@ -299,7 +306,7 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 |---|---|---|---|---|---|---|---|---|
 | `guard_ring_ptap` | `GuardedDevice` | nfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ptap | `D G S VSS` |
 | `guard_ring_ntap` | `GuardedDevice` | pfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ntap | `D G S VDD` |
-| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 0.75 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
+| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
 | `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ptap | `DA DB SA SB VSS` |
 | `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 0.42 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
 | `guard_ring_dnw` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | dnw | `DA GA S DB GB VPW VDNW` |
@@ -307,8 +314,8 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 | `device_array_p` | `DeviceArray` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 4, C 2 | 1 | ntap | `DA GA S DB GB DC GC SC VDD` |
 | `current_mirror_n` | `CurrentMirror` | nfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ptap | `REF OUT1 S VSS` |
 | `current_mirror_p` | `CurrentMirror` | pfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ntap | `REF OUT1 S VDD` |
-| `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | T 4 | 1 | ptap | `D G VSS` |
-| `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.42 um | 0.35 um | RP 1, RQ 1, RN 1, RO 1 | 1 | ntap | `P CLK Q OUTN OUTP VDD` |
+| `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | T 6 | 1 | ptap | `D G VSS` |
+| `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.42 um | 0.35 um | RP 1, EPQ 1, RQ 1, RN 1, EOUT 1, RO 1 | 1 | ntap | `P CLK Q OUTN OUTP VDD` |
 | `guard_ring_ptap_w2` | `GuardedDevice` | nfet_01v8_lvt | 2 um | 0.5 um | M 4 | 1 | ptap | `D G S VSS` |
 | `guard_ring_dnw_odd` | `DeviceArray` | nfet_01v8_lvt | 2 um | 0.5 um | A 1, B 3, C 2 | 1 | dnw | `DA GA S DB GB DC VPW VDNW` |
 | `device_array_n_long` | `DeviceArray` | nfet_01v8_lvt | 0.5 um | 1 um | A 1, B 3, C 2 | 1 | ptap | `DA GA S DB GB DC VSS` |
@@ -333,8 +340,8 @@ The gates of each row follow in this order, where d is a dummy. `tests/test_manu
 | `device_array_p` | d A A B B B B d C C d |  |
 | `current_mirror_n` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
 | `current_mirror_p` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
-| `tail_switch` | d T T T T d |  |
-| `reset_switches` | d RP d RQ RN d RO d |  |
+| `tail_switch` | d T T T T T T d |  |
+| `reset_switches` | d RP EPQ RQ RN EOUT RO d |  |
 | `guard_ring_ptap_w2` | d M M M M d |  |
 | `guard_ring_dnw_odd` | d A d B B B d C C d |  |
 | `device_array_n_long` | d d A d B B B d C C d d |  |

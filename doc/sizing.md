@@ -1,6 +1,6 @@
 # Sizing of the gated comparator
 
-The comparator is a StrongARM core of five signed-off cells, with `CLK` on the tail and reset gates and the latch nodes as the outputs. The study below settled the sizes on the schematic. The settled sizes meet the offset, energy and standby rows on the schematic at every corner and miss the decision delay row at ss. The delay row is out of reach with this core and these devices, and its record is at the end of this page.
+The comparator is a StrongARM core of five signed-off cells, with `CLK` on the tail and reset gates and the latch nodes as the outputs. The study below settled the sizes on the schematic (attempt a6). The settled sizes met the offset, energy and standby rows on the schematic at every corner and missed the decision delay row at ss. The delay row is out of reach with this core and these devices, and its record is at the end of this page. After the layout was extracted, the tail and the input pair were widened (attempt a7, at the end of this page), and those are the sizes in the catalogue now.
 
 ## Settled sizes
 
@@ -12,7 +12,7 @@ The comparator is a StrongARM core of five signed-off cells, with `CLK` on the t
 | `latch_pair_p` | pfet_01v8_lvt | 0.42 / 0.35 | 2 per side | 0.84 um per side |
 | `reset_switches` | pfet_01v8_lvt | 0.42 / 0.35 | 1 each | 0.42 um each |
 
-These are attempt `a6` of `benches/sizing/attempts.toml` and the values of `COMPARATOR` in `src/rastel/catalogue.py`. The NMOS latch keeps the plan's 2/0.35 per side. At the least width its devices could not be narrowed any further, so the `shrink_latch_device` fault would change nothing.
+These are attempt `a6` of `benches/sizing/attempts.toml`, which were the values of `COMPARATOR` in `src/rastel/catalogue.py` until attempt a7 replaced them. The NMOS latch keeps the plan's 2/0.35 per side. At the least width its devices could not be narrowed any further, so the `shrink_latch_device` fault would change nothing.
 
 ## Method
 
@@ -96,3 +96,24 @@ The delay at ss -40 C is long for three reasons that the runs show:
 - The NMOS latch at the plan's 2/0.35 loads P, Q and the outputs. At the least width it is faster (`a4`, `a3`), but then the locked narrowed-latch fault has nothing to narrow. The fault was not made easier by a wider latch than the plan's.
 
 Across the attempts the product of the ss -40 C delay and the ff 85 C energy lies between 50,000 and 75,000 ps·fJ, while 500 ps with 84 fJ needs 42,000. The bound `b3`, with every dummy removed from the fastest attempt, reached 476 ps only at 104.7 fJ. A faster core needs a change of topology, such as the double-tail comparator that the plan names as its fallback, rather than other sizes. The row stays on the pending list with its best figure and this record.
+
+## After extraction: attempt a7
+
+On the extracted layout the matched nets carry 12.5 fF to 13.6 fF of wiring each, after the redrawing described in `doc/gated_comparator.md`, and at ss the latch of a6 then did not settle every small decision within the evaluation. The tail and the pair were therefore widened, the tail to 6 fingers of 1.0/0.35 and the pair to 8 fingers of 1.0/0.35 a side. Attempt `a7` of `benches/sizing/attempts.toml` holds these sizes, and they are the values of `COMPARATOR` now. The reset row also holds the two equalising switches EPQ and EOUT, and every end dummy's outer column is tied to the body, so the schematic differs from that of a6 in more than the two sizes.
+
+The figures below come from
+
+    signoff sim signoff/gated_comparator.toml decision offset standby noise gating kickback --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 3 --out build/checks/resize_schematic
+
+run on 2026-12-21 on `build/netlist/gated_comparator.spice` (sha256 15fbc488edf3b26c04f7f95252ec7c3422c8e2d624254c960624011f287c9073), and the narrowed offsets from the same offset bench without mismatch on the netlist that `make build` writes with `tests/faults/shrink_latch_device.patch` applied to a copy of the sources (`build/checks/resize_schematic_shrunk`).
+
+| Corner | Delay (ps) | Energy (fJ) | Aperture (ps) | Offset (mV) | Narrowed offset (mV) | Sigma, 40 samples (mV) | Standby, CLK low (nA) | Standby, CLK high (nA) |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 454 | 85.2 | 178 | -0.125 | -4.125 | 3.67 | 3.00 | 0.10 |
+| tt 85 C | 391 | 99.0 | 150 | +0.125 | -2.875 | 3.72 | 4.44 | 192 |
+| ss -40 C | 701 | 81.8 | 275 | -0.125 | -3.375 | 3.69 | 3.17 | 0.01 |
+| ss 85 C | 506 | 94.6 | 197 | +0.125 | -2.125 | 3.71 | 4.64 | 12.2 |
+| ff -40 C | 320 | 88.5 | 127 | +0.125 | -5.125 | 3.65 | 2.82 | 7.5 |
+| ff 85 C | 315 | 105.8 | 115 | +0.125 | -3.125 | 3.75 | 4.28 | 1485 |
+
+At ff 85 C the energy is 74.7 fJ from `VDD` and 31.1 fJ from `CLK` (`energy_shares` in `benches/post.py`, from that run's `decision_wave.dat`). On the schematic a7 misses the energy limit at ff 85 C by 5.8 fJ, where a6 was 13.9 fJ under it, and takes 701 ps at ss -40 C against 841 ps. On the extracted netlist the energy is 121.2 fJ from `VDD` and 47.2 fJ from `CLK` at ff 85 C, 168 fJ in all, and the worst delay 1341 ps at ss -40 C (`doc/gated_comparator.md`). Both rows are missed after extraction with either sizing. The trade was made for the delay because with a6 the extracted latch left decisions of the noise bench unsettled at ss -40 C and could not reach the noise bench's gain of 100 within 1.5 ns at ss 85 C, so that `noise_sigma` had no value there. The narrowed latch device moves the schematic offset by -2.25 mV to -5.25 mV, and the extracted offset by +0.5 mV to +7.0 mV (`doc/gated_comparator.md`).
