@@ -66,7 +66,7 @@ The plan of the first release was reviewed before any design work. The table bel
      - A 5 % noise repeatability needed 2000 decisions (up to 27 min), and 80 offset runs of a fault took 10.7 min on one core.
      - medium
      - The noise bench uses 400 decisions with a 25 ps sample time and prints its standard error against a 0.75 mV design target. The narrowed-latch fault needs 6 runs.
-     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. Each decision is a transient of its own that starts from the operating point and ends once its outputs are 20 mV apart, a split that no decision of the ``noise_stop`` check turned back from (``doc/cross_checks.md``). With the sizes of attempt a7 ``sigma_mv`` was 0.288 mV to 0.569 mV on the schematic, each ±0.023 mV to ±0.041 mV, under the 0.75 mV target at every corner (``doc/noise.md``, run ``build/checks/noise/bench_a7`` of 2026-12-21). The six corners took 148 s of processor time against the bench's 3 min share of the CI budget, and the slowest, ss -40 C, 27.4 s against its sixth of 30 s (``doc/noise.md``, Cost). Before the decisions ended at a split, the six corners took 187 s, 4 % over the share. The narrowed-latch fault is ``tests/faults/shrink_latch_device.patch``. Signoff's faults check runs the whole specification on a clean copy besides the offset on the faulty one, which took 720 s of wall time and 43.7 min of processor time on 2026-12-21, far over the plan's 3 min for this fault.
+     - ``benches/noise.sp`` takes 400 decisions with a 25 ps ``trnoise`` sample time and prints ``sigma_error_mv``. Each decision is a transient of its own that starts from the operating point and ends once its outputs are 20 mV apart, a split that no decision of the ``noise_stop`` check turned back from (``doc/cross_checks.md``). With the sizes of attempt a7 ``sigma_mv`` was 0.288 mV to 0.569 mV on the schematic, each ±0.023 mV to ±0.041 mV, under the 0.75 mV target at every corner (``doc/noise.md``, run ``build/checks/noise/bench_a7`` of 2026-12-21). The six corners took 148 s of processor time against the bench's 3 min share of the CI budget, and the slowest, ss -40 C, 27.4 s against its sixth of 30 s (``doc/noise.md``, Cost). Before the decisions ended at a split, the six corners took 187 s, 4 % over the share. The narrowed-latch fault is ``tests/faults/shrink_latch_device.patch``. Run alone with ``--only faults``, signoff's faults check runs the whole specification on a clean copy besides the offset on the faulty one, which took 720 s of wall time and 43.7 min of processor time on 2026-12-21. In a whole run it took 39 s (CI on a clean clone of commit b1028e4), within the plan's 3 min for this fault.
    * - 10
      - Halving a latch device is not sure to fail ``offset_systematic``.
      - Halving one NMOS latch device moved the offset by -1.9 mV at ff, 85 C, so a clean offset of +1.0 mV would stay inside ±2 mV.

@@ -192,7 +192,7 @@ The clean offset with equal loads is within the 1.2 mV that the budget allows, a
 | ff -40 C | 0.125 | 1.125 | +1.00 |
 | ff 85 C | 0.125 | 7.125 | +7.00 |
 
-At 85 C the fault takes the offset well past 2 mV, so `offset_systematic` fails with it and passes without it. At -40 C the shift is 0.5 mV to 1 mV, under the row's 2 mV. The schematic study gave -3.9 mV to -6.1 mV with the same device narrowed at the sizes of a6 (`doc/sizing.md`), of the other sign and larger at -40 C, and the cause of that change was not looked into. The faults check took 720 s of wall time and 43.7 min of processor time, because it runs the whole specification on a clean copy as well as the offset on the faulty one.
+At 85 C the fault takes the offset well past 2 mV, so `offset_systematic` fails with it and passes without it. At -40 C the shift is 0.5 mV to 1 mV, under the row's 2 mV. The schematic study gave -3.9 mV to -6.1 mV with the same device narrowed at the sizes of a6 (`doc/sizing.md`), of the other sign and larger at -40 C, and the cause of that change was not looked into. Run alone, the faults check took 720 s of wall time and 43.7 min of processor time, because it then runs the whole specification on a clean copy as well as the offset on the faulty copy. In a whole run it took 39 s (CI on a clean clone of commit b1028e4, 2026-12-21).
 
 ## Extracted capacitance
 
