@@ -61,30 +61,7 @@ def read_setup(path: Path):
 
 def read_capacitances(path: Path):
     """Rows 'holder c_p c_q c_outp c_outn': the charge per volt on each node with 1 V on the holder's node."""
-    if not path.is_file():
-        raise FigureError(f"no file {path}")
-    matrix = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if len(words) != 1 + len(NODES):
-            raise FigureError(f"{path}:{number}: {len(words)} fields, expected {1 + len(NODES)}")
-        holder = words[0].lower()
-        if holder not in HOLDERS:
-            raise FigureError(f"{path}:{number}: unknown holder {words[0]!r}")
-        if holder in matrix:
-            raise FigureError(f"{path}:{number}: a second row for {holder}")
-        try:
-            row = [float(word) for word in words[1:]]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise FigureError(f"{path}:{number}: a value is not finite")
-        matrix[holder] = row
-    missing = [holder for holder in HOLDERS if holder not in matrix]
-    if missing:
-        raise FigureError(f"{path} lacks the rows of {', '.join(missing)}")
+    matrix = post.read_keyed_rows(path, HOLDERS, len(NODES), noun="holder", comments=True, fold=str.lower)
     rows = [matrix[holder] for holder in HOLDERS]
     for i, node in enumerate(NODES):
         if not rows[i][i] > 0:
@@ -213,32 +190,8 @@ def probit(inputs, numbers, highs):
 
 def read_splits(path: Path, names, end):
     """Rows 'run v0 v1 ...': the split v(outp) - v(outn) of each named run on the 5 ps grid from 0 to end."""
-    if not path.is_file():
-        raise FigureError(f"no file {path}")
     points = math.floor(end / GRID + 1e-6) + 1
-    rows = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        name = words[0]
-        if name not in names:
-            raise FigureError(f"{path}:{number}: unknown run {name!r}")
-        if name in rows:
-            raise FigureError(f"{path}:{number}: a second row for run {name}")
-        if len(words) - 1 != points:
-            raise FigureError(f"{path}:{number}: run {name} holds {len(words) - 1} points, expected {points}")
-        try:
-            values = [float(word) for word in words[1:]]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number in run {name}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FigureError(f"{path}:{number}: a value of run {name} is not finite")
-        rows[name] = values
-    missing = [name for name in names if name not in rows]
-    if missing:
-        raise FigureError(f"{path} lacks the runs {', '.join(missing)}")
-    return rows
+    return post.read_keyed_rows(path, names, points, noun="run", prefix="run ", comments=True)
 
 
 def grid_index(at):

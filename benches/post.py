@@ -82,35 +82,48 @@ def read_records(path: Path, fields: int, steps: int):
     return rows
 
 
-def read_named_values(path: Path, names, positive=()):
-    """Lines 'name value' holding exactly the names given, each once and a finite number, and
-    those named in positive above zero."""
+def read_keyed_rows(path: Path, keys, values=1, noun="name", prefix="", comments=False, fold=None):
+    """Lines 'key number ...' that hold each of keys once, with `values` finite numbers after it.
+
+    Blank lines are skipped, and with comments also those whose first word starts with '*'. fold
+    maps a key as written onto the keys given. A message names a key as prefix + key ('run zero')
+    and one not among the keys as noun 'key'. Returns {key: [numbers]}.
+    """
     if not path.is_file():
         raise FigureError(f"no file {path}")
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if not words:
+        if not words or (comments and words[0].startswith("*")):
             continue
-        if len(words) != 2:
-            raise FigureError(f"{path}:{number}: {len(words)} fields, expected a name and a value")
-        name, text = words
-        if name not in names:
-            raise FigureError(f"{path}:{number}: unknown name {name!r}")
-        if name in found:
-            raise FigureError(f"{path}:{number}: a second value for {name}")
+        key = fold(words[0]) if fold else words[0]
+        if key not in keys:
+            raise FigureError(f"{path}:{number}: unknown {noun} {words[0]!r}")
+        label = prefix + key
+        if key in found:
+            raise FigureError(f"{path}:{number}: a second row for {label}")
+        if len(words) - 1 != values:
+            raise FigureError(f"{path}:{number}: {label} holds {len(words) - 1} values, expected {values}")
         try:
-            value = float(text)
+            numbers = [float(word) for word in words[1:]]
         except ValueError:
-            raise FigureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{path}:{number}: {name} is not finite")
-        if name in positive and not value > 0:
-            raise FigureError(f"{path}:{number}: {name} {text} is not positive")
-        found[name] = value
-    missing = [name for name in names if name not in found]
+            raise FigureError(f"{path}:{number}: not a number in {label}: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise FigureError(f"{path}:{number}: {label} is not finite")
+        found[key] = numbers
+    missing = [prefix + key for key in keys if key not in found]
     if missing:
         raise FigureError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+def read_named_values(path: Path, names, positive=()):
+    """Lines 'name value' holding exactly the names given, each once and a finite number, and
+    those named in positive above zero."""
+    found = {name: values[0] for name, values in read_keyed_rows(path, names).items()}
+    for name in positive:
+        if name in found and not found[name] > 0:
+            raise FigureError(f"{path}: {name} {found[name]:g} is not positive")
     return found
 
 

@@ -284,16 +284,16 @@ CAPS = "p 6E-15\nq 6E-15\noutp 1E-14\noutn 1E-14\n"
 
 @pytest.mark.parametrize("text, message", [
     (None, "no file"),
-    ("", "no row for p, q, outp, outn"),
-    ("p 6E-15\nq 6E-15\noutp 1E-14\n", "no row for outn"),
-    ("p 6E-15\nq 6E-15\noutp 1E-14\noutn\n", "1 fields, expected 2"),
-    ("p 6E-15\nq 6E-15\noutp 1E-14\noutn 1E-14 2\n", "3 fields, expected 2"),
+    ("", "lacks p, q, outp, outn"),
+    ("p 6E-15\nq 6E-15\noutp 1E-14\n", "lacks outn"),
+    ("p 6E-15\nq 6E-15\noutp 1E-14\noutn\n", "outn holds 0 values, expected 1"),
+    ("p 6E-15\nq 6E-15\noutp 1E-14\noutn 1E-14 2\n", "outn holds 2 values, expected 1"),
     ("p 6E-15\nq 6E-15\noutp 1E-14\noutn 1,0E-14\n", "not a number"),
     ("p 6E-15\nq 6E-15\noutp 1E-14\nout 1E-14\n", "unknown node 'out'"),
     (CAPS + "p 6E-15\n", "a second row for p"),
-    ("p 6E-15\nq 6E-15\noutp 1E-14\noutn nan\n", "capacitance of nan"),
+    ("p 6E-15\nq 6E-15\noutp 1E-14\noutn nan\n", "outn is not finite"),
     ("p 6E-15\nq 0\noutp 1E-14\noutn 1E-14\n", "capacitance of 0"),
-    ("p 6E-15\nq -1E-18\noutp 1E-14\noutn 1E-14\n", "capacitance of -1E-18"),
+    ("p 6E-15\nq -1E-18\noutp 1E-14\noutn 1E-14\n", "q has a capacitance of -1e-18"),
 ])
 def test_bad_capacitance_file_fails(estimate, tmp_path, text, message):
     path = tmp_path / "delay_estimate_caps.dat"

@@ -426,7 +426,7 @@ def test_density_off_the_grid_fails(check, tmp_path):
 
 
 @pytest.mark.parametrize("nodes, message", [
-    (("p", "q", "o"), "lacks the switches of n"),
+    (("p", "q", "o"), "lacks n"),
     (("p", "q", "o", "o"), "a second row for o"),
     (("p", "q", "o", "x"), "unknown node 'x'"),
 ])

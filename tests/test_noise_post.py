@@ -188,10 +188,10 @@ def test_bad_setup_fails(noise, tmp_path, changes, message):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("density 1e-16 2\n", "3 fields"),
+    ("density 1e-16 2\n", "density holds 2 values, expected 1"),
     ("density x\n", "not a number"),
     ("width 1\n", "unknown name 'width'"),
-    ("density 1e-16\ndensity 1e-16\n", "a second value for density"),
+    ("density 1e-16\ndensity 1e-16\n", "a second row for density"),
     ("", "lacks frequency"),
 ])
 def test_garbled_setup_fails(noise, tmp_path, text, message):
@@ -236,7 +236,7 @@ def test_capacitances_are_made_symmetric(noise, tmp_path):
 
 
 @pytest.mark.parametrize("holders, message", [
-    (("vhp", "vhq", "vho"), "lacks the rows of vhn"),
+    (("vhp", "vhq", "vho"), "lacks vhn"),
     (("vhp", "vhp", "vho", "vhn"), "a second row for vhp"),
     (("vhp", "vhq", "vho", "vhx"), "unknown holder 'vhx'"),
 ])
@@ -513,10 +513,10 @@ def test_splits_are_read_by_run(noise, tmp_path):
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda rows: rows.pop("kn"), "lacks the runs kn"),
+    (lambda rows: rows.pop("kn"), "lacks run kn"),
     (lambda rows: rows.update(kx=rows["kp"]), "unknown run 'kx'"),
-    (lambda rows: rows.update(gain=rows["gain"][:-1]), "run gain holds 307 points, expected 308"),
-    (lambda rows: rows.update(zero=rows["zero"] + [0.0]), "run zero holds 309 points, expected 308"),
+    (lambda rows: rows.update(gain=rows["gain"][:-1]), "run gain holds 307 values, expected 308"),
+    (lambda rows: rows.update(zero=rows["zero"] + [0.0]), "run zero holds 309 values, expected 308"),
 ])
 def test_bad_split_rows_fail(noise, tmp_path, damage, message):
     rows = referral_rows()
@@ -528,7 +528,7 @@ def test_bad_split_rows_fail(noise, tmp_path, damage, message):
 
 @pytest.mark.parametrize("text, message", [
     ("zero 1 x\n", "not a number in run zero"),
-    ("zero 1 nan\n", "a value of run zero is not finite"),
+    ("zero 1 nan\n", "run zero is not finite"),
     ("zero 1 2\nzero 1 2\n", "a second row for run zero"),
 ])
 def test_garbled_split_rows_fail(noise, tmp_path, text, message):
@@ -578,7 +578,7 @@ def test_latch_runs_must_number_32(noise, tmp_path):
     rows = latch_rows()
     rows.pop("31")
     write_splits(tmp_path / "latch.dat", rows)
-    with pytest.raises(noise.FigureError, match="lacks the runs 31"):
+    with pytest.raises(noise.FigureError, match="lacks run 31"):
         noise.read_splits(tmp_path / "latch.dat", [str(run) for run in range(32)], END)
 
 
@@ -657,7 +657,7 @@ def test_script_prints_the_total_and_each_share(repository, noise, tmp_path):
      "lost its information|did not converge"),
     (lambda f: (f / "noise_latch_splits.dat").unlink(), "no file"),
     (lambda f: (f / "noise_caps.dat").unlink(), "no file"),
-    (lambda f: (f / "noise_referral.dat").write_text("zero 1 2\n"), "run zero holds 2 points, expected 308"),
+    (lambda f: (f / "noise_referral.dat").write_text("zero 1 2\n"), "run zero holds 2 values, expected 308"),
     (lambda f: write_setup(f, amplitude=None), "lacks amplitude"),
 ])
 def test_script_fails_without_a_figure(repository, tmp_path, damage, message):

@@ -424,9 +424,9 @@ def test_named_values_positive_only_where_asked(post, tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("gain 1\ngain 2\n", "a second value for gain"),
+    ("gain 1\ngain 2\n", "a second row for gain"),
     ("gain 1\nwidth 2\n", "unknown name 'width'"),
-    ("gain 1 2\n", "3 fields, expected a name and a value"),
+    ("gain 1 2\n", "gain holds 2 values, expected 1"),
     ("gain inf\n", "gain is not finite"),
     ("", "lacks gain"),
 ])

@@ -25,30 +25,10 @@ SIDES = (
 
 def read_capacitances(path: Path):
     """Rows 'node capacitance', in F, one for each of P, Q, OUTP and OUTN."""
-    if not path.is_file():
-        raise FigureError(f"no file {path}")
-    capacitances = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2:
-            raise FigureError(f"{path}:{number}: {len(words)} fields, expected 2")
-        node = words[0]
-        if node not in NODES:
-            raise FigureError(f"{path}:{number}: unknown node {node!r}")
-        if node in capacitances:
-            raise FigureError(f"{path}:{number}: a second row for {node}")
-        try:
-            value = float(words[1])
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not math.isfinite(value) or not value > 0:
-            raise FigureError(f"{path}:{number}: {node} has a capacitance of {words[1]} F")
-        capacitances[node] = value
-    missing = [node for node in NODES if node not in capacitances]
-    if missing:
-        raise FigureError(f"{path} has no row for {', '.join(missing)}")
+    capacitances = {node: values[0] for node, values in post.read_keyed_rows(path, NODES, noun="node").items()}
+    for node, value in capacitances.items():
+        if not value > 0:
+            raise FigureError(f"{path}: {node} has a capacitance of {value:g} F")
     return capacitances
 
 

@@ -198,29 +198,10 @@ def read_densities(path: Path, grid):
 def read_switches(path: Path, kelvin):
     """Density of each reset switch's noise referred to a voltage, s_i / g^2, and s_i / (4kTg)."""
     rows = {}
-    if not path.is_file():
-        raise FigureError(f"no file {path}")
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if len(words) != 3:
-            raise FigureError(f"{path}:{number}: {len(words)} fields, expected 3")
-        node = words[0]
-        if node not in SWITCHES:
-            raise FigureError(f"{path}:{number}: unknown node {node!r}")
-        if node in rows:
-            raise FigureError(f"{path}:{number}: a second row for {node}")
-        try:
-            s_i, g = float(words[1]), float(words[2])
-        except ValueError:
-            raise FigureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not (math.isfinite(s_i) and math.isfinite(g) and s_i > 0 and g > 0):
-            raise FigureError(f"{path}:{number}: the density and conductance must be positive")
+    for node, (s_i, g) in post.read_keyed_rows(path, SWITCHES, 2, noun="node", comments=True).items():
+        if not (s_i > 0 and g > 0):
+            raise FigureError(f"{path}: the density and conductance of {node} must be positive")
         rows[node] = (s_i / g ** 2, s_i / (4 * noise_post.BOLTZMANN * kelvin * g))
-    missing = [node for node in SWITCHES if node not in rows]
-    if missing:
-        raise FigureError(f"{path} lacks the switches of {', '.join(missing)}")
     return rows
 
 

@@ -114,7 +114,8 @@ class FingerRow:
         return set(range(self.dummies)) | set(range(last - self.dummies, last))
 
     def strapped_nets(self):
-        return [net for index, net in enumerate(self.columns) if index not in self.tied()]
+        tied = self.tied()
+        return [net for index, net in enumerate(self.columns) if index not in tied]
 
     # geometry, x from the left end of the diffusion
 
@@ -424,8 +425,9 @@ class RowStack:
         half = tech.VIA1 // 2
         vias = {id(track): [] for track in tracks}
         for row, sd_group, gate_group in placements:
+            tied = row.tied()
             for index, (net, cx) in enumerate(zip(row.columns, row.column_centres())):
-                if index in row.tied():
+                if index in tied:
                     continue
                 for track in tracks:
                     if track.group == sd_group and track.net == net:
