@@ -4,7 +4,8 @@ Usage: python3 benches/post.py decision|offset|standby [RUN_DIR]
 
 RUN_DIR defaults to $SIGNOFF_DIR, and the supply to $SIGNOFF_VDD. A file that is missing, short or
 garbled, a decision that goes the wrong way and a search that does not replay exactly all stop the
-script with status 1 before any figure is printed.
+script with status 1 before any figure is printed. A decision whose falling output is not yet settled
+when the clock falls is named on stderr, and settled_ps then reads as a lower bound.
 """
 
 import math
@@ -12,10 +13,14 @@ import os
 import sys
 from pathlib import Path
 
-CYCLES = 4  # gate cycles of the decision run, the input changing sign in each
+CYCLES = 4  # gate cycles from the operating point, the input changing sign in each
+DECISION_CYCLES = CYCLES + 1  # the decision run adds one after the clock has idled low
+MUST_FALL = ("OUTN", "OUTP", "OUTN", "OUTP", "OUTP")  # in each cycle of the decision run
+SETTLED = 0.1  # part of the supply under which the falling output counts as settled
 APERTURE_STEPS = 10  # both ends of the range, then eight halvings
 OFFSET_STEPS = 9
 OFFSET_RANGE = 0.064  # V, either side of zero
+OFFSET_HISTORIES = ("fired1", "fired2", "fired4", "armed4", "same", "other")  # run without mismatch only
 STANDBY_DELAY = 100e-9  # the window starts this long after the last clock edge
 STANDBY_LEAST_WINDOW = 50e-9
 UNDECIDED = 1e-3  # V between the outputs at the sampling instant
@@ -166,25 +171,34 @@ def positive_part(values):
 
 # decision
 
-def clock_edges(times, clock, vdd):
+def clock_edges(times, clock, vdd, cycles=CYCLES):
     rising = crossings(times, clock, vdd / 2, rising=True)
     falling = crossings(times, clock, vdd / 2, rising=False)
-    if len(rising) != CYCLES or len(falling) != CYCLES:
-        raise FigureError(f"the clock rose {len(rising)} and fell {len(falling)} times, expected {CYCLES} each")
+    if len(rising) != cycles or len(falling) != cycles:
+        raise FigureError(f"the clock rose {len(rising)} and fell {len(falling)} times, expected {cycles} each")
     return rising, falling
+
+
+def energy_edges(times, clock, vdd):
+    """Clock edges of a run of four cycles or of the decision run's five, whose 2nd and 3rd cycles
+    the energy counts alike."""
+    count = len(crossings(times, clock, vdd / 2, rising=True))
+    return clock_edges(times, clock, vdd, DECISION_CYCLES if count == DECISION_CYCLES else CYCLES)
 
 
 def decision_delays(times, clock, outp, outn, vdd):
     """Delay of each cycle from the clock's rise to the output that must fall, through half supply.
 
-    The input is above INN in even cycles, so OUTN must fall, and below it in odd ones, so OUTP
-    must fall; the other output must stay above half supply until the clock falls.
+    The run has four cycles from the operating point and a fifth after the clock has idled low.
+    The input is above INN in cycles 0 and 2, so OUTN must fall, and below it in cycles 1, 3 and 4,
+    so OUTP must fall; the other output must stay above half supply until the clock falls.
     """
-    rising, falling = clock_edges(times, clock, vdd)
+    rising, falling = clock_edges(times, clock, vdd, DECISION_CYCLES)
+    outputs = {"OUTP": outp, "OUTN": outn}
     delays = []
     for cycle, (start, stop) in enumerate(zip(rising, falling)):
-        low, high = (outn, outp) if cycle % 2 == 0 else (outp, outn)
-        names = ("OUTN", "OUTP") if cycle % 2 == 0 else ("OUTP", "OUTN")
+        names = (MUST_FALL[cycle], "OUTP" if MUST_FALL[cycle] == "OUTN" else "OUTN")
+        low, high = outputs[names[0]], outputs[names[1]]
         falls = [t for t in crossings(times, low, vdd / 2, rising=False) if start < t < stop]
         wrong = [t for t in crossings(times, high, vdd / 2, rising=False) if start < t < stop]
         if wrong:
@@ -195,11 +209,33 @@ def decision_delays(times, clock, outp, outn, vdd):
     return delays
 
 
+def settled_times(times, clock, outp, outn, vdd):
+    """Time of each cycle from the clock's rise through half supply until the output that must fall
+    stays under a tenth of the supply, and the cycles in which it was not yet under it when the clock
+    fell through half supply. Such a cycle reads as the time from the rise to that fall, a lower bound.
+    """
+    rising, falling = clock_edges(times, clock, vdd, DECISION_CYCLES)
+    level = SETTLED * vdd
+    settled, unsettled = [], []
+    for cycle, (start, stop) in enumerate(zip(rising, falling)):
+        name = MUST_FALL[cycle]
+        low = outn if name == "OUTN" else outp
+        if not sample(times, low, stop) < level:
+            settled.append(stop - start)
+            unsettled.append(cycle)
+            continue
+        falls = [t for t in crossings(times, low, level, rising=False) if start < t < stop]
+        if not falls:
+            raise FigureError(f"cycle {cycle}: {name} was under {level:g} V throughout the cycle")
+        settled.append(falls[-1] - start)
+    return settled, unsettled
+
+
 def energy_shares(times, clock, supply_current, clock_current, vdd):
     """Energy per decision from VDD and from CLK over two whole cycles, from the 2nd to the 4th
     rise of the clock. Only the charge that the clock delivers counts; what it takes back is not
     credited."""
-    rising, _ = clock_edges(times, clock, vdd)
+    rising, _ = energy_edges(times, clock, vdd)
     start, stop = rising[1], rising[3]
     supply = integral(times, supply_current, start, stop)
     delivered = integral(times, positive_part(clock_current), start, stop)
@@ -212,13 +248,13 @@ def decision_energy(times, clock, supply_current, clock_current, vdd):
 
 def clock_charge_both_signs(times, clock, clock_current, vdd):
     """The clock's charge over the same two cycles with both signs: a reading that must not be used."""
-    rising, _ = clock_edges(times, clock, vdd)
+    rising, _ = energy_edges(times, clock, vdd)
     return integral(times, clock_current, rising[1], rising[3]) / 2
 
 
 def clock_charge_between_crossings(times, clock, clock_current, vdd):
     """The clock's charge from its rise to its fall through half supply: a reading that must not be used."""
-    rising, falling = clock_edges(times, clock, vdd)
+    rising, falling = energy_edges(times, clock, vdd)
     return integral(times, clock_current, rising[1], falling[1])
 
 
@@ -294,6 +330,30 @@ def offset(rows):
     return found
 
 
+def worst_offset(offsets):
+    """The offset of largest magnitude, with its sign; of equal magnitudes the first counts, so a
+    history counts only where it reads larger than the search from the operating point."""
+    if not offsets:
+        raise FigureError("no offset to choose from")
+    return max(offsets, key=abs)
+
+
+def mismatch_switch(path: Path):
+    """True where the deck wrote MC_MM_SWITCH as 1, False where 0; any other reading fails."""
+    value = read_named_values(path, ("mismatch",))["mismatch"]
+    if value not in (0.0, 1.0):
+        raise FigureError(f"{path}: mismatch {value:g} is neither 0 nor 1")
+    return value == 1.0
+
+
+def search_offset(path: Path):
+    rows = read_records(path, 5, OFFSET_STEPS)
+    try:
+        return offset(rows)
+    except FigureError as error:
+        raise FigureError(f"{path.name}: {error}") from None
+
+
 # standby
 
 def standby_current(times, clock, supply_current, vdd):
@@ -340,14 +400,30 @@ def supply_voltage():
 def decision_figures(folder: Path, vdd):
     times, (clock, outp, outn, supply, clock_current) = read_waves(folder / "decision_wave.dat", 5)
     delays = decision_delays(times, clock, outp, outn, vdd)
+    settled, unsettled = settled_times(times, clock, outp, outn, vdd)
     energy = decision_energy(times, clock, supply, clock_current, vdd)
     rows = read_records(folder / "decision_aperture.dat", 5, APERTURE_STEPS)
-    return {"delay_ps": max(delays) * 1e12, "energy_fj": energy * 1e15, "aperture_ps": aperture(rows) * 1e12}
+    figures = {"delay_ps": max(delays) * 1e12, "settled_ps": max(settled) * 1e12, "energy_fj": energy * 1e15,
+               "aperture_ps": aperture(rows) * 1e12}
+    for cycle in unsettled:
+        print(f"post.py decision: cycle {cycle} did not settle: its falling output was not under "
+              f"{SETTLED * vdd:g} V when the clock fell, so settled_ps is a lower bound", file=sys.stderr)
+    return figures
 
 
 def offset_figures(folder: Path, vdd):
-    rows = read_records(folder / "offset_steps.dat", 5, OFFSET_STEPS)
-    return {"offset_mv": offset(rows) * 1e3}
+    """With mismatch the search from the operating point alone; without, the worst of it and the
+    searches after each history, and each of them under its own name."""
+    searches = {"op": "offset_steps.dat"}
+    with_mismatch = mismatch_switch(folder / "offset_mismatch.dat")
+    if not with_mismatch:
+        searches.update({name: f"offset_{name}.dat" for name in OFFSET_HISTORIES})
+    offsets = {name: search_offset(folder / file) for name, file in searches.items()}
+    if with_mismatch:
+        return {"offset_mv": offsets["op"] * 1e3}
+    figures = {"offset_mv": worst_offset(list(offsets.values())) * 1e3}
+    figures.update({f"offset_{name}_mv": value * 1e3 for name, value in offsets.items()})
+    return figures
 
 
 def standby_figures(folder: Path, vdd):

@@ -132,3 +132,49 @@ Four more cases were found later by reading the plan and the specification, with
      - 1 fF on one output moved the offset by 4.4 mV to 7.6 mV in the plan's hand netlist, so 0.3 fF can move it by up to 2.3 mV.
      - State a load match of 0.1 fF, hold the extracted offset with equal loads within 1.2 mV, and run the offset bench with 0.1 fF added to each output in turn.
      - Fixed. The offset bench takes ``loadp`` and ``loadn``, and was run on the extracted comparator with 0.1 fF on each output in turn at all six corners on 2026-12-21 (``build/checks/load_mismatch2``, ``doc/gated_comparator.md``). The offset was -0.125 mV with the load on ``OUTP`` and 0.125 mV to 0.375 mV with it on ``OUTN``, inside ±2 mV, and the offset with equal loads, 0.125 mV, is within 1.2 mV.
+
+Fourth review
+-------------
+
+The first layout missed the delay and energy rows after extraction, and the plan gained a topology study with a wiring allowance and a compact floorplan. Findings 19 and 20 were reproduced in the plan's hand netlists, and findings 21 to 23 were checked by reading the rules and budgets they name. The table gives each one with the bench, test or run of this project that covers it. The study's runs are described in ``doc/sizing.md`` (topology study, run on 2026-12-21 with ``scripts/sizing.py``), and the extracted figures in ``doc/gated_comparator.md``.
+
+.. list-table:: Fourth review
+   :header-rows: 1
+   :widths: 4 18 26 7 25 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered in this project
+   * - 19
+     - Without a precharge of its own, ``P`` and ``Q`` carry the last decisions into the next.
+     - A 2 mV input took 448 ps after four armed gates and 828 ps after a decision of the other sign in the hand netlist at ss, -40 C, while the offset bench started every step from the operating point.
+     - high
+     - The offset bench also runs each bisection step after a set of histories, and the worst offset counts in ``offset_systematic``. The study adds a core whose ``P`` and ``Q`` reset to a defined level.
+     - ``benches/offset.sp`` runs, without mismatch, the nine-step search after each of six histories (one, two and four gates fired, four armed, a decision of the same sign and one of the other), and ``benches/post.py`` prints the worst of the seven searches as ``offset_mv`` and each history's offset by name; ``tests/test_offset_history.py`` holds the worst's choice in both orders, a case just past it and missing or garbled files. In the study the cores without a precharge read up to +30.9 mV (``t_np``, ss 85 C, after four armed gates), the NMOS-reset core +4.9 mV and the core with an NMOS equaliser -4.6 mV (ss -40 C), so ``offset_systematic`` fails for all three, while the settled precharged core ``t_p10`` read within ±0.125 mV after every history at every corner, on the schematic and after extraction (whole ``signoff run`` of 2026-12-21).
+   * - 20
+     - The first decision from the operating point, or after a long stop with the clock low, is slower than in steady alternation.
+     - 672 ps from the operating point against 580 ps in alternation for the same core at ss, -40 C, while the hand decks measured only the third and fourth cycles.
+     - high
+     - The decision bench takes the worst over every cycle, the first from the operating point and the first after 1 us with the clock stopped low included.
+     - ``benches/decision.sp`` runs four cycles from the operating point, stops the clock low for 1 us and decides once more, and ``delay_ps`` is the worst of the five; ``tests/test_decision_settle.py`` puts the worst in the first cycle and in the one after the stop. For the settled core the cycle after the stop is the worst at every corner (570 ps at ss, -40 C with the allowance). Without a precharge the first decision and the one after the stop took 562 ps and 571 ps against 280 ps to 292 ps in alternation in the study's sweeps (``doc/sizing.md``).
+   * - 21
+     - The input pair with its body on ``TAIL`` cannot stand in the NMOS group's ring, and its well breaks the ``TAIL`` allowance.
+     - An isolated p-well needs its own deep n-well pocket, and p-well over deep n-well adds 10 fF to 14 fF on ``TAIL`` for an 80 um² to 120 um² pocket, against a 2 fF allowance.
+     - high
+     - The well capacitance is counted on ``TAIL`` in the study, the pocket's rules in the floorplan's area, and such a pair is signed off alone before the block uses it.
+     - ``scripts/sizing.py`` adds 0.12 fF/um² over the deep n-well of the library's drawn pair cell to ``TAIL`` (212 um² and 25.5 fF for 8 um a side, 240 um² and 28.8 fF for 16 um a side, each larger than the review's estimate), and ``tests/test_topologies.py`` checks that sum. Attempts ``t_bt`` and ``t_pb6`` carry it. The settled core keeps the pair's body on ``VSS``, so no such pair is signed off in this change and the floorplan holds no pocket.
+   * - 22
+     - The wiring allowance did not fit the shares beside it.
+     - The best hand points used 3 fF per node and already read 99 fJ to 100 fJ, and the allowance adds about 7 fJ by C·V².
+     - medium
+     - The delay and energy shares are met with the allowance lumped in the netlist, and the capacitance script fails a node over its allowance as well as a partner difference.
+     - Every attempt of the topology study carries the allowance as capacitors in its netlist, listed in its record (``scripts/sizing.py``, ``tests/test_topologies.py``). With it no attempt met the energy row, whose pending reason names three topologies. The capacitance script's check of each node against its allowance is not built yet; ``scripts/balance.py`` still fails only a partner difference.
+   * - 23
+     - The "decision settled" budget was measured by nothing.
+     - The first layout's losing output reached 0.02 V only as the clock fell, and the decision bench checked only that the output fell before the clock did.
+     - medium
+     - The decision bench prints the time until the losing output is below 0.12 V for every cycle, sign and corner, it must end at least 1 ns before the clock falls, and the gating bench counts an unsettled decision as an error.
+     - ``benches/decision.sp`` and ``benches/post.py`` print ``settled_ps``, the worst over the five cycles, with a cycle that has not settled when the clock falls read as the whole evaluation and named on standard error; ``tests/test_decision_settle.py`` holds a case just past 0.12 V. The settled core settles by 785 ps at ss, -40 C with the allowance, and by 1062 ps and 1003 ps at ss, -40 C and ss, 85 C after extraction on the first floorplan, over the 1000 ps bound there. The row in the configuration and the gating bench's count of unsettled decisions are not built yet.

@@ -1,3 +1,4 @@
+import importlib.util
 import shutil
 import subprocess
 from pathlib import Path
@@ -23,3 +24,21 @@ def magic():
         return result.stdout
 
     return run
+
+
+def load_script(path: Path, name: str):
+    """A script of the project that is not in the package, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.fixture(scope="session")
+def post(repository):
+    return load_script(repository / "benches" / "post.py", "post")
+
+
+@pytest.fixture(scope="session")
+def sizing(repository):
+    return load_script(repository / "scripts" / "sizing.py", "sizing")

@@ -1,4 +1,3 @@
-import importlib.util
 
 import pytest
 
@@ -7,14 +6,6 @@ VDD = 1.2
 # C_clk V per decision, read from energy_nodes at ff_85 in the run of
 # signoff sim signoff/cross_checks.toml decision energy_nodes --schematic --corner ff_85,tt_m40 -j 2 --out build/checks/energy/run
 CLOCK_CHARGE_FF_85 = 16.410e-15
-
-
-@pytest.fixture(scope="module")
-def post(repository):
-    spec = importlib.util.spec_from_file_location("post", repository / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 @pytest.fixture(scope="module")

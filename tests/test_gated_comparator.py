@@ -1,4 +1,3 @@
-import importlib.util
 import re
 
 import pytest
@@ -68,7 +67,7 @@ def test_sub_cells_are_catalogued_at_the_settled_sizes():
     assert [c.name for c in cells.values()] == list(block.ROLES)
     assert all(name in CELLS for name in block.ROLES)
     pair = cell("diff_pair_n")
-    assert (pair.rows[0].w, pair.rows[0].l) == (1000, 350)
+    assert (pair.rows[0].w, pair.rows[0].l) == (2000, 350)
     assert COMPARATOR.pair.fingers == 8
 
 
@@ -111,14 +110,6 @@ def test_block_views_rebuilt_alongside_cells(tmp_path):
     assert build(["gated_comparator"], tmp_path, jobs=2) == []
     for role in block.ROLES:
         assert (tmp_path / "netlist" / f"{role}.spice").is_file()
-
-
-@pytest.fixture(scope="module")
-def sizing(repository):
-    spec = importlib.util.spec_from_file_location("sizing", repository / "scripts" / "sizing.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def test_shrunk_copy_narrows_one_latch_device(sizing, netlist, tmp_path):

@@ -1,16 +1,7 @@
-import importlib.util
 import subprocess
 import sys
 
 import pytest
-
-
-@pytest.fixture(scope="module")
-def post(repository):
-    spec = importlib.util.spec_from_file_location("post", repository / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 VDD = 1.2
@@ -37,13 +28,14 @@ def clock_wave(times, cycles=4):
 
 
 def output_wave(times, delays, falls_in):
-    """An output that falls linearly over 40 ps, centred on each given delay after a rising edge, in the cycles listed."""
+    """An output that falls linearly over 40 ps, centred on each given delay after a rising edge, in the cycles listed,
+    and is held low until the clock's falling edge has ended."""
     values = []
     for t in times:
-        cycle = int(t // PERIOD)
+        cycle = int((t - EDGE / 2) // PERIOD)
         start = cycle * PERIOD + PERIOD / 2
         v = VDD
-        if cycle in falls_in and start <= t < (cycle + 1) * PERIOD - EDGE / 2:
+        if cycle in falls_in and start <= t:
             centre = start + delays[cycle]
             v = min(VDD, max(0.0, VDD / 2 - VDD * (t - centre) / 40e-12))
         values.append(v)
@@ -109,20 +101,28 @@ def test_malformed_records_fail(post, tmp_path, text, message):
 
 # delay
 
+STOP = 1e-6  # the clock idles low this long before the decision run's fifth cycle
+
+
 def decision_waves(delays, swap=None):
-    times = timeline()
-    outn = output_wave(times, delays, falls_in={0, 2} if swap is None else swap[0])
-    outp = output_wave(times, delays, falls_in={1, 3} if swap is None else swap[1])
-    return times, clock_wave(times), outp, outn
+    """Five cycles as the decision run drives them, drawn on a periodic time line whose points after
+    the fourth period are then moved on by STOP, so that the stop is one flat segment."""
+    pattern = timeline(stop=5 * PERIOD)
+    outn = output_wave(pattern, delays, falls_in={0, 2} if swap is None else swap[0])
+    outp = output_wave(pattern, delays, falls_in={1, 3, 4} if swap is None else swap[1])
+    times = [t + STOP if t > 4 * PERIOD + EDGE else t for t in pattern]
+    return times, clock_wave(pattern, cycles=5), outp, outn
 
 
 def test_delay_is_edge_to_half_supply(post):
-    times, clock, outp, outn = decision_waves([300e-12, 410e-12, 305e-12, 400e-12])
+    times, clock, outp, outn = decision_waves([300e-12, 410e-12, 305e-12, 400e-12, 395e-12])
     delays = post.decision_delays(times, clock, outp, outn, VDD)
-    assert [round(d * 1e12) for d in delays] == [300, 410, 305, 400]
+    assert [round(d * 1e12) for d in delays] == [300, 410, 305, 400, 395]
 
 
-@pytest.mark.parametrize("order", [[300e-12, 450e-12, 300e-12, 300e-12], [450e-12, 300e-12, 300e-12, 300e-12]])
+@pytest.mark.parametrize("order", [[300e-12, 450e-12, 300e-12, 300e-12, 300e-12],
+                                   [450e-12, 300e-12, 300e-12, 300e-12, 300e-12],
+                                   [300e-12, 300e-12, 300e-12, 300e-12, 450e-12]])
 def test_worst_delay_picked_in_either_order(post, order):
     times, clock, outp, outn = decision_waves(order)
     assert round(max(post.decision_delays(times, clock, outp, outn, VDD)) * 1e12) == 450
@@ -130,13 +130,13 @@ def test_worst_delay_picked_in_either_order(post, order):
 
 def test_wrong_output_falling_fails(post):
     # in cycle 1 OUTN falls where OUTP must
-    times, clock, outp, outn = decision_waves([300e-12] * 4, swap=({0, 1, 2}, {3}))
+    times, clock, outp, outn = decision_waves([300e-12] * 5, swap=({0, 1, 2}, {3, 4}))
     with pytest.raises(post.FigureError, match="cycle 1: OUTN fell where OUTP had to"):
         post.decision_delays(times, clock, outp, outn, VDD)
 
 
 def test_no_decision_fails(post):
-    times, clock, outp, outn = decision_waves([300e-12] * 4, swap=({0, 2}, {1}))
+    times, clock, outp, outn = decision_waves([300e-12] * 5, swap=({0, 2}, {1, 4}))
     with pytest.raises(post.FigureError, match="cycle 3: OUTP did not fall"):
         post.decision_delays(times, clock, outp, outn, VDD)
 
@@ -358,6 +358,7 @@ def run_post(repository, bench, folder, vdd="1.2"):
 
 def write_offset(folder, rows):
     (folder / "offset_steps.dat").write_text("\n".join(" ".join(f"{v:g}" for v in row) for row in rows) + "\n")
+    (folder / "offset_mismatch.dat").write_text("mismatch 1\n")
 
 
 def test_command_prints_the_offset(repository, tmp_path):
@@ -372,6 +373,7 @@ def test_command_fails_without_printing_a_figure(repository, tmp_path, case):
     vdd = "1.2"
     folder = tmp_path
     if case == "empty":
+        (tmp_path / "offset_mismatch.dat").write_text("mismatch 1\n")
         (tmp_path / "offset_steps.dat").write_text("")
     elif case == "no_vdd":
         write_offset(tmp_path, offset_rows(0.01))
@@ -398,7 +400,7 @@ def test_command_without_a_run_folder_fails(repository, tmp_path):
 
 
 def test_decision_command_on_a_synthetic_run(repository, tmp_path):
-    times, clock, outp, outn = decision_waves([300e-12, 410e-12, 305e-12, 400e-12])
+    times, clock, outp, outn = decision_waves([300e-12, 410e-12, 305e-12, 400e-12, 395e-12])
     iclk = clock_current(times, clock, 20e-15)
     supply = [0.0] * len(times)
     write_wave(tmp_path / "decision_wave.dat", times, [clock, outp, outn, supply, iclk])
@@ -408,6 +410,8 @@ def test_decision_command_on_a_synthetic_run(repository, tmp_path):
     assert run.returncode == 0, run.stderr
     figures = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert float(figures["delay_ps"]) == pytest.approx(410, abs=0.5)
+    # the outputs fall at 30 mV/ps, so 0.12 V comes 16 ps after half supply
+    assert float(figures["settled_ps"]) == pytest.approx(426, abs=0.5)
     assert float(figures["energy_fj"]) == pytest.approx(20e-15 * 1.44 * 1e15, rel=0.01, abs=0)
     assert float(figures["aperture_ps"]) == pytest.approx(237, abs=4)
 

@@ -20,11 +20,11 @@ ARRAY_ODD = [device("A", 1, "DA", "GA", "S"), device("B", 3, "DB", "GB", "S"), d
 
 # the comparator's sizes, settled by the sizing study (doc/sizing.md)
 COMPARATOR = Sizes(
-    tail=Size(w=1.0, l=0.35, fingers=6),
-    pair=Size(w=1.0, l=0.35, fingers=8),
+    tail=Size(w=2.5, l=0.35, fingers=4),
+    pair=Size(w=2.0, l=0.35, fingers=8),
     latch_n=Size(w=1.0, l=0.35, fingers=2),
     latch_p=Size(w=0.42, l=0.35, fingers=2),
-    reset=Size(w=0.42, l=0.35, fingers=1),
+    reset=Size(w=0.63, l=0.35, fingers=1),
 )
 
 

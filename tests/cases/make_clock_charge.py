@@ -22,7 +22,7 @@ def readings(times, clock, current):
 
 
 times, (clock, _, _, _, current) = post.read_waves(ROOT / RUN / "decision_wave.dat", 5)
-rising, _ = post.clock_edges(times, clock, VDD)
+rising, _ = post.energy_edges(times, clock, VDD)
 start, stop = rising[1] - MARGIN, rising[3] + MARGIN
 kept = [i for i, t in enumerate(times) if start <= t <= stop or i % STRIDE == 0 or i == len(times) - 1]
 short = [[column[i] for i in kept] for column in (times, clock, current)]

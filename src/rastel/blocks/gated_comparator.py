@@ -34,14 +34,39 @@ class Sizes:
     latch_p: Size
     reset: Size
     pair_device: str = "nfet_01v8_lvt"
+    # how P and Q are reset: "pmos" precharges them to VDD, "none" leaves them to the NMOS latch
+    # and the equaliser, "nmos" resets them one threshold below VDD through NMOS switches on an
+    # inverted clock
+    pq_reset: str = "pmos"
+    # "VSS", or "TAIL" for an input pair in a deep n-well ring whose p-well is tied to its source
+    pair_body: str = "VSS"
+    # the NMOS equaliser of P and Q on the inverted clock, in the core whose pq_reset is "equal";
+    # by default the reset switches' size
+    equaliser: Size = None
+
+
+PQ_RESETS = ("pmos", "none", "nmos", "equal")
+PAIR_BODIES = ("VSS", "TAIL")
+# the sub-cells that only some cores have, with the nets of their pins
+EXTRA_WIRING = {
+    "clock_inverter_n": ("xinvn", {"D": "CLKB", "G": "CLK", "VSS": "VSS"}),
+    "clock_inverter_p": ("xinvp", {"D": "CLKB", "G": "CLK", "VDD": "VDD"}),
+    "reset_switches_n": ("xresetn", {"P": "P", "CLKB": "CLKB", "VDD": "VDD", "Q": "Q", "VSS": "VSS"}),
+    "equaliser_n": ("xequal", {"Q": "Q", "CLKB": "CLKB", "P": "P", "VSS": "VSS"}),
+}
 
 
 def subcells(sizes: Sizes, prefix=""):
     """The five sub-cells as primitive objects, by role; prefix names them apart for a study."""
+    if sizes.pq_reset not in PQ_RESETS:
+        raise ValueError(f"pq_reset {sizes.pq_reset!r} is not one of {', '.join(PQ_RESETS)}")
+    if sizes.pair_body not in PAIR_BODIES:
+        raise ValueError(f"pair_body {sizes.pair_body!r} is not one of {', '.join(PAIR_BODIES)}")
     tail = DeviceArray(prefix + "tail_switch", "nfet_01v8_lvt", w=sizes.tail.w, l=sizes.tail.l,
                        devices=[{"name": "T", "fingers": sizes.tail.fingers, "d": "D", "g": "G", "s": "VSS"}])
     pair = DiffPair(prefix + "diff_pair_n", sizes.pair_device, w=sizes.pair.w, l=sizes.pair.l,
-                    fingers=sizes.pair.fingers, rows=2, pattern="ABBA")
+                    fingers=sizes.pair.fingers, rows=2, pattern="ABBA",
+                    ring="dnw" if sizes.pair_body == "TAIL" else None)
     latch_n = LatchPair(prefix + "latch_pair_n", "nfet_01v8_lvt", w=sizes.latch_n.w, l=sizes.latch_n.l,
                         fingers=sizes.latch_n.fingers, pattern="AB")
     latch_p = LatchPair(prefix + "latch_pair_p", "pfet_01v8_lvt", w=sizes.latch_p.w, l=sizes.latch_p.l,
@@ -55,11 +80,33 @@ def subcells(sizes: Sizes, prefix=""):
                                        "s": "VDD", "flip": odd and flip}
     equaliser = lambda name, left, right: {"name": name, "fingers": 1, "d": right, "g": "CLK", "s": left,
                                            "flip": False}
+    # without a precharge of P and Q the equaliser alone joins them in reset
+    # the inverter's NMOS, where there is one, is off across the supply while the clock is stopped
+    # low, and leaks little
+    pq = ([switch("RP", "P", False), equaliser("EPQ", "P", "Q"), switch("RQ", "Q", True)]
+          if sizes.pq_reset == "pmos" else [equaliser("EPQ", "P", "Q")])
     reset = DeviceArray(prefix + "reset_switches", "pfet_01v8_lvt", w=sizes.reset.w, l=sizes.reset.l,
-                        devices=[switch("RP", "P", False), equaliser("EPQ", "P", "Q"), switch("RQ", "Q", True),
-                                 switch("RN", "OUTN", False), equaliser("EOUT", "OUTN", "OUTP"),
-                                 switch("RO", "OUTP", True)])
-    return dict(zip(ROLES, (tail, pair, latch_n, latch_p, reset)))
+                        devices=pq + [switch("RN", "OUTN", False), equaliser("EOUT", "OUTN", "OUTP"),
+                                      switch("RO", "OUTP", True)])
+    cells = dict(zip(ROLES, (tail, pair, latch_n, latch_p, reset)))
+    least = {"w": sizes.reset.w, "l": sizes.reset.l}
+    if sizes.pq_reset in ("nmos", "equal"):
+        cells["clock_inverter_n"] = DeviceArray(prefix + "clock_inverter_n", "nfet_01v8_lvt", **least, devices=[
+            {"name": "N", "fingers": 1, "d": "D", "g": "G", "s": "VSS"}])
+        cells["clock_inverter_p"] = DeviceArray(prefix + "clock_inverter_p", "pfet_01v8_lvt", **least, devices=[
+            {"name": "P", "fingers": 1, "d": "D", "g": "G", "s": "VDD"}])
+    if sizes.pq_reset == "equal":
+        # P and Q sit near one NMOS threshold, where the PMOS equaliser has almost no drive; this
+        # one takes them to one level early in the reset, whatever the last decisions left there
+        size = sizes.equaliser or sizes.reset
+        cells["equaliser_n"] = DeviceArray(prefix + "equaliser_n", "nfet_01v8_lvt", w=size.w, l=size.l, devices=[
+            {"name": "NEPQ", "fingers": size.fingers, "d": "Q", "g": "CLKB", "s": "P"}])
+    if sizes.pq_reset == "nmos":
+        cells["reset_switches_n"] = DeviceArray(prefix + "reset_switches_n", "nfet_01v8_lvt", **least, devices=[
+            {"name": "NP", "fingers": sizes.reset.fingers, "d": "P", "g": "CLKB", "s": "VDD"},
+            {"name": "NQ", "fingers": sizes.reset.fingers, "d": "Q", "g": "CLKB", "s": "VDD",
+             "flip": odd}])
+    return cells
 
 
 # the nets of each sub-cell's pins in the StrongARM core; INP drives side A, whose drain P
@@ -75,9 +122,10 @@ WIRING = {
 
 def instances(cells):
     placed = []
-    for role in ROLES:
-        name, nets = WIRING[role]
-        primitive = cells[role]
+    for role, primitive in cells.items():
+        name, nets = {**WIRING, **EXTRA_WIRING}[role]
+        if role == "diff_pair_n" and primitive.ring_kind == "dnw":
+            nets = {**{pin: net for pin, net in nets.items() if pin != "VSS"}, "VPW": "TAIL", "VDNW": "VDD"}
         placed.append(Instance(name, primitive.name, tuple(primitive.pins()), nets))
     return placed
 

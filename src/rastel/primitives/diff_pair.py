@@ -36,9 +36,9 @@ class DiffPair(Primitive):
     kinds = {"nets": parameters.nets(("ga", "gb", "da", "db", "s"))}
 
     def __init__(self, name, device_type="nfet_01v8_lvt", w=0.75, l=0.35, fingers=8, rows=2,
-                 pattern="ABBA", dummies=1, nets=None, inner=None):
+                 pattern="ABBA", dummies=1, nets=None, inner=None, ring=None):
         super().__init__(name)
-        self.take_polarity(device_type)
+        self.take_ring(ring, device_type)
         if rows not in (1, 2):
             raise ParameterError(f"rows {rows} is not 1 or 2")
         per_slot = pattern_slots(pattern, rows, fingers, "so that each slot has its source at both ends")

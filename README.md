@@ -87,14 +87,14 @@ Every cell below passes DRC, LVS and extraction by itself in `signoff run signof
 | `guard_ring_dnw` | `DeviceArray`, dnw ring | two nfet_01v8_lvt of 2 fingers, 1/0.35 um each, in a p-well isolated by a deep n-well |
 | `device_array_n`, `device_array_p` | `DeviceArray` | three devices of 2, 4 and 2 fingers, 1/0.35 um each, two on one source and one on its own |
 | `current_mirror_n`, `current_mirror_p` | `CurrentMirror` | a 1:2 mirror of 2 fingers per unit, 1/1 um each, as B A B |
-| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt, 8 fingers of 0.75/0.35 um per side, ABBA over BAAB in two rows |
+| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt, 8 fingers of 2/0.35 um per side, ABBA over BAAB in two rows |
 | `latch_pair_n`, `latch_pair_p` | `LatchPair` | 2 fingers per side of 1/0.35 um (NMOS) and 0.42/0.35 um (PMOS), separate sources |
-| `tail_switch`, `reset_switches` | `DeviceArray` | the comparator's tail switch (4 x 1/0.35 um) and its four reset switches (0.42/0.35 um each) |
+| `tail_switch`, `reset_switches` | `DeviceArray` | the comparator's tail switch (4 x 2.5/0.35 um), its four reset switches and two equalising switches (0.63/0.35 um each) |
 | `guard_ring_ptap_w2`, `guard_ring_dnw_odd`, `device_array_n_long`, `current_mirror_n_1to4`, `current_mirror_p_1to1to2`, `diff_pair_n_single_row`, `diff_pair_p`, `latch_pair_p_w1`, `latch_pair_n_wide` | each primitive | further sizes, so that no primitive is signed off at one size only |
 
 ## The gated comparator
 
-`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs; the reset row also shorts `P` to `Q` and `OUTN` to `OUTP` while `CLK` is low. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols and its layout from their `.mag`, placed with `getcell`, routed on metal2 and metal3, with `CLK` on one metal3 trunk along the axis. `make build` netlists it into `build/netlist/gated_comparator.spice` and writes `build/gds/gated_comparator.gds`, which passes drc, lvs and pex in sign-off. Its pins, sub-cells, floorplan, routes, extracted capacitances and the figures of its rows after extraction are in `doc/gated_comparator.md`. After extraction every binding row is measured at all six corners: it meets the offset, noise, standby and gating rows and misses delay (556 ps to 1341 ps against 600 ps) and energy (132 fJ to 168 fJ against 100 fJ) in the run `build/checks/extracted/resize` of 2026-12-21, and signoff's faults check catches the narrowed latch device. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The decision delay row was out of reach at ss on the schematic already (701 ps against 600 ps, `build/checks/resize_schematic`). The rows still missed are on the pending list, each with its figure.
+`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs; the reset row also shorts `P` to `Q` and `OUTN` to `OUTP` while `CLK` is low. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols and its layout from their `.mag`, placed with `getcell`, routed on metal2 and metal3, with `CLK` on one metal3 trunk along the axis. `make build` netlists it into `build/netlist/gated_comparator.spice` and writes `build/gds/gated_comparator.gds`, which passes drc, lvs and pex in sign-off. Its pins, sub-cells, floorplan, routes, extracted capacitances and the figures of its rows after extraction are in `doc/gated_comparator.md`. Its core and sizes (attempt `t_p10`) were settled by a topology study on schematic netlists that carry the layout's wiring allowance (`doc/sizing.md`), where it meets the delay, offset, noise and standby rows and misses energy. After extraction on the present floorplan every binding row is measured at all six corners: it meets the offset, noise, standby and gating rows and misses delay (404 ps to 759 ps against 600 ps) and energy (188 fJ to 229 fJ against 100 fJ) in a whole `signoff run` of 2026-12-21, and signoff's faults check catches the narrowed latch device. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The energy row is out of reach with the wiring allowance in every topology of the study. The rows still missed are on the pending list, each with its figure.
 
 The parameters and ports of each primitive are in `doc/primitives.md`. The project's table of the plan review's findings is `doc/design_review.rst`.
 
@@ -108,7 +108,7 @@ The parameters and ports of each primitive are in `doc/primitives.md`. The proje
 | `tests/` | pytest tests, inputs written here in `tests/cases/`, files made by other tools in `tests/fixtures/`, planted faults in `tests/faults/` |
 | `examples/` | a cells file of a team's own sizes |
 | `scripts/setup` | the install step of `make setup` and CI |
-| `scripts/sizing.py` | runs one attempt of the sizing study on its own netlist |
+| `scripts/sizing.py` | runs one attempt of the sizing or topology study on its own netlist, with the wiring allowance lumped on its nodes |
 | `scripts/layout_png.py` | KLayout pictures of built layouts, run by `make pictures` into `doc/pictures` |
 | `scripts/balance.py` | the extracted capacitance of the comparator's matched nets, partner against partner; exits 1 on a difference over 0.1 fF |
 | `benches/` | the comparator's testbenches, `post.py` that reads their runs, the sizing attempts and the cross-check decks |

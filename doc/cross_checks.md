@@ -14,6 +14,8 @@ Each kind of figure that the comparator's testbenches report was compared once w
 | `sigma_mv` | the probit fit of a known 4 mV Gaussian input | tt -40 C, ff 85 C | 4 mV injected | 3.753 ± 0.306 mV fitted | within one standard error |
 | `sigma_mv` | `trrandom` of the same density as `trnoise` | all six | 0.279 to 0.588 mV | 0.294 to 0.510 mV | within 1.61 combined standard errors |
 | `kickback_mv` | charge through the input pair's gate-drain and gate-source capacitances over `cj` and the rest of `INP` | ff 85 C | 204.47 mV | 207.53 mV | +1.5 % |
+| `energy_armed_fj`, `energy_fired_fj` | the decision bench's `energy_fj` on the same netlist, with the deck's input moved to the bench's alternating one | ff 85 C | 190.188 fJ | 190.196 fJ | +0.004 % |
+| `energy_fj` of the topology study | C·V·dV summed over the switching nodes and the clock, attempt `t_p10` | ff 85 C | 190.19 fJ | 189.09 fJ | -0.6 % |
 
 The sections below give the method, every quantity and the command of each check.
 
@@ -156,6 +158,10 @@ The charge that the CLK source delivers per decision was read in three ways from
 The positive part, which the bench uses, agrees with C_clk·V within 5 %. As energy, C_clk·V² is 19.692 fJ at ff_85 and 18.439 fJ at tt_m40, against 20.568 fJ and 17.906 fJ for vdd times the positive part. Over whole cycles with both signs the charge is nearly zero, because the clock takes back on its falling edge and during reset what it delivered on its rising edge and during evaluation. Between the half-supply crossings the reading misses the first half of the rising edge and subtracts the first half of the falling edge. Both of these readings are under an eighth of C_clk·V and must not be used for the energy.
 
 tests/test_energy_traps.py holds the three readings on the clock waveform of the ff_85 decision run of the same command (tests/cases/clock_charge_ff_85.dat, reduced by tests/cases/make_clock_charge.py). It requires the positive part to lie within 25 % of C_clk·V and each of the other two readings to lie under half of it.
+
+### Energy with the input held
+
+`benches/checks/energy_input.sp` integrates the charges with ngspice's `meas` from the second to the fourth clock rise, where the decision bench's post script integrates the waveform that the deck writes. Its reading was compared once with the bench by running a copy of its deck (`/tmp/eicheck/alt.sp`, not kept) on the netlist of attempt `t_p10` at ff 85 C, with `INP` driven by the decision bench's alternating source instead of a held level. The copy read 190.196 fJ, 57.780 fJ of it from `CLK`, and the decision bench 190.188 fJ and 57.737 fJ on the same netlist and corner (`build/study/t_p10/runs`, 2026-12-21). A swapped window or a missing factor of 2 would show here. The energy split of the topology study was compared with the node sum above for every attempt (`doc/sizing.md`, Energy split); for `t_p10`, a precharged core like the one this section's figures come from, the sum read 0.994 of the bench.
 
 ## Standby current against the settling of TAIL and the devices' off currents
 

@@ -22,15 +22,15 @@ The loads on `OUTP` and `OUTN` must match within 0.1 fF (see Load mismatch below
 
 ## Sub-cells
 
-The sizing study settled the sizes on the schematic (`doc/sizing.md`, attempt a6). After extraction the tail switch and the input pair were made wider (attempt a7), because the wiring of the layout left the latch too slow to decide small inputs within the evaluation at ss. Widths are per finger, and every device is 0.35 um long.
+The topology study of `doc/sizing.md` settled the sizes (attempt `t_p10`) on schematic netlists that carry the layout's wiring allowance. It kept the precharge of `P` and `Q`, because every core without it kept a memory of earlier decisions of up to tens of millivolts, and it widened the tail, the pair and the reset switches so that the delay limit is met with the allowance and `P` and `Q` are restored within every reset. Widths are per finger, and every device is 0.35 um long.
 
 | Role | Cell | Primitive | Device | W (um) | Fingers | Nets |
 |---|---|---|---|---|---|---|
-| tail switch | `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 1.0 | 6 | `TAIL`, `CLK`, `VSS` |
-| input pair | `diff_pair_n` | `DiffPair`, ABBA over BAAB | nfet_01v8_lvt | 1.0 | 8 a side | `INP`, `INN` to `P`, `Q` over `TAIL` |
+| tail switch | `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 2.5 | 4 | `TAIL`, `CLK`, `VSS` |
+| input pair | `diff_pair_n` | `DiffPair`, ABBA over BAAB | nfet_01v8_lvt | 2.0 | 8 a side | `INP`, `INN` to `P`, `Q` over `TAIL` |
 | NMOS latch pair | `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1.0 | 2 a side | `OUTN`, `OUTP` over `P`, `Q` |
 | PMOS latch pair | `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 0.42 | 2 a side | `OUTN`, `OUTP` from `VDD` |
-| reset row | `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.42 | 1 each | RP, RQ, RN, RO from `VDD` to `P`, `Q`, `OUTN`, `OUTP`, EPQ from `P` to `Q`, EOUT from `OUTN` to `OUTP`, gates on `CLK` |
+| reset row | `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.63 | 1 each | RP, RQ, RN, RO from `VDD` to `P`, `Q`, `OUTN`, `OUTP`, EPQ from `P` to `Q`, EOUT from `OUTN` to `OUTP`, gates on `CLK` |
 
 ## Layout
 
@@ -99,41 +99,36 @@ The ports are labels in the top cell, numbered in the order of the `.subckt` lin
 
 ## Sign-off
 
-`signoff run signoff/gated_comparator.toml --only drc,lvs,pex`, run on 2026-12-21 after `make build` on the sources of the change that adds this text, passed drc, lvs and pex for all 22 items (the 21 library cells and `gated_comparator`). The block's bounding box, the figure of the stretch row `area`, is 20.63 um by 48.22 um, 994.78 um².
+`signoff run signoff/gated_comparator.toml`, run whole on 2026-12-21 after `make build` on the sources of the change that settled attempt `t_p10`, passed drc, lvs and pex for all 22 items (the 21 library cells and `gated_comparator`), the rebuilt views and both faults, and ended `SIGNOFF OPEN` with the delay and energy rows on the pending list. The block's bounding box, the figure of the stretch row `area`, is 1071.3 um², on the first floorplan of five sub-cells each in its own ring. Every bench ran on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each and its six histories in the runs without mismatch. The figures are those of `build/signoff/gated_comparator/spec`, and the schematic column is the topology study's record of `t_p10`, whose netlist carries the wiring allowance (`build/study/t_p10.json`).
 
-Every bench was run on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each, and on the schematic netlist (sha256 15fbc488…9073) in the same way:
-
-    signoff sim signoff/gated_comparator.toml decision offset standby noise gating kickback --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 8 --out build/checks/extracted/resize
-    signoff sim signoff/gated_comparator.toml decision offset standby noise gating kickback --schematic --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 -j 3 --out build/checks/resize_schematic
-
-| Row | Limit | Extracted | Schematic | Status after extraction |
+| Row | Limit | Extracted | Schematic with the allowance | Status after extraction |
 |---|---|---|---|---|
-| `offset_sigma` | 10 mV | 4.80 mV to 4.92 mV | 3.65 mV to 3.75 mV | met |
-| `offset_systematic` | ±2 mV | 0.125 mV at every corner | ±0.125 mV | met |
-| `noise_sigma` | 1 mV | 0.231 mV to 0.402 mV | 0.302 mV to 0.643 mV | met |
-| `decision_delay` | 600 ps | 556 ps (ff 85 C) to 1341 ps (ss -40 C) | 315 ps to 701 ps | missed at tt and ss |
-| `energy` | 100 fJ | 132 fJ to 168 fJ (ff 85 C) | 82 fJ to 106 fJ | missed |
-| `standby_current` | 50 nA | 4.34 nA to 6.95 nA | 2.82 nA to 4.64 nA | met |
-| `gate_errors` | 0 | 0 at every corner | 0 | met |
-| `kickback` (stretch) | none | 219 mV to 258 mV | 219 mV to 260 mV | measured |
-| `standby_current_high` (stretch) | none | 0.013 nA to 1490 nA | up to 1485 nA | measured |
+| `offset_sigma` | 10 mV | 3.17 mV to 3.49 mV | 2.64 mV (ss -40 C), 2.72 mV (ff 85 C) | met |
+| `offset_systematic` | ±2 mV | 0.125 mV at every corner, after every history | ±0.125 mV | met |
+| `noise_sigma` | 1 mV | 0.172 mV to 0.375 mV | 0.416 mV (tt 85 C), 0.357 mV (ff 85 C) | met |
+| `decision_delay` | 600 ps | 404 ps (ff -40 C) to 759 ps (ss -40 C) | 310 ps to 570 ps | missed at ss |
+| `energy` | 100 fJ | 188 fJ to 229 fJ (ff 85 C) | 154 fJ to 190 fJ | missed |
+| `standby_current` | 50 nA | 7.28 nA to 11.74 nA | 8.88 nA (ff 85 C) | met |
+| `gate_errors` | 0 | 0 at every corner | not run | met |
+| `kickback` (stretch) | none | 339 mV to 396 mV | 357 mV (tt -40 C) | measured |
+| `standby_current_high` (stretch) | none | 0.013 nA to 1517 nA | | measured |
 
-| Corner | Delay (ps) | Energy (fJ) | Offset sigma (mV) | Noise sigma (mV) | Standby (nA) |
-|---|---|---|---|---|---|
-| tt -40 C | 856 | 143 | 4.80 | 0.232 | 4.45 |
-| tt 85 C | 699 | 160 | 4.89 | 0.358 | 6.81 |
-| ss -40 C | 1341 | 132 | 4.83 | 0.231 | 4.49 |
-| ss 85 C | 906 | 151 | 4.88 | 0.371 | 6.95 |
-| ff -40 C | 586 | 148 | 4.81 | 0.289 | 4.34 |
-| ff 85 C | 556 | 168 | 4.92 | 0.402 | 6.70 |
+| Corner | Delay (ps) | Settled (ps) | Energy (fJ) | Offset sigma (mV) | Noise sigma (mV) | Standby (nA) |
+|---|---|---|---|---|---|---|
+| tt -40 C | 536 | 767 | 195 | 3.21 | 0.172 | 7.58 |
+| tt 85 C | 525 | 828 | 220 | 3.42 | 0.359 | 11.40 |
+| ss -40 C | 759 | 1062 | 188 | 3.17 | 0.207 | 7.83 |
+| ss 85 C | 650 | 1003 | 211 | 3.35 | 0.300 | 11.74 |
+| ff -40 C | 404 | 593 | 200 | 3.23 | 0.243 | 7.28 |
+| ff 85 C | 436 | 706 | 229 | 3.49 | 0.375 | 11.11 |
 
-The table above gives the extracted figures at each corner. In four of the 240 mismatch runs of the extracted offset bench (tt -40 C sample 18, ss -40 C samples 6 and 8, ss 85 C sample 30) one of the last two search steps left the latch metastable, with its outputs under 1 mV apart at the reading. The post script takes such a step as the trip point when the search ends within one last step of it (`doc/benches.md`), and until 2026-12-21 it gave no value for those runs instead. Without that rule `offset_sigma` would have no value at three corners.
+The delay and energy rows stay on the pending list with these figures. On this floorplan the block's wiring adds 13.2 fF to 13.7 fF on each of `P`, `Q`, `OUTP` and `OUTN` (Extracted capacitance below) against the 4 fF of the allowance, and the delay at ss and the settling at ss follow it: the losing output is below 0.12 V only 1062 ps after the edge at ss -40 C and 1003 ps at ss 85 C, against the 1000 ps that leaves a counter 1 ns. The compact floorplan is drawn to bring the wiring within the allowance. The energy row is out of reach with the allowance as well (`doc/sizing.md`).
 
-The delay and energy rows stay on the pending list with these figures. The delay at ss was out of reach on the schematic already (`doc/sizing.md`). After extraction the block's wiring adds 12.5 fF to 13.6 fF on each matched net, against about 6 fF on `P` and `Q` and 10 fF on the outputs, `cload` included, in the schematic, and the input pair's current at the 0.7 V input level is small at ss.
+The previous core (attempt a7, tail 6 um and pair 8 um a side, reset switches of 0.42 um) gave 556 ps to 1341 ps and 132 fJ to 168 fJ on this floorplan after extraction (`build/checks/extracted/resize`, 2026-12-21), with offset sigma 4.80 mV to 4.92 mV, noise 0.231 mV to 0.402 mV and standby 4.34 nA to 6.95 nA.
 
 ### What the layout's wiring cost and what was done about it
 
-The first layout (commit 930694e) carried 18 fF to 19 fF of wiring on each matched net and 20.5 fF on `CLK`. On it, decisions at ss did not end within the evaluation, so `offset_sigma` and `noise_sigma` had no value at some corners, the decision bench none at three, and the narrowed-latch fault could not be judged. The waveforms of the decision bench showed a second cause: the four reset switches, at 0.42 um each, did not charge the losing output back within the 2 ns of reset (80 mV short at ss -40 C), so each decision started leaning toward the one before it. The changes below were made in turn and measured with the decision bench on the extracted netlist. The first row used the extracted netlist of 930694e with the gates of the two off dummies between the partners moved to `CLK`, which is what the equalising switches are.
+This section records the redrawing of the first layout, measured with the core of attempt a7. The first layout (commit 930694e) carried 18 fF to 19 fF of wiring on each matched net and 20.5 fF on `CLK`. On it, decisions at ss did not end within the evaluation, so `offset_sigma` and `noise_sigma` had no value at some corners, the decision bench none at three, and the narrowed-latch fault could not be judged. The waveforms of the decision bench showed a second cause: the four reset switches, at 0.42 um each, did not charge the losing output back within the 2 ns of reset (80 mV short at ss -40 C), so each decision started leaning toward the one before it. The changes below were made in turn and measured with the decision bench on the extracted netlist. The first row used the extracted netlist of 930694e with the gates of the two off dummies between the partners moved to `CLK`, which is what the equalising switches are.
 
 | Step | Delay ss -40 C / ss 85 C / tt -40 C / ff 85 C (ps) | Energy at the same corners (fJ) | Run |
 |---|---|---|---|
@@ -161,12 +156,12 @@ Partners within a cell differ by at most 0.011 fF. The reset switches changed le
 
 ## Load mismatch
 
-The offset bench was run on the extracted comparator with 0.1 fF added to `OUTP`, then to `OUTN` (`loadp` and `loadn` in `benches/offset.sp`), at every corner, because the clean offset is the same (0.125 mV) at all of them:
+The offset bench was run on the extracted comparator with 0.1 fF added to `OUTP`, then to `OUTN` (`loadp` and `loadn` in `benches/offset.sp`), at every corner, each offset the worst over the search from the operating point and the six histories:
 
-    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadp=0,1e-16 -j 3 --out build/checks/load_mismatch2/outp
-    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadn=0,1e-16 -j 3 --out build/checks/load_mismatch2/outn
+    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadp=0,1e-16 -j 3 --out build/checks/load_mismatch3/outp
+    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadn=0,1e-16 -j 3 --out build/checks/load_mismatch3/outn
 
-on 2026-12-21.
+on 2026-12-21, on the layout of the settled core `t_p10`.
 
 | Corner | Equal loads (mV) | 0.1 fF on `OUTP` (mV) | 0.1 fF on `OUTN` (mV) |
 |---|---|---|---|
@@ -174,53 +169,54 @@ on 2026-12-21.
 | tt 85 C | 0.125 | -0.125 | 0.375 |
 | ss -40 C | 0.125 | -0.125 | 0.125 |
 | ss 85 C | 0.125 | -0.125 | 0.375 |
-| ff -40 C | 0.125 | -0.125 | 0.375 |
+| ff -40 C | 0.125 | -0.125 | 0.125 |
 | ff 85 C | 0.125 | -0.125 | 0.375 |
 
-The clean offset with equal loads is within the 1.2 mV that the budget allows, and 0.1 fF on one output moves it by at most one step of the search (0.25 mV), down with the load on `OUTP` and up with it on `OUTN`, so every value stays inside ±2 mV. On the first layout (930694e) the run at ss 85 C with 0.1 fF on `OUTP` gave no value.
+The clean offset with equal loads is within the 1.2 mV that the budget allows, and 0.1 fF on one output moves it by at most one step of the search (0.25 mV), down with the load on `OUTP` and up with it on `OUTN`, so every value stays inside ±2 mV. Every history read the same offset as the search from the operating point in these runs, except the armed history at ss -40 C with the load on `OUTP`, which read +0.125 mV against -0.125 mV. The same runs on the layout of attempt a7 (`build/checks/load_mismatch2`) gave the same values except 0.375 mV at ff -40 C with the load on `OUTN`.
 
 ## Narrowed-latch fault
 
-`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In `signoff run signoff/gated_comparator.toml --only faults` of 2026-12-21 the check passed both faults, and the offsets of the extracted comparator in its clean copy and in the copy with the fault were these:
+`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In the whole `signoff run` of 2026-12-21 (Sign-off above) the faults check passed both faults in 60 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
 
 | Corner | Clean (mV) | With the fault (mV) | Shift (mV) |
 |---|---|---|---|
-| tt -40 C | 0.125 | 1.125 | +1.00 |
-| tt 85 C | 0.125 | 6.875 | +6.75 |
-| ss -40 C | 0.125 | 0.625 | +0.50 |
-| ss 85 C | 0.125 | 6.375 | +6.25 |
-| ff -40 C | 0.125 | 1.125 | +1.00 |
-| ff 85 C | 0.125 | 7.125 | +7.00 |
+| tt -40 C | 0.125 | 3.625 | +3.50 |
+| tt 85 C | 0.125 | 13.875 | +13.75 |
+| ss -40 C | 0.125 | 3.375 | +3.25 |
+| ss 85 C | 0.125 | 14.875 | +14.75 |
+| ff -40 C | 0.125 | 3.875 | +3.75 |
+| ff 85 C | 0.125 | 13.375 | +13.25 |
 
-At 85 C the fault takes the offset well past 2 mV, so `offset_systematic` fails with it and passes without it. At -40 C the shift is 0.5 mV to 1 mV, under the row's 2 mV. The schematic study gave -3.9 mV to -6.1 mV with the same device narrowed at the sizes of a6 (`doc/sizing.md`), of the other sign and larger at -40 C, and the cause of that change was not looked into. Run alone, the faults check took 720 s of wall time and 43.7 min of processor time, because it then runs the whole specification on a clean copy as well as the offset on the faulty copy. In a whole run it took 39 s (CI on a clean clone of commit b1028e4, 2026-12-21).
+The fault takes the offset past 2 mV at every corner, so `offset_systematic` fails with it and passes without it. On the schematic with the wiring allowance the same fault moved the offset of `t_p10` by only +0.25 mV to +0.75 mV at -40 C and +6.25 mV to +7.0 mV at 85 C (`doc/sizing.md`), so the layout's wiring on `P`, `Q` and the outputs enlarges the shift. With the core of a7 on this floorplan the shift was +0.5 mV to +7.0 mV, and the schematic study at the sizes of a6 gave -3.9 mV to -6.1 mV, of the other sign. Why the sign and the size of the shift change with the wiring was not looked into here. Run alone, the faults check takes much longer than in a whole run (720 s of wall time with a7 on 2026-12-21), because it then runs the whole specification on a clean copy as well as the offset on the faulty copy.
 
 ## Extracted capacitance
 
-`signoff extract signoff/gated_comparator.toml gated_comparator`, run on 2026-12-21, writes `build/extracted/gated_comparator.spice`, in which the nets inside the block are named in lower case (`p`, `q`, `tail`). `scripts/balance.py` reads its coupling capacitances (`Cw` lines) with the names in upper case and fails when a partner difference is over 0.1 fF. `tests/test_balance.py` builds and extracts the block and runs the script on it, so `make test` fails on such a difference. Its figures for the layout as drawn now are below, in fF, partner beside partner.
+`signoff extract signoff/gated_comparator.toml gated_comparator`, run on 2026-12-21, writes `build/extracted/gated_comparator.spice`, in which the nets inside the block are named in lower case (`p`, `q`, `tail`). `scripts/balance.py` reads its coupling capacitances (`Cw` lines) with the names in upper case and fails when a partner difference is over 0.1 fF. `tests/test_balance.py` builds and extracts the block and runs the script on it, so `make test` fails on such a difference. Its figures for the layout as drawn now (the settled core of attempt `t_p10`, extracted on 2026-12-21 with `signoff extract` in a scratch copy whose `build` was this checkout's) are below, in fF, partner beside partner.
 
 | Capacitance | Left net | Right net | Difference |
 |---|---|---|---|
-| `P`, `Q` to `VSS` | 4.160 | 4.071 | 0.088 |
-| `P`, `Q` to `CLK` | 0.303 | 0.305 | -0.002 |
+| `P`, `Q` to `VSS` | 4.232 | 4.152 | 0.081 |
+| `P`, `Q` to `CLK` | 0.324 | 0.327 | -0.003 |
 | `P` to `OUTN`, `Q` to `OUTP` | 3.037 | 3.029 | 0.008 |
 | `P` to `OUTP`, `Q` to `OUTN` | 0.129 | 0.152 | -0.023 |
-| `P`, `Q` to `TAIL` | 2.005 | 2.003 | 0.002 |
-| `P`, `Q` to `VDD` | 0.779 | 0.820 | -0.041 |
-| `P` to `INP`, `Q` to `INN` | 0.487 | 0.487 | 0.000 |
-| `P`, `Q` in total | 12.480 | 12.448 | 0.032 |
-| `OUTN`, `OUTP` to `VSS` | 4.155 | 4.131 | 0.023 |
-| `OUTN`, `OUTP` to `CLK` | 0.331 | 0.325 | 0.006 |
-| `OUTN`, `OUTP` to `VDD` | 4.918 | 4.890 | 0.028 |
-| `OUTN`, `OUTP` in total | 13.637 | 13.549 | 0.088 |
-| `P` to `Q` | 1.552 | | |
-| `OUTN` to `OUTP` | 1.045 | | |
-| `CLK` in total | 10.68 | | |
+| `P`, `Q` to `TAIL` | 2.499 | 2.494 | 0.005 |
+| `P`, `Q` to `VDD` | 0.791 | 0.830 | -0.039 |
+| `P` to `INP`, `Q` to `INN` | 0.645 | 0.645 | 0.000 |
+| `P`, `Q` in total | 13.278 | 13.249 | 0.029 |
+| `OUTN`, `OUTP` to `VSS` | 4.167 | 4.142 | 0.025 |
+| `OUTN`, `OUTP` to `CLK` | 0.339 | 0.333 | 0.005 |
+| `OUTN`, `OUTP` to `VDD` | 4.932 | 4.907 | 0.025 |
+| `OUTN`, `OUTP` in total | 13.682 | 13.595 | 0.087 |
+| `P` to `Q` | 1.580 | | |
+| `OUTN` to `OUTP` | 1.055 | | |
+| `CLK` in total | 10.787 | | |
+| `TAIL` in total | 16.637 | | |
 
-Every difference is within 0.1 fF, but the margins are small: 0.012 fF on `P` and `Q` to `VSS` and on the totals of `OUTN` and `OUTP`. The difference to `VSS` follows which drain of the input pair lies on the outer track of its upper band, from which the block takes `P` and `Q`. With `P` on the outer track it was 0.071 fF the other way, and the totals of `P` and `Q` then differed by 0.094 fF. The latch pairs give the right side's drain (`OUTP`) the farther of the two gate tracks, which offsets the block's own lean towards `OUTN` by about 0.016 fF. With `CLK` on the trunk its couplings to the partners differ by 0.006 fF at most, against 0.056 fF with the clock spines and bar of the first layout.
+Every difference is within 0.1 fF, with the least margin, 0.013 fF, on the totals of `OUTN` and `OUTP`, and 0.019 fF on `P` and `Q` to `VSS`. The difference to `VSS` follows which drain of the input pair lies on the outer track of its upper band, from which the block takes `P` and `Q`. The latch pairs give the right side's drain (`OUTP`) the farther of the two gate tracks, which offsets the block's own lean towards `OUTN`. With two 0.42 um fingers to each reset switch in place of one 0.63 um finger, the reset row was no longer its own mirror image, and `P` against `Q` to `VDD` differed by 1.2 fF, so the row keeps one finger to a switch.
 
 ### Junction areas
 
-Magic gives each extracted device its own `ad`, `as`, `pd` and `ps`. Summed over the devices of each net in the extracted block, `P` and `Q` carry 1.798 um² and 16.76 um each, `OUTP` and `OUTN` 0.515 um² and 5.36 um each and `TAIL` 3.64 um² and 33.28 um. The drawn diffusion of `P` is four drain columns of the input pair (4 × 0.28 um × 1.0 um), the two inner source columns of `latch_pair_n` (2 × 0.28 um × 1.0 um) and one column of the reset row (0.28 um × 0.42 um), 1.798 um², which the sum matches. With the first layout, whose end dummies had both terminals on `P`, `Q` or `TAIL`, the sums were 3.358 um² on `P` and 3.208 um² on `Q` against 1.69 um² drawn, and 6.42 um² on `TAIL`: Magic gave each such dummy the whole diffusion of its net as its source area, besides the areas it gave every other device on the net. Tying the end columns to the body (Floorplan above) removed both the double count and the 0.15 um² difference between `P` and `Q`, which `scripts/balance.py` does not see because it reads only the `Cw` lines.
+Magic gives each extracted device its own `ad`, `as`, `pd` and `ps`. Summed over the devices of each net in the extracted block of attempt a7 (1.0 um pair fingers, 0.42 um reset switches; the sums were not taken again for `t_p10`), `P` and `Q` carry 1.798 um² and 16.76 um each, `OUTP` and `OUTN` 0.515 um² and 5.36 um each and `TAIL` 3.64 um² and 33.28 um. The drawn diffusion of `P` is four drain columns of the input pair (4 × 0.28 um × 1.0 um), the two inner source columns of `latch_pair_n` (2 × 0.28 um × 1.0 um) and one column of the reset row (0.28 um × 0.42 um), 1.798 um², which the sum matches. With the first layout, whose end dummies had both terminals on `P`, `Q` or `TAIL`, the sums were 3.358 um² on `P` and 3.208 um² on `Q` against 1.69 um² drawn, and 6.42 um² on `TAIL`: Magic gave each such dummy the whole diffusion of its net as its source area, besides the areas it gave every other device on the net. Tying the end columns to the body (Floorplan above) removed both the double count and the 0.15 um² difference between `P` and `Q`, which `scripts/balance.py` does not see because it reads only the `Cw` lines.
 
 ### The balance script
 

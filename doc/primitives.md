@@ -306,7 +306,7 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 |---|---|---|---|---|---|---|---|---|
 | `guard_ring_ptap` | `GuardedDevice` | nfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ptap | `D G S VSS` |
 | `guard_ring_ntap` | `GuardedDevice` | pfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ntap | `D G S VDD` |
-| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
+| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 2 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
 | `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ptap | `DA DB SA SB VSS` |
 | `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 0.42 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
 | `guard_ring_dnw` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | dnw | `DA GA S DB GB VPW VDNW` |
@@ -314,8 +314,8 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 | `device_array_p` | `DeviceArray` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 4, C 2 | 1 | ntap | `DA GA S DB GB DC GC SC VDD` |
 | `current_mirror_n` | `CurrentMirror` | nfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ptap | `REF OUT1 S VSS` |
 | `current_mirror_p` | `CurrentMirror` | pfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ntap | `REF OUT1 S VDD` |
-| `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | T 6 | 1 | ptap | `D G VSS` |
-| `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.42 um | 0.35 um | RP 1, EPQ 1, RQ 1, RN 1, EOUT 1, RO 1 | 1 | ntap | `P CLK Q OUTN OUTP VDD` |
+| `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 2.5 um | 0.35 um | T 4 | 1 | ptap | `D G VSS` |
+| `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.63 um | 0.35 um | RP 1, EPQ 1, RQ 1, RN 1, EOUT 1, RO 1 | 1 | ntap | `P CLK Q OUTN OUTP VDD` |
 | `guard_ring_ptap_w2` | `GuardedDevice` | nfet_01v8_lvt | 2 um | 0.5 um | M 4 | 1 | ptap | `D G S VSS` |
 | `guard_ring_dnw_odd` | `DeviceArray` | nfet_01v8_lvt | 2 um | 0.5 um | A 1, B 3, C 2 | 1 | dnw | `DA GA S DB GB DC VPW VDNW` |
 | `device_array_n_long` | `DeviceArray` | nfet_01v8_lvt | 0.5 um | 1 um | A 1, B 3, C 2 | 1 | ptap | `DA GA S DB GB DC VSS` |
@@ -340,7 +340,7 @@ The gates of each row follow in this order, where d is a dummy. `tests/test_manu
 | `device_array_p` | d A A B B B B d C C d |  |
 | `current_mirror_n` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
 | `current_mirror_p` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
-| `tail_switch` | d T T T T T T d |  |
+| `tail_switch` | d T T T T d |  |
 | `reset_switches` | d RP EPQ RQ RN EOUT RO d |  |
 | `guard_ring_ptap_w2` | d M M M M d |  |
 | `guard_ring_dnw_odd` | d A d B B B d C C d |  |
