@@ -5,7 +5,7 @@ import sys
 import pytest
 
 HISTORIES = ("fired1", "fired2", "fired4", "armed4", "same", "other")
-CASES = "tests/cases/offset_history"
+FIXTURES = "tests/fixtures/offset_history"
 
 
 def search_rows(trip):
@@ -144,8 +144,11 @@ def test_garbled_mismatch_switch_fails(post, tmp_path, text, message):
 
 # files of a real run
 
+# the .dat files of the ss_m40 run folders of signoff sim on the schematic of attempt a7, 2026-12-21,
+# without mismatch and with its first mismatch sample
+
 def test_run_at_ss_m40_reads_as_recorded(post, repository, tmp_path):
-    for path in (repository / CASES / "ss_m40").iterdir():
+    for path in (repository / FIXTURES / "ss_m40").iterdir():
         shutil.copy(path, tmp_path)
     figures = post.offset_figures(tmp_path, 1.2)
     assert set(figures) == {"offset_mv"} | {f"offset_{name}_mv" for name in ("op",) + HISTORIES}
@@ -154,7 +157,7 @@ def test_run_at_ss_m40_reads_as_recorded(post, repository, tmp_path):
 
 
 def test_mismatch_sample_reads_as_recorded(post, repository):
-    figures = post.offset_figures(repository / CASES / "ss_m40_sample_1", 1.2)
+    figures = post.offset_figures(repository / FIXTURES / "ss_m40_sample_1", 1.2)
     assert figures == {"offset_mv": pytest.approx(-5.125)}
 
 
