@@ -108,7 +108,18 @@ For `t_pb6`, whose well capacitance of 28.8 fF hangs on `TAIL`, the node sum rea
 
 A double-tail comparator was drawn from the library's primitives (`src/rastel/blocks/double_tail.py`): an NMOS input pair on a tail switched by `CLK`, its drains `DIP` and `DIN` precharged to `VDD` by PMOS switches, a second stage with a PMOS tail on `CLKB` and cross-coupled latch pairs, NMOS switches driven by `DIP` and `DIN` that hold the outputs low in reset, and a clock inverter. Both of its outputs are low in reset and one rises at the decision (`OUTP` when `INP` is above `INN`), the opposite of the pin table, so it runs on a bench of its own (`benches/sizing/decision_rise.sp`, five cycles with the 1 us stop as in the decision bench, settling to 0.9 `VDD`) and on the standby bench, with the allowance on each counterpart net (4 fF on `DIP`, `DIN`, `OUTP` and `OUTN`, 5 fF on `CLK`, 2 fF on each tail node and on `CLKB`). Its eight sizing points are in `benches/sizing/double_tail.toml`, run with `python3 benches/sizing/double_tail.py NAME` on 2026-12-21 into `build/checks/dt/NAME`.
 
-With the clock stopped low, the second stage's tail node sits near ground, so the PMOS tail and the end dummies of the PMOS latch pair have the supply across them, and the standby row forces them to L = 0.6 um and longer. The point that held standby best with the least delay, `d8` (PMOS tail 2.5/0.75, PMOS latch 3.36/0.6), took 1406 ps at ss -40 C and 170.5 fJ at ff 85 C, with 38.4 nA of standby at ff 85 C. At tt 85 C, ss -40 C and ss 85 C its rising output had not passed 0.9 `VDD` when the clock fell. The least energy of the eight points was 150.7 fJ at ff 85 C (`d6`, 1733 ps at ss -40 C). With the PMOS latch at L = 0.35 um (`d5`, a bound, not a design) the delay was 1131 ps and the standby current 463 nA. Offset, noise and the history runs were not run on this candidate, because it misses delay, energy and settling by this much.
+With the clock stopped low, the second stage's tail node sits near ground, so the PMOS tail and the end dummies of the PMOS latch pair have the supply across them, and the standby row forces them to L = 0.6 um and longer. The point that held standby best with the least delay, `d8` (PMOS tail 2.5/0.75, PMOS latch 3.36/0.6), took 1406 ps at ss -40 C and 170.5 fJ at ff 85 C, with 38.4 nA of standby at ff 85 C. At tt 85 C, ss -40 C and ss 85 C its rising output had not passed 0.9 `VDD` when the clock fell. The least energy of the eight points was 150.7 fJ at ff 85 C (`d6`, 1733 ps at ss -40 C).
+
+| Corner | Delay, worst of five cycles (ps) | Settled to 0.9 `VDD` (ps) | Energy, VDD + CLK (fJ) |
+|---|---|---|---|
+| tt -40 C | 1086 | 1877 | 138.3 (117.2 + 21.1) |
+| tt 85 C | 1125 | not settled at the clock's fall | 155.0 (132.5 + 22.5) |
+| ss -40 C | 1406 | not settled at the clock's fall | 124.5 (104.2 + 20.4) |
+| ss 85 C | 1491 | not settled at the clock's fall | 137.7 (116.0 + 21.7) |
+| ff -40 C | 874 | 1601 | 148.3 (126.3 + 22.0) |
+| ff 85 C | 896 | 1879 | 170.5 (146.1 + 24.4) |
+
+These are `d8` at all six corners (`build/checks/dt/d8`). With the PMOS latch at L = 0.35 um (`d5`, a bound, not a design) the delay was 1131 ps and the standby current 463 nA. Offset, noise and the history runs were not run on this candidate, because it misses delay, energy and settling by this much.
 
 ### Why the settled core
 
