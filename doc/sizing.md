@@ -123,7 +123,7 @@ These are `d8` at all six corners (`build/checks/dt/d8`). With the PMOS latch at
 
 ### Why the settled core
 
-The study set the systematic offset with histories first, because a memory of tens of millivolts would make the counts depend on the photons of earlier gates. Only the precharged cores keep it, and of those only `t_p10` meets the delay limit with the allowance. It is also the only attempt that settles every decision 1 ns before the clock falls at every corner (785 ps at ss -40 C against the 1000 ps that leaves a counter 1 ns). `t_pb6`, the precharged core with the pair's body on `TAIL`, took 615 ps with 160.4 fJ. A body-tied pair with a wider tail would have traded the same way at somewhat less energy, but it needs the deep n-well pocket in the floorplan, which the compact floorplan of the next step can weigh. The price of `t_p10` is its energy, 153.7 fJ to 190.2 fJ, against 106.0 fJ to 131.6 fJ for `t_a7`, because `P` and `Q` of a 16 um pair swing the full supply in every decision and the 10 um tail doubles as the main load on `CLK`.
+The study set the systematic offset with histories first, because a memory of tens of millivolts would make the counts depend on the photons of earlier gates. Only the precharged cores keep it, and of those only `t_p10` meets the delay limit with the allowance. It settles every decision 1 ns before the clock falls at every corner (785 ps at ss -40 C against the 1000 ps that leaves a counter 1 ns), as `t_pb6`, `t_np5` and `t_eq5` do and `t_a7` does not (1496 ps at ss -40 C). `t_pb6`, the precharged core with the pair's body on `TAIL`, took 615 ps with 160.4 fJ. A body-tied precharged core with a wider tail was not run. It would need the deep n-well pocket in the floorplan, which the compact floorplan of the next step can weigh. The price of `t_p10` is its energy, 153.7 fJ to 190.2 fJ, against 106.0 fJ to 131.6 fJ for `t_a7`, because `P` and `Q` of a 16 um pair swing the full supply in every decision and the 10 um tail is the main load on `CLK`.
 
 ### Energy: out of reach with the allowance
 
