@@ -153,7 +153,7 @@ The first layout missed the delay and energy rows after extraction, and the plan
      - A 2 mV input took 448 ps after four armed gates and 828 ps after a decision of the other sign in the hand netlist at ss, -40 C, while the offset bench started every step from the operating point.
      - high
      - The offset bench also runs each bisection step after a set of histories, and the worst offset counts in ``offset_systematic``. The study adds a core whose ``P`` and ``Q`` reset to a defined level.
-     - ``benches/offset.sp`` runs, without mismatch, the nine-step search after each of six histories (one, two and four gates fired, four armed, a decision of the same sign and one of the other), and ``benches/post.py`` prints the worst of the seven searches as ``offset_mv`` and each history's offset by name; ``tests/test_offset_history.py`` holds the worst's choice in both orders, a case just past it and missing or garbled files. In the study the cores without a precharge read up to +30.9 mV (``t_np``, ss 85 C, after four armed gates), the NMOS-reset core +4.9 mV and the core with an NMOS equaliser -4.6 mV (ss -40 C), so ``offset_systematic`` fails for all three, while the settled precharged core ``t_p10`` read within ±0.125 mV after every history at every corner, on the schematic and after extraction (whole ``signoff run`` of 2026-12-21).
+     - ``benches/offset.sp`` runs, without mismatch, the nine-step search after each of six histories (one, two and four gates fired, four armed, a decision of the same sign and one of the other), and ``benches/post.py`` prints the worst of the seven searches as ``offset_mv`` and each history's offset by name; ``tests/test_offset_history.py`` holds the worst's choice in both orders, a case just past it and missing or garbled files. In the study the cores without a precharge read +30.9 mV (``t_np``, ss 85 C, after four armed gates) and past ±64 mV (``t_np5``, ss, after four armed gates, where the search found no trip point), the NMOS-reset core +4.9 mV and the core with an NMOS equaliser -4.6 mV (ss -40 C), so ``offset_systematic`` fails for all of them, while the settled precharged core ``t_p10`` read within ±0.125 mV after every history at every corner, on the schematic and after extraction (whole ``signoff run`` of 2026-12-21).
    * - 20
      - The first decision from the operating point, or after a long stop with the clock low, is slower than in steady alternation.
      - 672 ps from the operating point against 580 ps in alternation for the same core at ss, -40 C, while the hand decks measured only the third and fourth cycles.
