@@ -138,28 +138,40 @@ def strip_dummies(netlist: Path, out: Path):
     return target
 
 
-def simulate(netlists: Path, bench, corners, out: Path, samples=0, config=CONFIG):
-    command = ["signoff", "sim", config, bench, "--schematic", "--corner", ",".join(corners),
-               "--samples", str(samples), "-j", "2", "-D", f"netlists={netlists}", "--out", str(out)]
-    run = subprocess.run(command, capture_output=True, text=True, timeout=7200)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.txt").write_text(run.stdout + run.stderr)
+NUMBER = re.compile(r"(\w+)=(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:,|$)")
+
+
+def figures_of(text, bench, corners, out):
+    """Each corner's figures from what signoff sim printed, and the sigma line of a mismatch run.
+
+    A figure printed as a range over the run's vectors (vp=0.1..1.2) is not a figure and is left
+    out; a corner with no figures reads as an error naming the run's folder.
+    """
     figures = {}
     sigma = None
-    for line in run.stdout.splitlines():
+    for line in text.splitlines():
         match = LINE.match(line)
         if match and match.group(1) == bench:
-            values = dict(re.findall(r"(\w+)=(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)(?:,|$)", match.group(3)))
+            values = dict(NUMBER.findall(match.group(3)))
             figures[match.group(2)] = {k: float(v) for k, v in values.items() if k not in ("vp", "vn")}
             if not figures[match.group(2)]:
                 figures[match.group(2)] = {"error": match.group(3)[:200]}
         found = SIGMA.match(line)
         if found:
             sigma = {"sigma_mv": float(found.group(1)), "corner": found.group(2), "samples": int(found.group(3))}
-    missing = [corner for corner in corners if corner not in figures]
-    if missing and not samples:
-        for corner in missing:
+    for corner in corners:
+        if corner not in figures:
             figures[corner] = {"error": f"no figures from {bench} (see {out})"}
+    return figures, sigma
+
+
+def simulate(netlists: Path, bench, corners, out: Path, samples=0, config=CONFIG):
+    command = ["signoff", "sim", config, bench, "--schematic", "--corner", ",".join(corners),
+               "--samples", str(samples), "-j", "2", "-D", f"netlists={netlists}", "--out", str(out)]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=7200)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.txt").write_text(run.stdout + run.stderr)
+    figures, sigma = figures_of(run.stdout, bench, [] if samples else corners, out)
     return figures, sigma
 
 

@@ -110,3 +110,32 @@ def test_energy_phases_without_a_wave_fail(sizing, tmp_path):
     post = sys.modules["post"]
     with pytest.raises(post.FigureError, match="no file"):
         sizing.energy_phases(tmp_path)
+
+
+PRINTED = """decision ss_m40: vp=0.0054895..1.1866, vn=0.004064..1.179, delay_ps=751.39, energy_fj=82.132, aperture_ps=287.11
+decision ff_85: vp=1e-05..1.2, delay_ps=4.0e+02, settled_ps=617, energy_fj=127.8
+offset ss_m40 mismatch: vp=0.0001..1.199(sigma 0.54), offset_mv=-6.125..5.625(sigma 2.64)
+row offset_sigma, met on the schematic: 2.642107 mV (at most 10) at ss_m40, sigma of 40 samples
+"""
+
+
+def test_printed_figures_are_read_and_ranges_left_out(sizing, tmp_path):
+    figures, _ = sizing.figures_of(PRINTED, "decision", ["ss_m40", "ff_85"], tmp_path)
+    assert figures["ss_m40"] == {"delay_ps": 751.39, "energy_fj": 82.132, "aperture_ps": 287.11}
+    assert figures["ff_85"] == {"delay_ps": 400.0, "settled_ps": 617.0, "energy_fj": 127.8}
+
+
+def test_a_corner_that_printed_nothing_reads_as_an_error(sizing, tmp_path):
+    figures, _ = sizing.figures_of(PRINTED, "decision", ["ss_m40", "tt_85"], tmp_path)
+    assert "error" in figures["tt_85"] and str(tmp_path) in figures["tt_85"]["error"]
+
+
+def test_a_failed_post_reads_as_an_error(sizing, tmp_path):
+    text = "offset ss_m40: the post of bench offset exited with 1: post.py offset: every step read the same way\n"
+    figures, _ = sizing.figures_of(text, "offset", ["ss_m40"], tmp_path)
+    assert figures["ss_m40"]["error"].startswith("the post of bench offset exited with 1")
+
+
+def test_the_sigma_line_of_a_mismatch_run_is_read(sizing, tmp_path):
+    _, sigma = sizing.figures_of(PRINTED, "offset", [], tmp_path)
+    assert sigma == {"sigma_mv": 2.642107, "corner": "ss_m40", "samples": 40}
