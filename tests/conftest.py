@@ -42,3 +42,9 @@ def post(repository):
 @pytest.fixture(scope="session")
 def sizing(repository):
     return load_script(repository / "scripts" / "sizing.py", "sizing")
+
+
+@pytest.fixture(scope="session")
+def script(repository):
+    """Loads a script of the project by its path from the repository's root."""
+    return lambda path, name: load_script(repository / path, name)

@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import sys
 
@@ -31,22 +30,15 @@ WIRING = {"DIP": 4.0, "DIN": 4.0, "OUTP": 4.0, "OUTN": 4.0, "CLK": 5.0, "CLKB": 
 MODELS = {"sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"}
 
 
-def load(repository, name, path):
-    spec = importlib.util.spec_from_file_location(name, repository / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+@pytest.fixture(scope="module")
+def study(script):
+    return script("benches/sizing/double_tail.py", "double_tail_study")
 
 
 @pytest.fixture(scope="module")
-def study(repository):
-    return load(repository, "double_tail_study", "benches/sizing/double_tail.py")
-
-
-@pytest.fixture(scope="module")
-def rise(repository):
+def rise(repository, script):
     sys.path.insert(0, str(repository / "benches"))
-    return load(repository, "decision_rise_post", "benches/sizing/decision_rise_post.py")
+    return script("benches/sizing/decision_rise_post.py", "decision_rise_post")
 
 
 @pytest.fixture(scope="module")
