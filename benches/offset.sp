@@ -18,12 +18,14 @@ xdut inp inn clk outp outn vdd 0 gated_comparator
 vvdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {tgate/2 - ramp/2} {ramp} {ramp} {tgate/2 - ramp} {tgate})
 vinp inp inp_step pwl(0 {level} {moved} {level} {moved + ramp} {vref + split})
-vinn inn 0 {vref - split}
+vinn inn inn_step {vref - split}
 cp outp 0 {cload + loadp}
 cn outn 0 {cload + loadn}
 
-* step input and decision sign after a history
+* step input and decision sign after a history; the step's input is split about vref on INP and INN,
+* as in the search from the operating point
 estep inp_step inp_decision moved 0 0
+einn inn_step 0 moved 0 0
 edecision inp_decision 0 swing 0 1
 vmoved moved 0 pwl(0 0 {moved} 0 {moved + ramp} 1)
 vswing swing 0 pwl(0 {swing} {moved} {swing} {moved + ramp} 0)
@@ -46,6 +48,7 @@ let stop = 4n
 let when = 3.9n
 let fine = 0
 let sign = 0
+let half = 0
 compose gatelist values 0 1 2 4 4 1 1
 foreach name steps fired1 fired2 fired4 armed4 same other
   if const.h > 0
@@ -73,7 +76,10 @@ foreach name steps fired1 fired2 fired4 armed4 same other
         let const.sign = -const.sign
       end
       * alter moves the input without a reset, which costs about as much as a cycle at 5 ps
-      alter estep gain = $&const.mid
+      let const.half = const.mid / 2
+      alter estep gain = $&const.half
+      let const.half = -const.half
+      alter einn gain = $&const.half
       alter edecision gain = $&const.sign
       * The history runs with the step limit lifted, so that the truncation error alone sets the step, and
       * the 5 ps limit returns 0.2 ns before the clock falls into the step's own reset. op sets the time

@@ -31,7 +31,7 @@ The first decision and the one after the stop both start from rest, so the fifth
 
 `offset_mv` is the signed differential input at which the decision changes. Each step is one reset and one evaluation, read at 3.9 ns into the period. A step that reads `OUTN` low found the input above the trip point. The sign of `v(outp)` - `v(outn)` is the decision, because near the trip point the latch can still be resolving when it is read, and a split under 1 mV is no decision. No decision is accepted in two cases. At exactly zero input a circuit without mismatch is balanced, so either answer is right. At any other step a latch still metastable at the reading had its input at the trip point, within what it resolves in one evaluation. The deck then goes on by the sign of the split, so the later steps close in on that input, and the post script accepts the step when the search ends within one last step (0.25 mV) of it. A second step without a decision, or a search that ends farther from it, stops the post script with no figure. Until 2026-12-21 every step without a decision stopped it, and one of the 240 mismatch runs on the schematic at ss -40 C, and 9 on the extracted comparator, gave no value for that reason. A search that reads the same way in all nine steps stops with no figure, because the trip point then lies at or past the edge of the range.
 
-Without mismatch the search is repeated after each history in the table below. Every run of a step starts from the operating point. `INP` stays at the history's level for its gates with `INN` at `vref`, and moves to `vref` plus the step's input 50 ps after the clock falls through half supply, so the step's reset and evaluation are the last cycle of the run. `offset_mv` is then the offset of largest magnitude, with its sign, over the seven searches. Where magnitudes are equal the earlier search in the table counts, so a history counts only when it reads larger than the search from the operating point. Each search is also printed under its own name. With mismatch only the search from the operating point runs, and `offset_mv` is its offset.
+Without mismatch the search is repeated after each history in the table below. Every run of a step starts from the operating point. `INP` stays at the history's level for its gates with `INN` at `vref`. 50 ps after the clock falls through half supply both move, `INP` to `vref` plus half the step's input and `INN` to `vref` less half of it, as in the search from the operating point, so the step's reset and evaluation are the last cycle of the run. `offset_mv` is then the offset of largest magnitude, with its sign, over the seven searches. Where magnitudes are equal the earlier search in the table counts, so a history counts only when it reads larger than the search from the operating point. Each search is also printed under its own name. With mismatch only the search from the operating point runs, and `offset_mv` is its offset.
 
 | Figure | Run before the step |
 |---|---|
