@@ -161,7 +161,7 @@ The offset bench was run on the extracted comparator with 0.1 fF added to `OUTP`
     signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadp=0,1e-16 -j 3 --out build/checks/load_mismatch3/outp
     signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadn=0,1e-16 -j 3 --out build/checks/load_mismatch3/outn
 
-on 2026-12-21, on the layout of the settled core `t_p10`.
+on 2026-12-21, on the layout of the settled core `t_p10`, with the offset deck of that day before commit ceec908, which put a history's step input on `INP` alone instead of splitting it about `vref`. These runs were not repeated with the split input.
 
 | Corner | Equal loads (mV) | 0.1 fF on `OUTP` (mV) | 0.1 fF on `OUTN` (mV) |
 |---|---|---|---|
@@ -176,16 +176,18 @@ The clean offset with equal loads is within the 1.2 mV that the budget allows, a
 
 ## Narrowed-latch fault
 
-`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In the whole `signoff run` of 2026-12-21 (Sign-off above) the faults check passed both faults in 60 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
+`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In CI's whole `signoff run` on a clean clone of commit ceec908 (2026-12-21) the faults check passed both faults in 81 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
 
 | Corner | Clean (mV) | With the fault (mV) | Shift (mV) |
 |---|---|---|---|
 | tt -40 C | 0.125 | 3.625 | +3.50 |
-| tt 85 C | 0.125 | 13.875 | +13.75 |
+| tt 85 C | 0.125 | 12.875 | +12.75 |
 | ss -40 C | 0.125 | 3.375 | +3.25 |
-| ss 85 C | 0.125 | 14.875 | +14.75 |
-| ff -40 C | 0.125 | 3.875 | +3.75 |
-| ff 85 C | 0.125 | 13.375 | +13.25 |
+| ss 85 C | 0.125 | 13.625 | +13.50 |
+| ff -40 C | 0.125 | 3.625 | +3.50 |
+| ff 85 C | 0.125 | 12.625 | +12.50 |
+
+The whole run before that commit, whose offset deck put a history's step input on `INP` alone instead of splitting it about `vref`, gave 13.875, 14.875, 3.875 and 13.375 mV at tt 85 C, ss 85 C, ff -40 C and ff 85 C and the same values at the other two corners.
 
 The fault takes the offset past 2 mV at every corner, so `offset_systematic` fails with it and passes without it. On the schematic with the wiring allowance the same fault moved the offset of `t_p10` by only +0.25 mV to +0.75 mV at -40 C and +6.25 mV to +7.0 mV at 85 C (`doc/sizing.md`), so the layout's wiring on `P`, `Q` and the outputs enlarges the shift. With the core of a7 on this floorplan the shift was +0.5 mV to +7.0 mV, and the schematic study at the sizes of a6 gave -3.9 mV to -6.1 mV, of the other sign. Why the sign and the size of the shift change with the wiring was not looked into here. Run alone, the faults check takes much longer than in a whole run (720 s of wall time with a7 on 2026-12-21), because it then runs the whole specification on a clean copy as well as the offset on the faulty copy.
 
