@@ -66,7 +66,7 @@ Only `t_p10` meets the 600 ps delay limit at every corner, with 570 ps at ss -40
 
 ### Offset, noise, standby and kickback
 
-The systematic offset is the worst over the search from the operating point and the six histories of the offset bench. "Over 64" means that one history's search read the same sign at every step, so that the trip point lay past ±64 mV.
+The systematic offset is the worst over the search from the operating point and the six histories of the offset bench. The study ran the offset deck as it stood before commit ceec908, which put a history's step input on `INP` alone with `INN` at `vref`, where the search from the operating point splits it about `vref`; the study was not run again with the split input. "Over 64" means that one history's search read the same sign at every step, so that the trip point lay past ±64 mV.
 
 | Attempt | Systematic offset (mV) | Offset with the narrowed latch device (mV) | Sigma, 40 samples, ss -40 C / ff 85 C (mV) | Noise, tt 85 C / ff 85 C (mV) | Standby, ff 85 C (nA) | Kickback, tt -40 C (mV) |
 |---|---|---|---|---|---|---|
