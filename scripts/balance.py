@@ -10,8 +10,17 @@ LIMIT = Decimal("0.1e-15")  # F; a difference equal to the limit passes
 FEMTO = Decimal("1e-15")
 MIRROR = "P:Q,OUTP:OUTN,INP:INN"
 COMPARED = "P:Q,OUTP:OUTN"
+ALLOWANCE = "P=4,Q=4,OUTP=4,OUTN=4,CLK=5,TAIL=2"
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
-OVER = 1  # a partner difference over the limit
+VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(MEG|MIL|[TGKMUNPFA])?(.*)", re.IGNORECASE)
+FACTORS = {
+    "T": Decimal("1e12"), "G": Decimal("1e9"), "MEG": Decimal("1e6"), "K": Decimal("1e3"),
+    "M": Decimal("1e-3"), "MIL": Decimal("25.4e-6"), "U": Decimal("1e-6"), "N": Decimal("1e-9"),
+    "P": Decimal("1e-12"), "F": Decimal("1e-15"), "A": Decimal("1e-18"),
+}
+UNITS = {"capacitance": "F", "resistance": "OHM"}
+SIMULATOR_GROUND = "0"
+OVER = 1  # a partner difference over the limit, or a node over its wiring allowance
 UNREAD = 2  # the netlist or the options cannot be read
 
 
@@ -45,12 +54,30 @@ def logical_lines(path: Path):
     return joined
 
 
+def scaled(text, unit):
+    """The value of a SPICE number with an optional scale factor, or None where the text is no such number.
+
+    The factors are read as ngspice reads them, in either case, so M is milli and MEG is mega. After the
+    factor only the element's own unit may follow (F, OHM), so 1pF is 1e-12. ngspice ignores any letters
+    there (2.5x reads as 2.5), but a garbled value is refused here. Note that F straight after the number
+    is the femto factor, so 1e-12F reads as 1e-27, as in ngspice.
+    """
+    match = VALUE.fullmatch(text)
+    if not match or match[3].upper() not in ("", unit):
+        return None
+    value = Decimal(match[1])
+    if match[2]:
+        value *= FACTORS[match[2].upper()]
+    return value
+
+
 def value_of(path, number, words, name):
     text = words[3]
-    if not NUMBER.match(text):
-        raise BalanceError(f"{path}:{number}: {words[0]} has the value {text!r}, not a number")
+    value = scaled(text, UNITS[name])
+    if value is None:
+        raise BalanceError(f"{path}:{number}: {words[0]} has the value {text!r}, not a number "
+                           f"with an optional SPICE scale factor and unit {UNITS[name]}")
     # a value beyond the range of a double is refused, as a simulator could not read it either
-    value = Decimal(text)
     if not math.isfinite(float(value)) or not float(value) > 0:
         raise BalanceError(f"{path}:{number}: {words[0]} has the value {text}, not a positive finite {name}")
     return value
@@ -65,7 +92,7 @@ def device_terminals(path, number, words):
 
 
 def read_subckt(path: Path, cell: str):
-    """Every node name, the capacitors (node, node, F) and the resistors (node, node) of the one .subckt.
+    """Every node name, the capacitors (node, node, F) and the wire resistors (node, node) of the one .subckt.
 
     SPICE names are not case-sensitive, and signoff writes the nets inside a block in lower case
     (p, q, tail), so every node name is read in upper case.
@@ -102,8 +129,12 @@ def read_subckt(path: Path, cell: str):
             if len(words) != 4:
                 raise BalanceError(f"{path}:{number}: resistor {words[0]} has {len(words)} fields, expected 4")
             value_of(path, number, words, "resistance")
-            resistors.append((words[1].upper(), words[2].upper()))
-            nodes.update(name.upper() for name in words[1:3])
+            ends = (words[1].upper(), words[2].upper())
+            # a resistor to node 0 ties its net to the simulator's ground and joins no two nets; signoff
+            # writes two (Rsubstrate, Rfloat0) for a substrate that has no port
+            if SIMULATOR_GROUND not in ends:
+                resistors.append(ends)
+            nodes.update(ends)
         elif keyword[0] == "x":
             nodes.update(name.upper() for name in device_terminals(path, number, words))
         else:
@@ -181,6 +212,30 @@ def read_pairs(text, option):
     return pairs
 
 
+def read_allowance(text, option):
+    """The wiring allowance of each named net in F, in the order given; "none" judges no net."""
+    if text.strip() == "none":
+        return {}
+    items = []
+    for item in text.split(","):
+        name, sign, value = item.partition("=")
+        name, value = name.strip().upper(), value.strip()
+        if not sign or not re.fullmatch(r"[^\s=:]+", name):
+            raise BalanceError(f"{option}: {item!r} is not a net and its allowance in fF, as P=4")
+        if not NUMBER.match(value):
+            raise BalanceError(f"{option}: {name} has the allowance {value!r}, not a number of fF")
+        if value.startswith("-"):
+            raise BalanceError(f"{option}: {name} has the negative allowance {value} fF")
+        items.append((name, Decimal(value) * FEMTO))
+    named = [name for name, _ in items]
+    twice = sorted({name for name in named if named.count(name) > 1})
+    if twice:
+        raise BalanceError(f"{option}: {', '.join(twice)} named twice")
+    if GROUND in named:
+        raise BalanceError(f"{option}: the ground {GROUND} has no allowance")
+    return dict(items)
+
+
 def mirror_map(pairs):
     mirror = {}
     for a, b in pairs:
@@ -235,18 +290,38 @@ def table(coupling, nets, named, mirror):
     return lines
 
 
-def report(path: Path, cell: str, mirror_pairs, compared_pairs):
-    """The printed lines and the comparisons over the limit."""
+def wiring_table(coupling, allowance):
+    """The lines of the wiring of each allowed net against its allowance, and the nets over it."""
+    if not allowance:
+        return ["", "wiring allowance: none judged (--allowance none)"], []
+    width = max(8, max(len(net) for net in allowance) + 2)
+    lines = ["", "wiring against its allowance, in fF",
+             f"{'node':<{width}}{'wiring':>10}{'allowance':>11}{'margin':>10}"]
+    misses = []
+    for net, limit in allowance.items():
+        wiring = total(coupling, net)
+        verdict = "over" if wiring > limit else ""
+        lines.append(f"{net:<{width}}{femto(wiring):>10}{femto(limit):>11}{femto(limit - wiring):>10}"
+                     f"  {verdict}".rstrip())
+        if verdict:
+            misses.append(f"{net} wiring {femto(wiring)} fF, over its allowance of {femto(limit)} fF")
+    return lines, misses
+
+
+def report(path: Path, cell: str, mirror_pairs, compared_pairs, allowance):
+    """The printed lines, and the partner differences and wiring totals over their limits."""
     nets, coupling = read_netlist(path, cell)
     mirror = mirror_map(mirror_pairs)
     for pair in compared_pairs:
         if mirror.get(pair[0]) != pair[1]:
             raise BalanceError(f"the compared pair {pair[0]}:{pair[1]} is not a pair of the mirror map")
-    absent = [net for net in list(mirror) + [GROUND] if net not in nets]
+    wanted = list(mirror) + [GROUND] + [net for net in allowance if net not in mirror]
+    absent = [net for net in wanted if net not in nets]
     if absent:
         raise BalanceError(f"{path}: no net {', '.join(absent)} in {cell}")
     named = [net for pair in compared_pairs for net in pair]
-    bare = [net for net in named if total(coupling, net) == 0]
+    judged = named + [net for net in allowance if net not in named]
+    bare = [net for net in judged if total(coupling, net) == 0]
     if bare:
         raise BalanceError(f"{path}: no capacitance on {', '.join(bare)} in {cell}")
 
@@ -264,14 +339,18 @@ def report(path: Path, cell: str, mirror_pairs, compared_pairs):
             lines.append(f"  {name_a:<{width}}{femto(value_a):>9}  {name_b:<{width}}{femto(value_b):>9}"
                          f"{femto(difference):>12}  {verdict}".rstrip())
             if verdict:
-                misses.append(f"{name_a} {femto(value_a)} fF against {name_b} {femto(value_b)} fF")
-    return lines, misses
+                misses.append(f"{name_a} {femto(value_a)} fF against {name_b} {femto(value_b)} fF, "
+                              f"over {femto(LIMIT)} fF")
+
+    wiring_lines, wiring_misses = wiring_table(coupling, allowance)
+    return lines + wiring_lines, misses + wiring_misses
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="balance.py",
-        description="Capacitance of the matched nets of an extracted cell, and their partner differences.")
+        description="Capacitance of the matched nets of an extracted cell, their partner differences "
+                    "and the wiring of each net against its allowance.")
     parser.add_argument("netlist", nargs="?", default="build/extracted/gated_comparator.spice",
                         help="the netlist that signoff extract writes (default %(default)s)")
     parser.add_argument("--cell", help="the .subckt to read (default: the netlist's file name)")
@@ -279,6 +358,9 @@ def main(argv=None):
                         help=f"partner pairs of the mirror map (default {MIRROR}); every other net maps to itself")
     parser.add_argument("--compare", default=None,
                         help=f"pairs to compare (default {COMPARED}, or every pair of --nets when that is given)")
+    parser.add_argument("--allowance", default=ALLOWANCE,
+                        help="the most wiring capacitance of each named net in fF, a total equal to it passing "
+                             "(default %(default)s); 'none' judges no net")
     options = parser.parse_args(argv)
     path = Path(options.netlist)
     cell = options.cell or path.stem
@@ -291,13 +373,14 @@ def main(argv=None):
     try:
         mirror_pairs = read_pairs(nets, "--nets")
         compared_pairs = read_pairs(compared, "--compare")
-        lines, misses = report(path, cell, mirror_pairs, compared_pairs)
+        allowance = read_allowance(options.allowance, "--allowance")
+        lines, misses = report(path, cell, mirror_pairs, compared_pairs, allowance)
     except BalanceError as error:
         print(f"balance.py: {error}", file=sys.stderr)
         return UNREAD
     print("\n".join(lines))
     for miss in misses:
-        print(f"balance.py: {cell}: {miss}, over {femto(LIMIT)} fF", file=sys.stderr)
+        print(f"balance.py: {cell}: {miss}", file=sys.stderr)
     return OVER if misses else 0
 
 

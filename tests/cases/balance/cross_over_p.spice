@@ -15,27 +15,27 @@ Cw0 P VSS 2.5e-15
 Cw1 Q VSS 2.5e-15
 Cw2 OUTP VSS 1.8e-15
 Cw3 OUTN VSS 1.8e-15
-Cw4 P Q 4e-16
-Cw5 OUTP OUTN 1.2e-15
+Cw4 P Q 1e-16
+Cw5 OUTP OUTN 4e-16
 Cw6 P OUTN 9.01e-16
 Cw7 Q OUTP 8e-16
-Cw8 P OUTP 2e-16
-Cw9 Q OUTN 2e-16
-Cw10 P INP 7e-16
-Cw11 Q INN 7e-16
-Cw12 P INN 1e-16
-Cw13 Q INP 1e-16
-Cw14 P TAIL 3.5e-16
-Cw15 Q TAIL 3.5e-16
-Cw16 OUTP VDD 9e-16
-Cw17 OUTN VDD 9e-16
-Cw18 OUTP CLK 3e-16
-Cw19 OUTN CLK 3e-16
-Cw20 P CLK 2.5e-16
-Cw21 Q CLK 2.5e-16
+Cw8 P OUTP 5e-17
+Cw9 Q OUTN 5e-17
+Cw10 P INP 2e-16
+Cw11 Q INN 2e-16
+Cw12 P INN 3e-17
+Cw13 Q INP 3e-17
+Cw14 P TAIL 1e-16
+Cw15 Q TAIL 1e-16
+Cw16 OUTP VDD 3e-16
+Cw17 OUTN VDD 3e-16
+Cw18 OUTP CLK 1e-16
+Cw19 OUTN CLK 1e-16
+Cw20 P CLK 7e-17
+Cw21 Q CLK 7e-17
 Cw22 INP VSS 3.1e-15
 Cw23 INN VSS 3.1e-15
-Cw24 TAIL VSS 3.3e-15
+Cw24 TAIL VSS 1.2e-15
 Cw25 CLK VSS 1.5e-15
 Cw26 VDD VSS 5e-15
 .ends gated_comparator
