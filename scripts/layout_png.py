@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 WIDTH = 400  # pixels; the height follows the cell's aspect
+TALLEST = 2  # a taller cell is shown with white margins at its sides, so no picture is over 800 pixels high
 MARGIN = 1.04
 
 
@@ -34,6 +35,8 @@ def render(gds: Path, out: Path, properties: Path):
     box = view.cellview(0).layout().top_cell().dbbox()
     if box.empty() or box.width() <= 0:
         raise SystemExit(f"layout_png: {gds} holds no shapes")
+    sides = max(0, box.height() / TALLEST - box.width()) / 2
+    box = box.enlarged(sides, 0)
     height = max(1, round(WIDTH * box.height() / box.width()))
     view.zoom_box(box.enlarged(box.width() * (MARGIN - 1) / 2, box.height() * (MARGIN - 1) / 2))
     view.save_image(str(out), WIDTH, height)

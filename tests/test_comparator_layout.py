@@ -1,6 +1,5 @@
 import re
 import struct
-from types import SimpleNamespace
 
 import pytest
 
@@ -23,7 +22,7 @@ def built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def drawn():
-    return block.draw(block.subcells(COMPARATOR))
+    return block.draw(block.groups(block.subcells(COMPARATOR)))
 
 
 def mag_ports(text):
@@ -150,52 +149,74 @@ def test_port_reader_refuses_a_garbled_label():
     assert mag_ports("rlabel metal2 0 0 10 10 INP\nport 1 nsew signal input\n") == []
 
 
-def test_sub_cells_are_placed_with_getcell_and_not_painted(built, drawn):
+def test_groups_are_placed_with_getcell_and_not_painted(built, drawn):
     mag = (built / "mag" / "gated_comparator.mag").read_text()
     uses = re.findall(r"^use (\S+) +(\S+)$", mag, flags=re.MULTILINE)
-    assert sorted(uses) == sorted((role, block.WIRING[role][0]) for role in block.ROLES)
+    assert sorted(uses) == sorted((name, instance) for name, (instance, _) in block.GROUPS.items())
     script = (built / "tcl" / "gated_comparator.tcl").read_text()
-    assert sorted(re.findall(r"^getcell (\S+) ", script, flags=re.MULTILINE)) == sorted(block.ROLES)
+    assert sorted(re.findall(r"^getcell (\S+) ", script, flags=re.MULTILINE)) == sorted(block.GROUPS)
     painted = {rect.layer for rect in drawn.layout.rects}
     assert painted <= {"metal1", "via1", "metal2", "via2", "metal3"}
     assert not painted & DEVICE_LAYERS
     assert not re.search(r"^<< (ndiff|pdiff|poly|nwell|locali) >>", mag, flags=re.MULTILINE)
-    assert set(gds_structures(built / "gds" / "gated_comparator.gds")) == {"gated_comparator", *block.ROLES}
+    assert set(gds_structures(built / "gds" / "gated_comparator.gds")) == {"gated_comparator", *block.GROUPS}
 
 
-def test_sub_cells_are_stacked_in_the_floorplan_order(drawn):
-    tops = [cell.y + cell.outline[3] for cell in drawn.placed.values()]
-    bottoms = [cell.y + cell.outline[1] for cell in drawn.placed.values()]
-    assert list(drawn.placed) == list(block.ROLES)
-    assert all(bottom - top >= block.CELL_GAP for top, bottom in zip(tops, bottoms[1:]))
+def test_each_group_holds_its_sub_cells_in_one_ring():
+    groups = block.groups(block.subcells(COMPARATOR))
+    for name, (_, roles) in block.GROUPS.items():
+        assert [member.name for member in groups[name].members] == list(roles)
+    assert groups["gated_comparator_n"].ring_kind == "ptap"
+    assert groups["gated_comparator_p"].ring_kind == "ntap"
+    assert groups["gated_comparator_n"].turned == ["tail_switch"]
 
 
-def test_placed_origins_are_mirrored_about_the_axis(drawn):
-    pair = drawn.placed["diff_pair_n"]
-    axis = pair.x + pair.primitive.rows[0].width() // 2
-    assert axis == 0
-    for instance in drawn.layout.instances:
-        cell = next(c for c in drawn.placed.values() if c.primitive.name == instance.cell)
-        width = cell.primitive.rows[0].width()
-        assert instance.x + (instance.x + width) == 2 * axis, instance
-        x0, _, x1, _ = cell.outline
-        assert (instance.x + x0) + (instance.x + x1) == 2 * axis, instance
+def test_pmos_group_stands_above_the_nmos_group_on_the_axis(drawn):
+    nmos, pmos = drawn.placed["gated_comparator_n"], drawn.placed["gated_comparator_p"]
+    assert pmos.ring[1] - nmos.ring[3] >= block.GROUP_GAP
+    assert [instance.x for instance in drawn.layout.instances] == [0, 0]
+    for cell in (nmos, pmos):
+        assert cell.ring[0] == -cell.ring[2]
 
 
 @pytest.mark.parametrize("a, b", block.PARTNERS)
 def test_partner_routes_are_of_equal_length_and_crossings(drawn, a, b):
     assert block.route_length(drawn.wires, a) == block.route_length(drawn.wires, b)
     assert block.crossings(drawn.wires, a) == block.crossings(drawn.wires, b)
+
+
+@pytest.mark.parametrize("a, b", [("P", "Q"), ("OUTN", "OUTP")])
+def test_each_inner_column_crosses_its_neighbour_stub_once(drawn, a, b):
     assert block.crossings(drawn.wires, a) > 0
 
 
-def test_partner_routes_mirror_each_other_outside_the_sub_cells(drawn):
+def test_partner_routes_mirror_each_other_outside_the_groups(drawn):
     def mirrored(rects):
-        return sorted((r.layer, -r.x1, -r.x0, r.x1 - r.x0) for r in rects)
+        return sorted((r.layer, -r.x1, -r.x0, r.y1 - r.y0 if r.layer == "metal3" else 0) for r in rects)
 
-    for a, b in (("P", "Q"), ("OUTN", "OUTP")):
-        widths_a = sorted((r.layer, r.x0, r.x1, r.x1 - r.x0) for r in drawn.wires[a])
-        assert mirrored(drawn.wires[b]) == widths_a
+    for a, b in block.PARTNERS:
+        assert mirrored(drawn.wires[b]) == sorted(
+            (r.layer, r.x0, r.x1, r.y1 - r.y0 if r.layer == "metal3" else 0) for r in drawn.wires[a])
+
+
+def test_clock_runs_up_the_axis_on_one_metal3_track(drawn):
+    clock = drawn.wires["CLK"]
+    assert [(r.layer, r.x0 + r.x1) for r in clock] == [("metal3", 0)]
+    bottom = min(r.y0 for r in drawn.layout.rects)
+    assert clock[0].y0 == bottom
+    cuts = [r for r in drawn.pads["CLK"] if r.layer == "via2"]
+    assert len(cuts) == len(block.CLOCK) and all(r.x0 + r.x1 == 0 for r in cuts)
+
+
+def test_inputs_enter_from_the_bottom_and_outputs_leave_from_the_top(drawn):
+    bottom = min(r.y0 for r in drawn.layout.rects)
+    top = max(r.y1 for r in drawn.layout.rects)
+    ports = {port.name: port.rect for port in drawn.layout.ports}
+    for name in ("INP", "INN", "CLK"):
+        assert ports[name].y0 == bottom, name
+    for name in ("OUTN", "OUTP"):
+        assert ports[name].y1 == top, name
+    assert ports["INP"].x0 == -ports["INN"].x1 and ports["OUTN"].x0 == -ports["OUTP"].x1
 
 
 # the measurements of the routes
@@ -228,91 +249,3 @@ def test_route_measures_refuse_a_missing_net_or_a_foreign_layer():
             measure(wires, "B")
         with pytest.raises(ValueError, match="metal1"):
             measure(wires, "C")
-
-
-def test_stubs_closer_than_metal3_allows_are_found():
-    least = block.STUB + tech.M3_SPACE
-    inside = [("P", -1, "cell", 0, 0), ("OUTN", -1, "cell", 0, least)]
-    past = [("P", -1, "cell", 0, 0), ("OUTN", -1, "cell", 0, least - tech.GRID)]
-    assert block.crowded(inside) == []
-    assert block.crowded(past) == [("P", "OUTN", "cell", least - tech.GRID)]
-    assert block.crowded(list(reversed(past))) == [("OUTN", "P", "cell", least - tech.GRID)]
-    # one net, the other side or another sub-cell never clash
-    assert block.crowded([("VDD", 1, "cell", 0, 0), ("VDD", 1, "cell", 0, 400)]) == []
-    assert block.crowded([("P", -1, "cell", 0, 0), ("Q", 1, "cell", 0, 0)]) == []
-    assert block.crowded([("P", -1, "cell", 0, 0), ("Q", -1, "other", 0, 0)]) == []
-
-
-def test_every_sub_cell_pin_is_tapped():
-    taps = {(role, pin) for entries in block.TAPS.values() for role, pin, _ in entries}
-    wired = {(role, pin) for role, (_, nets) in block.WIRING.items() for pin in nets}
-    assert taps == wired
-    for net, entries in block.TAPS.items():
-        for role, pin, _ in entries:
-            assert block.WIRING[role][1][pin] == net
-
-
-def ring_cell(body_tracks=()):
-    primitive = SimpleNamespace(name="ringed", body="VSS")
-    tracks = [Track("VSS", 1, y - 130, y + 130) for y in body_tracks]
-    ring = (0, -3000, 5000, 3000)
-    return block.Placed("ringed", primitive, 0, 0, ring, ring, tracks, (0, 5000))
-
-
-def test_ring_tap_keeps_farthest_from_the_other_stubs():
-    # the ring's free side runs from -2380 to 2380 nm
-    assert block.ring_tap_y(ring_cell(), [-2000, 1000]) == -500
-    assert block.ring_tap_y(ring_cell(), [1000, -2000]) == -500
-    assert block.ring_tap_y(ring_cell(), [0]) == -2380
-    assert block.ring_tap_y(ring_cell(), [2000, -2000]) == 0
-
-
-def test_ring_tap_keeps_clear_of_the_ring_own_vias():
-    clear = tech.VIA1 + tech.VIA2 // 2 + tech.M2_SPACE
-    y = block.ring_tap_y(ring_cell(body_tracks=[0]), [2300, -2300])
-    assert abs(y) >= clear
-    assert abs(y) - clear < 2 * tech.GRID
-
-
-def test_ring_tap_without_room_fails():
-    crowded_ring = ring_cell(body_tracks=range(-2400, 2401, 400))
-    with pytest.raises(ValueError, match="no room"):
-        block.ring_tap_y(crowded_ring, [])
-
-
-# the reset switches' stubs
-
-def stub_lines(drawn, net, role):
-    cell = drawn.placed[role]
-    low, high = cell.y + cell.outline[1], cell.y + cell.outline[3]
-    return sorted(((r.y0 + r.y1) // 2, 1 if r.x0 >= 0 else -1) for r in drawn.wires[net]
-                  if r.layer == "metal3" and r.y1 - r.y0 == block.STUB and low <= r.y0 and r.y1 <= high)
-
-
-def test_reset_pairs_fan_out_from_one_middle(drawn):
-    pitch = block.STUB + tech.M3_SPACE
-    ((p, p_side),) = stub_lines(drawn, "P", "reset_switches")
-    ((q, q_side),) = stub_lines(drawn, "Q", "reset_switches")
-    ((outn, outn_side),) = stub_lines(drawn, "OUTN", "reset_switches")
-    ((outp, outp_side),) = stub_lines(drawn, "OUTP", "reset_switches")
-    assert (p_side, q_side, outn_side, outp_side) == (-1, 1, -1, 1)
-    assert p == q
-    assert (outn - p, outp - q) == (pitch, -pitch)
-
-
-def test_clock_runs_up_the_axis_on_one_trunk(drawn):
-    assert not any(stub_lines(drawn, "CLK", role) for role in block.ROLES)
-    (trunk,) = [r for r in drawn.wires["CLK"] if r.layer == "metal3"]
-    assert not [r for r in drawn.wires["CLK"] if r.layer == "metal2"]
-    assert trunk.x0 + trunk.x1 == 0
-    assert trunk.y0 < min(cell.y + cell.outline[1] for cell in drawn.placed.values())
-    reset = drawn.placed["reset_switches"]
-    assert reset.y + reset.outline[1] < trunk.y1 < reset.y + reset.outline[3]
-    assert all(left != "CLK" for left, _ in block.COLUMNS)
-
-
-def test_supply_bar_above_the_reset_switches(drawn):
-    cell = drawn.placed["reset_switches"]
-    top = cell.y + cell.outline[3]
-    bars = [r for r in drawn.wires["VDD"] if r.layer == "metal3" and r.y0 > top and r.x0 < 0 < r.x1]
-    assert len(bars) == 1

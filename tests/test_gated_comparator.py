@@ -8,13 +8,26 @@ from rastel.catalogue import BLOCKS, CELLS, COMPARATOR, cell
 from rastel.cli import build
 
 PINS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
-# each sub-cell's instance line: instance, nets in the sub-cell's port order, sub-cell
+# each group's instance line: instance, nets in the group's port order, group
 INSTANCES = {
-    "xtail": ("TAIL CLK VSS", "tail_switch"),
-    "xpair": ("INP INN P Q TAIL VSS", "diff_pair_n"),
-    "xlatn": ("OUTN OUTP P Q VSS", "latch_pair_n"),
-    "xlatp": ("OUTN OUTP VDD VDD VDD", "latch_pair_p"),
-    "xreset": ("P CLK Q OUTN OUTP VDD", "reset_switches"),
+    "xnmos": ("TAIL CLK INP INN P Q OUTN OUTP VSS", "gated_comparator_n"),
+    "xpmos": ("P CLK Q OUTN OUTP VDD", "gated_comparator_p"),
+}
+# the StrongARM's devices as (drain, gate, source, body), by group and device
+STRONGARM = {
+    "tail_switch_T": ("TAIL", "CLK", "VSS", "VSS"),
+    "diff_pair_n_A": ("P", "INP", "TAIL", "VSS"),
+    "diff_pair_n_B": ("Q", "INN", "TAIL", "VSS"),
+    "latch_pair_n_A": ("OUTN", "OUTP", "P", "VSS"),
+    "latch_pair_n_B": ("OUTP", "OUTN", "Q", "VSS"),
+    "latch_pair_p_A": ("OUTN", "OUTP", "VDD", "VDD"),
+    "latch_pair_p_B": ("OUTP", "OUTN", "VDD", "VDD"),
+    "reset_switches_RP": ("P", "CLK", "VDD", "VDD"),
+    "reset_switches_RQ": ("Q", "CLK", "VDD", "VDD"),
+    "reset_switches_RN": ("OUTN", "CLK", "VDD", "VDD"),
+    "reset_switches_RO": ("OUTP", "CLK", "VDD", "VDD"),
+    "reset_switches_EPQ": ("Q", "CLK", "P", "VDD"),
+    "reset_switches_EOUT": ("OUTP", "CLK", "OUTN", "VDD"),
 }
 
 
@@ -44,7 +57,21 @@ def test_core_is_wired_as_a_strongarm(netlist):
     assert found == INSTANCES
 
 
-def test_block_holds_only_primitive_symbols(netlist):
+def test_groups_hold_the_strongarm_devices():
+    groups = BLOCKS["gated_comparator"]()
+    found = {d.name: (d.d, d.g, d.s, d.b) for group in groups.values() for d in group.devices()
+             if "DUMMY" not in d.name}
+    assert found == STRONGARM
+
+
+def test_group_dummies_are_tied_to_their_ring():
+    for group in BLOCKS["gated_comparator"]().values():
+        for d in group.devices():
+            if "DUMMY" in d.name:
+                assert d.g == group.body, d
+
+
+def test_block_holds_only_group_symbols(netlist):
     out, _ = netlist
     schematic = (out / "xschem" / "gated_comparator.sch").read_text()
     symbols = set(re.findall(r"^C \{([^}]*)\}", schematic, flags=re.MULTILINE))
@@ -63,11 +90,16 @@ def test_simulation_netlist_scales_mismatch_and_carries_junctions(netlist):
 
 
 def test_sub_cells_are_catalogued_at_the_settled_sizes():
-    cells = BLOCKS["gated_comparator"]()
-    assert [c.name for c in cells.values()] == list(block.ROLES)
+    groups = BLOCKS["gated_comparator"]()
+    assert [g.name for g in groups.values()] == list(block.GROUPS)
+    assert all(name in CELLS for name in block.GROUPS)
     assert all(name in CELLS for name in block.ROLES)
+    for group in groups.values():
+        for member in group.members:
+            assert member.name in CELLS
+            assert [(r.w, r.l, r.columns) for r in member.rows] == [(r.w, r.l, r.columns) for r in cell(member.name).rows]
     pair = cell("diff_pair_n")
-    assert (pair.rows[0].w, pair.rows[0].l) == (2000, 350)
+    assert (pair.rows[0].w, pair.rows[0].l) == (3000, 350)
     assert COMPARATOR.pair.fingers == 8
 
 
@@ -108,13 +140,14 @@ def test_junctions_against_a_hand_count():
 
 def test_block_views_rebuilt_alongside_cells(tmp_path):
     assert build(["gated_comparator"], tmp_path, jobs=2) == []
-    for role in block.ROLES:
-        assert (tmp_path / "netlist" / f"{role}.spice").is_file()
+    for name in block.GROUPS:
+        assert (tmp_path / "netlist" / f"{name}.spice").is_file()
 
 
-def test_shrunk_copy_narrows_one_latch_device(sizing, netlist, tmp_path):
-    out, text = netlist
-    shrunk = sizing.shrink_latch(out / "netlist" / "gated_comparator.spice", tmp_path).read_text()
+def test_shrunk_copy_narrows_one_latch_device(sizing, tmp_path):
+    netlist, _ = sizing.write_netlists(COMPARATOR, tmp_path / "study", {"wiring": False})
+    text = netlist.read_text()
+    shrunk = sizing.shrink_latch(netlist, tmp_path / "shrunk").read_text()
     changed = [(a, b) for a, b in zip(text.splitlines(), shrunk.splitlines()) if a != b]
     assert len(changed) == 1
     assert changed[0][0].startswith("XMA ") and "W=0.42" in changed[0][1]

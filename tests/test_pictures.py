@@ -50,3 +50,10 @@ def test_every_signed_off_cell_has_its_picture_in_the_manual(repository):
     for name in CELLS:
         width, height = png_size(repository / "doc" / "pictures" / f"{name}.png")
         assert width == 400 and 0 < height <= 800
+
+
+def test_tall_cell_is_shown_with_margins_at_its_sides(repository, tmp_path):
+    views = rastel.build(rastel.GuardedDevice("tall_cell", "ptap", w=20.0, fingers=1), tmp_path / "build")
+    result = run_script(repository, tmp_path / "png", views["gds"])
+    assert result.returncode == 0, result.stderr
+    assert png_size(tmp_path / "png" / "tall_cell.png") == (400, 800)

@@ -141,7 +141,7 @@ def test_diff_pair_jumpers_of_one_height():
 def test_diff_pair_devices():
     devices = {device.name: device for device in CELLS["diff_pair_n"]().devices()}
     for name in ("A", "B"):
-        assert (devices[name].m, devices[name].w, devices[name].l) == (8, 2000, 350)
+        assert (devices[name].m, devices[name].w, devices[name].l) == (8, 3000, 350)
 
 
 def test_diff_pair_dummy_count():

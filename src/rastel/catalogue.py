@@ -7,6 +7,7 @@ from .primitives.device_array import DeviceArray
 from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardedDevice
 from .primitives.latch_pair import LatchPair
+from .primitives.row_group import RowGroup
 
 
 def device(name, fingers, d, g, s):
@@ -20,16 +21,20 @@ ARRAY_ODD = [device("A", 1, "DA", "GA", "S"), device("B", 3, "DB", "GB", "S"), d
 
 # the comparator's sizes, settled by the sizing study (doc/sizing.md)
 COMPARATOR = Sizes(
-    tail=Size(w=2.5, l=0.35, fingers=4),
-    pair=Size(w=2.0, l=0.35, fingers=8),
+    tail=Size(w=2.5, l=0.35, fingers=7),
+    pair=Size(w=3.0, l=0.35, fingers=8),
     latch_n=Size(w=1.0, l=0.35, fingers=2),
     latch_p=Size(w=0.42, l=0.35, fingers=2),
-    reset=Size(w=0.63, l=0.35, fingers=1),
+    reset=Size(w=0.84, l=0.35, fingers=1),
 )
 
 
 def comparator_cell(role):
     return lambda: gated_comparator.subcells(COMPARATOR)[role]
+
+
+def comparator_group(name):
+    return lambda: gated_comparator.groups(gated_comparator.subcells(COMPARATOR))[name]
 
 
 CELLS = {
@@ -49,6 +54,8 @@ CELLS = {
                                               ratios=[1, 2]),
     "tail_switch": comparator_cell("tail_switch"),
     "reset_switches": comparator_cell("reset_switches"),
+    "gated_comparator_n": comparator_group("gated_comparator_n"),
+    "gated_comparator_p": comparator_group("gated_comparator_p"),
     # further sizes of every primitive
     "guard_ring_ptap_w2": lambda: GuardedDevice("guard_ring_ptap_w2", "ptap", "nfet_01v8_lvt", w=2.0, l=0.5,
                                                 fingers=4),
@@ -66,12 +73,22 @@ CELLS = {
     "latch_pair_p_w1": lambda: LatchPair("latch_pair_p_w1", "pfet_01v8_lvt", w=1.0, l=0.35, fingers=2, pattern="AB"),
     "latch_pair_n_wide": lambda: LatchPair("latch_pair_n_wide", "nfet_01v8_lvt", w=2.0, l=0.35, fingers=4,
                                            pattern="ABBA"),
+    # groups of catalogued cells in one shared ring
+    "row_group_n": lambda: RowGroup(
+        "row_group_n", [cell("current_mirror_n_1to4"), cell("device_array_n"), cell("latch_pair_n_wide")],
+        nets={"current_mirror_n_1to4": {"REF": "IBIAS", "OUT1": "TAIL", "S": "SRC"},
+              "device_array_n": {"S": "TAIL", "SC": "SRC", "DA": "XA", "DB": "XB"},
+              "latch_pair_n_wide": {"SA": "XA", "SB": "XB", "DA": "OUTA", "DB": "OUTB"}},
+        turned=["device_array_n"]),
+    "row_group_p": lambda: RowGroup(
+        "row_group_p", [cell("current_mirror_p_1to1to2"), cell("diff_pair_p")],
+        nets={"current_mirror_p_1to1to2": {"OUT1": "TAIL"}, "diff_pair_p": {"S": "TAIL"}}),
 }
 
 
 # blocks of catalogued cells, placed and routed from their sub-cells
 BLOCKS = {
-    "gated_comparator": lambda: {role: cell(role) for role in gated_comparator.ROLES},
+    "gated_comparator": lambda: {name: cell(name) for name in gated_comparator.GROUPS},
 }
 
 

@@ -12,8 +12,8 @@ from .schematic import Device
 SD_CONTACT_Y0 = tech.DIFF_ENCLOSE_LICON_ONE_SIDE
 LI_PAST_CONTACT = tech.LI_ENCLOSE_LICON_ONE_SIDE
 GATE_LI_GAP = tech.LI_SPACE  # from the top of the diffusion contacts' li to the gate pad's li
-END_COLUMN = 290  # over DIFF_PAST_GATE, with room for the contact and its enclosure
-INNER_COLUMN = tech.LICON + 2 * tech.LICON_TO_GATE
+END_COLUMN = tech.END_COLUMN
+INNER_COLUMN = tech.INNER_COLUMN
 STRIP = tech.VIA1  # as wide as a via, so that metal1 runs past the via along its whole edge
 TRACK = tech.VIA1
 TRACK_PITCH = tech.VIA1 + tech.M2_SPACE
@@ -309,7 +309,7 @@ def line_nets(entry):
 
 
 class RowStack:
-    """One row with its gates up, or two rows with their gates facing each other.
+    """One row with its gates up, or two rows with their gates or their diffusions facing each other.
 
     Diffusion tracks lie beyond each row and gate tracks between the rows, each row with its own
     bands, all on metal2. A track runs from its first via to its last, and on to the stack's edge
@@ -317,10 +317,14 @@ class RowStack:
     band is joined by a metal1 jumper beside the rows, except the tied net, which the guard ring
     joins. A strip or stub ends at its own track, except those of the nets in `common_reach`, which
     all reach the farthest track of any of those nets in their band.
+
+    With `facing` "diffusion" the first row's gates point down and the second row's up, and both
+    rows' diffusion tracks lie between them, each row's order from its row outwards; where both
+    orders end on the same net, they share that last line, which both rows' strips reach.
     """
 
     def __init__(self, rows, sd_orders, gate_orders, tied, jumpers_left=(), jumpers_right=(), full_height=(),
-                 exits=None, common_reach=()):
+                 exits=None, common_reach=(), facing="gates"):
         if len(rows) not in (1, 2):
             raise ParameterError(f"rows {len(rows)} is not 1 or 2")
         widths = {row.width() for row in rows}
@@ -337,6 +341,11 @@ class RowStack:
         self.full_height = set(full_height)
         self.exits = dict(exits or {})
         self.common_reach = set(common_reach)
+        if facing not in ("gates", "diffusion"):
+            raise ParameterError(f"facing {facing!r} is not gates or diffusion")
+        if facing == "diffusion" and len(rows) != 2:
+            raise ParameterError("rows face with their diffusions only in a stack of two")
+        self.facing = facing
         unknown = self.full_height - set(self.jumpers_left) - set(self.jumpers_right)
         if unknown:
             raise ParameterError(f"full-height nets {sorted(unknown)} have no jumper")
@@ -363,10 +372,9 @@ class RowStack:
     def draw(self, layout: Layout):
         """Paint the stack with the first row's diffusion starting at y = 0; return the tracks.
 
-        Bands are numbered upwards: 0 diffusion and 1 gates of the first row, then 2 gates and
-        3 diffusion of the second, mirrored row. An order's None leaves its pitch empty.
+        Bands are numbered upwards: with the gates facing, 0 diffusion and 1 gates of the first row,
+        then 2 gates and 3 diffusion of the second, mirrored row. An order's None leaves its pitch empty.
         """
-        rows = self.rows
         tracks: list[Track] = []
 
         def band(order, group, start, upward):
@@ -383,6 +391,14 @@ class RowStack:
             own = [t for t in tracks if t.group == group and t.net in nets]
             return max(t.y1 for t in own) if upward else min(t.y0 for t in own)
 
+        if self.facing == "diffusion":
+            placements = self._draw_facing_diffusions(layout, tracks, band, reach)
+        else:
+            placements = self._draw_facing_gates(layout, tracks, band, reach)
+        return self._route(layout, tracks, placements)
+
+    def _draw_facing_gates(self, layout, tracks, band, reach):
+        rows = self.rows
         extra = tech.VIA1_EXTRA_ONE_SIDE
         band(self.sd_orders[0], 0, -GROUP_GAP, upward=False)
         band(self.gate_orders[0], 1, rows[0].height_above() + GROUP_GAP, upward=True)
@@ -406,6 +422,40 @@ class RowStack:
             for layer, x0, y0, x1, y1 in row1:
                 layout.add(layer, x0, top - y1, x1, top - y0)
             placements.append((rows[1], 3, 2))
+        return placements
+
+    def _draw_facing_diffusions(self, layout, tracks, band, reach):
+        """Bands 0 below the first row (its gates), 1 and 2 between the rows (the first and the second
+        row's diffusion tracks) and 3 above the second row (its gates)."""
+        rows = self.rows
+        extra = tech.VIA1_EXTRA_ONE_SIDE
+        lower, upper = self.sd_orders
+        shared = bool(lower) and bool(upper) and line_nets(lower[-1]) == line_nets(upper[-1])
+        lines = len(lower) + len(upper) - shared
+        band(lower, 1, GROUP_GAP, upward=True)
+        for index, entry in enumerate(upper):
+            y0 = GROUP_GAP + (lines - 1 - index) * TRACK_PITCH
+            for net in line_nets(entry):
+                tracks.append(Track(net, 2, y0, y0 + TRACK))
+        band(self.gate_orders[0], 0, -rows[0].height_above() - GROUP_GAP, upward=False)
+        # the first row is turned over, so its own y maps to -y
+        row0 = rows[0].draw(sd_reach=[None if i in rows[0].tied() else reach(1, net, True) + extra
+                                      for i, net in enumerate(rows[0].columns)],
+                            gate_reach=[-reach(0, net, False) + extra for net, _ in rows[0].gates])
+        for layer, x0, y0, x1, y1 in row0:
+            layout.add(layer, x0, -y1, x1, -y0)
+        base = GROUP_GAP + (lines - 1) * TRACK_PITCH + TRACK + GROUP_GAP
+        band(self.gate_orders[1], 3, base + rows[1].height_above() + GROUP_GAP, upward=True)
+        row1 = rows[1].draw(sd_reach=[None if i in rows[1].tied() else base - reach(2, net, False) + extra
+                                      for i, net in enumerate(rows[1].columns)],
+                            gate_reach=[reach(3, net, True) + extra - base for net, _ in rows[1].gates])
+        for layer, x0, y0, x1, y1 in row1:
+            layout.add(layer, x0, base + y0, x1, base + y1)
+        return [(rows[0], 1, 0), (rows[1], 2, 3)]
+
+    def _route(self, layout, tracks, placements):
+        rows = self.rows
+        extra = tech.VIA1_EXTRA_ONE_SIDE
 
         # jumper columns beside the rows
         width = rows[0].width()
@@ -477,8 +527,11 @@ class RowStack:
         bands = {}
         for track in tracks:
             bands.setdefault(track.net, set()).add(track.group)
+        lines = {}
+        for track in tracks:
+            lines.setdefault(track.net, set()).add(track.y0)
         for net, groups in bands.items():
-            if len(groups) > 1 and net not in jumper_x and net != self.tied:
+            if len(groups) > 1 and len(lines[net]) > 1 and net not in jumper_x and net != self.tied:
                 raise ParameterError(f"net {net} lies on {len(groups)} bands and has no jumper")
         return tracks, (x_min, x_max)
 

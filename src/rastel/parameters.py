@@ -5,6 +5,7 @@ import inspect
 import math
 import re
 
+from . import tech
 from .errors import ParameterError
 
 ROW_LIMIT = 1_000_000  # nm; a longer row is refused before its fingers are laid out
@@ -30,6 +31,15 @@ def number(value, name):
     if not math.isfinite(value):
         raise ParameterError(f"{name} {value!r} must be a finite length in um")
     return value
+
+
+def on_grid(value, name):
+    """A parameter in micrometres as nanometres; a value off the grid is refused, never rounded."""
+    nanometres = number(value, name) * 1000
+    snapped = tech.snap(nanometres)
+    if abs(nanometres - snapped) > 1e-6:
+        raise ParameterError(f"{name} {value:g} um is off the {tech.GRID} nm grid")
+    return snapped
 
 
 def count(value, name):
@@ -117,11 +127,9 @@ def row_length(fingers, borders_shared, dummies, l):
     fingers lists each slot's finger count, borders_shared tells for each pair of neighbouring
     slots whether they share their border diffusion (otherwise an off dummy separates them).
     """
-    from .mos import END_COLUMN, INNER_COLUMN
-
     gates = sum(fingers) + 2 * dummies + sum(1 for shared in borders_shared if not shared)
     columns = gates + 1
-    return 2 * END_COLUMN + (columns - 2) * INNER_COLUMN + gates * l
+    return 2 * tech.END_COLUMN + (columns - 2) * tech.INNER_COLUMN + gates * l
 
 
 def check_row_length(length, what="row"):

@@ -56,6 +56,9 @@ M3_MIN_AREA = 240000  # nm2, met3.6
 # wells and taps
 NWELL_ENCLOSE_DIFF = 180
 NWELL_ENCLOSE_TAP = 180
+# the latch-up rules (LU.2, LU.3) measure from the centre of a tap contact; Magic passes a diffusion at
+# exactly this distance and fails one 5 nm farther
+TAP_REACH = 15000
 RING_CLEARANCE = 400  # from the devices' bounding box to the ring, wider than any rule
 
 # deep n-well
@@ -97,6 +100,11 @@ RING_KINDS = {
 
 RING_WIDTH = LICON + 2 * TAP_ENCLOSE_LICON
 
+# finger row columns: an end column over DIFF_PAST_GATE with room for the contact and its enclosure,
+# and an inner column of one contact between two gates
+END_COLUMN = 290
+INNER_COLUMN = LICON + 2 * LICON_TO_GATE
+
 
 def kit_file(*parts: str):
     """A set-up file of the sky130A kit under $PDK_ROOT; a missing root or file is an error."""
@@ -120,15 +128,3 @@ def snap(value_nm: float) -> int:
 def um(value: float) -> int:
     """Micrometres to grid-snapped nanometres."""
     return snap(value * 1000)
-
-
-def on_grid(value: float, name: str) -> int:
-    """A parameter in micrometres as nanometres; a value off the grid is refused, never rounded."""
-    from .errors import ParameterError
-    from .parameters import number
-
-    nanometres = number(value, name) * 1000
-    snapped = snap(nanometres)
-    if abs(nanometres - snapped) > 1e-6:
-        raise ParameterError(f"{name} {value:g} um is off the {GRID} nm grid")
-    return snapped

@@ -131,74 +131,73 @@ def instances(cells):
 
 
 # floorplan, in nm
-CELL_GAP = 1500  # between the sub-cells' outlines, over the 1.27 um n-well spacing
-VIA_COLUMN = 500  # from a ring's outer edge to the via that lifts a track onto metal3
-SPINE = tech.VIA2
-SPINE_PITCH = 700
-SPINE_CLEARANCE = 700  # from the outermost via column to the first spine
-STUB = tech.VIA2 + 2 * tech.VIA2_M3_ENCLOSE
-PORT_REACH = 1000  # the bottom ports' spines run this far past the lowest sub-cell
-BAR_RISE = 1130  # from the top sub-cell's outline to the lower of the two bars above it
-TOP_REACH = BAR_RISE + STUB + tech.M3_SPACE + PORT_REACH // 2  # the top ports' spines, past the top sub-cell
+GROUPS = {
+    "gated_comparator_n": ("xnmos", ("tail_switch", "diff_pair_n", "latch_pair_n")),
+    "gated_comparator_p": ("xpmos", ("reset_switches", "latch_pair_p")),
+}
+# the tail stands with its gates down, so that its drain track faces the input pair's gates
+TURNED = ("tail_switch",)
+# each group's shared nets joined on one side only, so that every net has its partner's image
+GROUP_EXITS = {"gated_comparator_n": {"P": "left", "Q": "right"},
+               "gated_comparator_p": {"OUTN": "left", "OUTP": "right"}}
+GROUP_GAP = 500  # between the two rings' outer edges, over the 0.13 um from a p-tap to an n-well
+COLUMN = tech.VIA2 + 2 * tech.VIA2_M3_ENCLOSE  # a metal3 column, as wide as its via's pad
+COLUMN_GAP = 300  # from the wider ring's outer edge to the first column beside it
+COLUMN_PITCH = COLUMN + tech.M3_SPACE
+PORT_REACH = 600  # past the rings, where the ports end
 
-# spine columns from the sub-cells outwards, each with its net on the left and on the right
-COLUMNS = (("P", "Q"), ("OUTN", "OUTP"), ("TAIL", "TAIL"), ("INP", "INN"), ("VSS", "VSS"), ("VDD", "VDD"))
+# nets that leave a group's ring on metal2 to a metal3 column beside the rings, each from one member's
+# track (member, band), on its own side; the outputs' columns run on from the reset switches to the
+# top edge, past the PMOS latch, which the PMOS group joins to them inside its ring
+STUBS = {
+    "gated_comparator_n": {"P": ("latch_pair_n", 0), "Q": ("latch_pair_n", 0), "OUTN": ("latch_pair_n", 0),
+                           "OUTP": ("latch_pair_n", 0), "INP": ("diff_pair_n", 0), "INN": ("diff_pair_n", 0)},
+    "gated_comparator_p": {"P": ("reset_switches", 0), "Q": ("reset_switches", 0),
+                           "OUTN": ("reset_switches", 0), "OUTP": ("reset_switches", 0)},
+}
+# the columns beside the rings, from the rings outwards, each with its nets on the left and the right;
+# the inputs share the inner column with P and Q, below them
+COLUMNS = ((("P", "INP"), ("Q", "INN")), (("OUTN",), ("OUTP",)))
 PARTNERS = (("P", "Q"), ("OUTN", "OUTP"), ("INP", "INN"))
-BOTTOM_PORTS = ("INP", "INN", "CLK", "VSS")
-TOP_PORTS = ("OUTN", "OUTP", "VDD")
+BOTTOM_PORTS = ("INP", "INN", "CLK")
+TOP_PORTS = ("OUTN", "OUTP")
+# the clock's metal3 track on the axis lands on these tracks (member, band)
+CLOCK = (("gated_comparator_n", "tail_switch", 1), ("gated_comparator_p", "reset_switches", 1))
 
-# the sub-cell tracks that each net is taken from, as (role, pin, band); the band picks one of
-# a pin's tracks (0 below the first row, 1 above it, 2 and 3 of a second row), and a ring pin
-# is taken from the ring's sides, where they are farthest from the sub-cell's other stubs, or with
-# the band "top" from the middle of its top side, up to a metal3 bar between the net's spines
-TAPS = {
-    "P": [("diff_pair_n", "DA", 3), ("latch_pair_n", "SA", 0), ("reset_switches", "P", 0)],
-    "Q": [("diff_pair_n", "DB", 3), ("latch_pair_n", "SB", 0), ("reset_switches", "Q", 0)],
-    "OUTN": [("latch_pair_n", "DA", 1), ("latch_pair_p", "DA", 1), ("reset_switches", "OUTN", 0)],
-    "OUTP": [("latch_pair_n", "DB", 1), ("latch_pair_p", "DB", 1), ("reset_switches", "OUTP", 0)],
-    "TAIL": [("tail_switch", "D", 0), ("diff_pair_n", "S", 0)],
-    "INP": [("diff_pair_n", "GA", 1)],
-    "INN": [("diff_pair_n", "GB", 1)],
-    "CLK": [("tail_switch", "G", 1), ("reset_switches", "CLK", 1)],
-    "VSS": [("tail_switch", "VSS", None), ("diff_pair_n", "VSS", None), ("latch_pair_n", "VSS", None)],
-    "VDD": [("latch_pair_p", "SA", 0), ("latch_pair_p", "SB", 0), ("latch_pair_p", "VDD", None),
-            ("reset_switches", "VDD", "top")],
-}
-# tracks lifted at the middle by a metal3 strap to a bar above the sub-cell, one stub pitch below
-# its ring's bar
-OVER = set()
-# nets joined by one metal3 trunk on the axis, over the sub-cells, from the block's bottom edge to
-# the highest tap; the clock thus needs no spine on either side, and every sub-cell's partners
-# cross it alike
-TRUNK = ("CLK",)
-# partners whose stubs leave a sub-cell on one line, each track jogging the same length on metal2
-# to the middle of the two; a later pair with the same middle (the reset switches' outer pair)
-# leaves one stub pitch above and below it, each net on its own track's side
-MEET = {
-    "diff_pair_n": (("P", "Q"), ("INP", "INN")),
-    "latch_pair_n": (("P", "Q"), ("OUTN", "OUTP")),
-    "latch_pair_p": (("OUTN", "OUTP"),),
-    "reset_switches": (("P", "Q"), ("OUTN", "OUTP")),
-}
+
+def groups(cells, prefix=""):
+    """The NMOS and the PMOS group of the core, each a RowGroup of its sub-cells in one ring."""
+    from ..primitives.row_group import RowGroup
+
+    found = {}
+    for name, (_, roles) in GROUPS.items():
+        members = [cells[role] for role in roles]
+        nets = {cells[role].name: {pin: net for pin, net in WIRING[role][1].items()} for role in roles}
+        turned = [cells[role].name for role in roles if role in TURNED]
+        exits = GROUP_EXITS[name]
+        found[name] = RowGroup(prefix + name, members, nets=nets, turned=turned, exits=exits,
+                               partners=[("P", "Q"), ("OUTN", "OUTP")])
+    return found
+
+
+def group_instances(grouped):
+    return [Instance(GROUPS[name][0], group.name, tuple(group.pins()), {pin.name: pin.name for pin in group.pins()})
+            for name, group in grouped.items()]
 
 
 @dataclass
 class Placed:
-    """A sub-cell as placed in the block: its primitive, origin, outline, ring and tracks."""
+    """A group as placed in the block: the group, its origin, ring box and tracks by member."""
 
-    role: str
-    primitive: object
-    x: int
+    group: object
     y: int
-    outline: tuple
     ring: tuple
-    tracks: list
-    track_span: tuple
+    tracks: dict
 
 
 @dataclass
 class BlockLayout:
-    """The drawn block: its layout, the placed sub-cells, and the wires and pads of each net."""
+    """The drawn block: its layout, the placed groups, and the wires and pads of each net."""
 
     layout: Layout
     placed: dict
@@ -206,276 +205,158 @@ class BlockLayout:
     pads: dict
 
 
-def _sub_cell_geometry(primitive):
-    drawn = primitive.layout()
-    scratch = Layout(primitive.name)
-    tracks, span = primitive.stack().draw(scratch)
-    return drawn.bbox(), drawn.bbox(["metal1"]), tracks, span
+def _group_geometry(group):
+    drawn = group.layout()
+    scratch = Layout(group.name)
+    stack = group.stack()
+    stack.draw(scratch)
+    tracks = {member.name: member_tracks for member, member_tracks, _ in stack.placed}
+    ring = drawn.bbox(["metal1"])
+    return drawn.bbox(), ring, tracks
 
 
-def place(cells):
-    """Stack the sub-cells from the tail switch up, each centred on the input pair's axis at x = 0."""
-    placed = {}
-    cursor = 0
-    for role in ROLES:
-        primitive = cells[role]
-        outline, ring, tracks, span = _sub_cell_geometry(primitive)
-        width = primitive.rows[0].width()
-        if width % (2 * tech.GRID):
-            raise ValueError(f"{primitive.name} is {width} nm wide, so its centre is off the {tech.GRID} nm grid")
-        x = -width // 2
-        y = cursor - outline[1]
-        cursor = y + outline[3] + CELL_GAP
-        placed[role] = Placed(role, primitive, x, y, outline, ring, tracks, span)
-    return placed
-
-
-def ring_tap_y(cell, others):
-    """The height on a ring's side, in the sub-cell's own nm, farthest from the other stubs.
-
-    The ring's own tracks already hold vias on its sides, so the tap keeps clear of them.
-    """
-    body = [(t.y0 + t.y1) // 2 for t in cell.tracks if t.net == cell.primitive.body]
-    clear = tech.VIA1 + tech.VIA2 // 2 + tech.M2_SPACE
-    low = cell.ring[1] + tech.RING_WIDTH + STUB
-    high = cell.ring[3] - tech.RING_WIDTH - STUB
-    best, best_y = -1, None
-    for y in range(low + (-low) % (2 * tech.GRID), high + 1, 2 * tech.GRID):
-        if any(abs(y - centre) < clear for centre in body):
-            continue
-        distance = min((abs(y - other) for other in others), default=high - low)
-        if distance > best:
-            best, best_y = distance, y
-    if best_y is None:
-        raise ValueError(f"the ring of {cell.primitive.name} has no room for a tap")
-    return best_y
-
-
-def _track(placed, pin, band):
-    own = [t for t in placed.tracks if t.net == pin and t.group == band]
+def _track(placed, member, net, band):
+    own = [t for t in placed.tracks[member] if t.net == net and t.group == band]
     if len(own) != 1:
-        raise ValueError(f"{placed.primitive.name} has {len(own)} tracks of pin {pin} in band {band}")
+        raise ValueError(f"{member} has {len(own)} tracks of {net} in band {band} in {placed.group.name}")
     return own[0]
 
 
-def draw(cells, name=NAME) -> BlockLayout:
-    """Place the sub-cells and route the block on metal2 spines and metal3 stubs, mirrored about x = 0."""
-    placed = place(cells)
+def draw(grouped, name=NAME) -> BlockLayout:
+    """The NMOS group with the PMOS group above it, both on the axis x = 0, joined beside the rings."""
     layout = Layout(name)
-    for role, cell in placed.items():
-        layout.place(cell.primitive.name, WIRING[role][0], cell.x, cell.y)
+    placed = {}
+    cursor = 0
+    for group_name, group in grouped.items():
+        outline, ring, tracks = _group_geometry(group)
+        y = cursor - outline[1]
+        placed[group_name] = Placed(group, y, (ring[0], ring[1] + y, ring[2], ring[3] + y), tracks)
+        layout.place(group.name, GROUPS[group_name][0], 0, y)
+        cursor = y + outline[3] + GROUP_GAP
     wires: dict[str, list[Rect]] = {}
     pads: dict[str, list[Rect]] = {}
 
     def wire(net, layer, x0, y0, x1, y1):
         wires.setdefault(net, []).append(layout.add(layer, x0, y0, x1, y1))
 
-    def stack(net, bottom, top, x, y):
-        pads.setdefault(net, []).extend(via_stack(layout, bottom, top, x, y))
+    def stack(net, bottom, top, x, y, along="x"):
+        pads.setdefault(net, []).extend(via_stack(layout, bottom, top, x, y, along))
 
-    # the via columns beside each sub-cell, and the spines beyond the widest of them
-    via_x = {role: -(cell.x + cell.ring[0]) + VIA_COLUMN for role, cell in placed.items()}
-    first_spine = max(via_x.values()) + SPINE_CLEARANCE
-    spine_x = {}
+    nmos, pmos = placed["gated_comparator_n"], placed["gated_comparator_p"]
+    bottom = nmos.ring[1] - PORT_REACH
+    top = pmos.ring[3] + PORT_REACH
+    edge = max(-min(p.ring[0] for p in placed.values()), max(p.ring[2] for p in placed.values()))
+    column_x = {}
     for index, (left, right) in enumerate(COLUMNS):
-        offset = first_spine + index * SPINE_PITCH
-        spine_x[(left, -1)] = -offset
-        spine_x[(right, 1)] = offset
+        x = edge + COLUMN_GAP + index * COLUMN_PITCH + COLUMN // 2
+        for net in left:
+            column_x[net] = -x
+        for net in right:
+            column_x[net] = x
 
-    # the line on which partners leave a sub-cell
-    meet = {}
-    fanned = {}
-    for role, pairs in MEET.items():
-        middles = []
-        for a, b in pairs:
-            centres = {}
-            for net in (a, b):
-                ((_, pin, band),) = [tap for tap in TAPS[net] if tap[0] == role]
-                track = _track(placed[role], pin, band)
-                centres[net] = (track.y0 + track.y1) // 2
-            middle = sum(centres.values()) // 2
-            if middle % tech.GRID:
-                raise ValueError(f"{a} and {b} of {role} have no meeting line on the grid")
-            out = middles.count(middle) * (STUB + tech.M3_SPACE)
-            middles.append(middle)
-            if out:
-                fanned.setdefault(role, []).extend(placed[role].y + middle + sign * out for sign in (-1, 1))
-            for net, centre in centres.items():
-                meet[(net, role)] = placed[role].y + middle + (out if centre > middle else -out)
+    def stub(net, cell, member, band):
+        """A metal2 stub from the member's track out to the net's column, and a via onto the column."""
+        track = _track(cell, member, net, band)
+        x = column_x[net]
+        y0, y1 = cell.y + track.y0, cell.y + track.y1
+        reach = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
+        if x < 0:
+            wire(net, "metal2", x - reach, y0, track.x0, y1)
+        else:
+            wire(net, "metal2", track.x1, y0, x + reach, y1)
+        leaving.append((net, x, y0, y1))
+        return (y0 + y1) // 2
 
-    # each side's taps, as (net, side, role, x, y of the stub); rings last, beside the others
-    stubs = []
-    rings = []
-    tops = []
-    overs = []
-    tapped = set()
-    half = tech.VIA1 // 2
-    for net, taps in TAPS.items():
-        if net in TRUNK:
-            continue
-        sides = [side for side in (-1, 1) if (net, side) in spine_x]
-        for side in sides:
-            joined = {}
-            for role, pin, band in taps:
-                cell = placed[role]
-                if band is None:
-                    rings.append((net, side, role))
+    def column_vias():
+        """A via2 at each stub's column, its metal2 pad flush with the stub's edge that faces another stub.
+
+        The pad is wider than the stub; the metal3 pad is as wide as the column, which holds its area.
+        """
+        reach = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
+        overhang = (tech.VIA2 - tech.VIA1) // 2
+        for net, x, y0, y1 in leaving:
+            centre = (y0 + y1) // 2
+            crowded = {"up": False, "down": False}
+            for other, ox, oy0, oy1 in leaving:
+                if other == net or (ox < 0) != (x < 0) or abs(ox) < abs(x):
                     continue
-                if band == "top":
-                    if side < 0:
-                        tops.append((net, role))
-                    continue
-                if (net, role) in OVER:
-                    if side < 0:
-                        overs.append((net, role, pin, band))
-                    continue
-                track = _track(cell, pin, band)
-                if (track.x0 if side < 0 else track.x1) != cell.track_span[0 if side < 0 else 1]:
-                    continue
-                tapped.add((net, role, pin, band))
-                y = cell.y + (track.y0 + track.y1) // 2
-                end = cell.x + (track.x0 + tech.VIA1 if side < 0 else track.x1 - tech.VIA1)
-                column = side * via_x[role]
-                wire(net, "metal2", column, cell.y + track.y0, end, cell.y + track.y1)
-                joined.setdefault(role, []).append(y)
-            for role, ys in joined.items():
-                column = side * via_x[role]
-                if len(ys) > 1:
-                    reach = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
-                    wire(net, "metal2", column - reach, min(ys) - half, column + reach, max(ys) + half)
-                y = ys[0]
-                if (net, role) in meet:
-                    # the jog is as wide as the via's metal2 pad, which would otherwise leave a notch
-                    # under the metal2 spacing between the pad and a track that ends just past it
-                    y = meet[(net, role)]
-                    pad = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
-                    wire(net, "metal2", column - pad, min(y, ys[0]) - half, column + pad, max(y, ys[0]) + half)
-                stack(net, "metal2", "metal3", column, y)
-                stubs.append((net, side, role, column, y))
-    # a track is taken on each of its net's sides that it reaches, and on one at least
-    for net, taps in TAPS.items():
-        for role, pin, band in taps:
-            if isinstance(band, int) and (net, role) not in OVER and net not in TRUNK \
-                    and (net, role, pin, band) not in tapped:
-                raise ValueError(f"track of {pin} of {role} in band {band} reaches no side of {net}")
-    for net, side, role in rings:
-        cell = placed[role]
-        ring_x = cell.x + (cell.ring[0] + tech.RING_WIDTH // 2 if side < 0 else cell.ring[2] - tech.RING_WIDTH // 2)
-        y = cell.y + ring_tap_y(cell, [y - cell.y for other, _, other_role, _, y in stubs
-                                       if other_role == role and other != net])
-        stack(net, "metal1", "metal3", ring_x, y)
-        stubs.append((net, side, role, ring_x, y))
+                if 0 <= oy0 - y1 < tech.M2_SPACE + overhang:
+                    crowded["up"] = True
+                if 0 <= y0 - oy1 < tech.M2_SPACE + overhang:
+                    crowded["down"] = True
+            if crowded["up"] and crowded["down"]:
+                raise ValueError(f"the stub of {net} has other stubs too near on both sides for its via")
+            shift = -overhang if crowded["up"] else overhang if crowded["down"] else 0
+            y = centre + shift
+            h = tech.VIA2 // 2
+            pads.setdefault(net, []).extend([
+                layout.add("via2", x - h, y - h, x + h, y + h),
+                layout.add("metal2", x - reach, y - h, x + reach, y + h),
+                layout.add("metal3", x - COLUMN // 2, y - COLUMN // 2, x + COLUMN // 2, y + COLUMN // 2),
+            ])
 
-    clash = crowded(stubs)
-    if clash:
-        net, other, role, distance = clash[0]
-        raise ValueError(f"stubs of {net} and {other} beside {role} are {distance} nm apart, "
-                         f"under the {STUB + tech.M3_SPACE} nm that metal3 needs")
-
-    # stubs out to the spines
-    extents = {}
-    for net, side, role, x, y in stubs:
-        spine = spine_x[(net, side)]
-        wire(net, "metal3", min(x, spine), y - STUB // 2, max(x, spine), y + STUB // 2)
-        stack(net, "metal2", "metal3", spine, y)
-        low, high = extents.get((net, side), (y, y))
-        extents[(net, side)] = (min(low, y), max(high, y))
-
-    # a ring tapped on its top side, which keeps the ring's stubs away from its partners' stubs
-    for net, role in tops:
-        cell = placed[role]
-        ring_y = cell.y + cell.ring[3] - tech.RING_WIDTH // 2
-        bar_y = cell.y + cell.outline[3] + BAR_RISE + STUB + tech.M3_SPACE
-        stack(net, "metal1", "metal2", 0, ring_y)
-        wire(net, "metal2", -half, ring_y - half, half, bar_y + half)
-        stack(net, "metal2", "metal3", 0, bar_y)
-        wire(net, "metal3", spine_x[(net, -1)], bar_y - STUB // 2, spine_x[(net, 1)], bar_y + STUB // 2)
-        for side in (-1, 1):
-            stack(net, "metal2", "metal3", spine_x[(net, side)], bar_y)
-            low, high = extents.get((net, side), (bar_y, bar_y))
-            extents[(net, side)] = (min(low, bar_y), max(high, bar_y))
-
-    # a track lifted to a bar above its sub-cell
-    for net, role, pin, band in overs:
-        cell = placed[role]
-        track = _track(cell, pin, band)
-        # the via's metal2 pad is taller than the track, so it is kept flush with the track's top edge,
-        # away from the next track up
-        track_y = cell.y + track.y1 - tech.VIA2 // 2
-        bar_y = cell.y + cell.outline[3] + BAR_RISE
-        stack(net, "metal2", "metal3", 0, track_y)
-        wire(net, "metal3", -STUB // 2, track_y - STUB // 2, STUB // 2, bar_y + STUB // 2)
-        wire(net, "metal3", spine_x[(net, -1)], bar_y - STUB // 2, spine_x[(net, 1)], bar_y + STUB // 2)
-        for side in (-1, 1):
-            stack(net, "metal2", "metal3", spine_x[(net, side)], bar_y)
-            low, high = extents.get((net, side), (bar_y, bar_y))
-            extents[(net, side)] = (min(low, bar_y), max(high, bar_y))
-
-    # spines; partners span the union of their taps, so the shorter one carries a dummy length
-    bottom = placed[ROLES[0]].y + placed[ROLES[0]].outline[1] - PORT_REACH
-    top = placed[ROLES[-1]].y + placed[ROLES[-1]].outline[3] + TOP_REACH
-    reach = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
-    spans = {key: (low - reach, high + reach) for key, (low, high) in extents.items()}
+    # stubs out of the rings to the columns; a column runs from stub to stub, partners over the
+    # union of their spans, so that the shorter one carries a dummy length
+    leaving = []
+    ends = {}
+    for group_name, stubs in STUBS.items():
+        for net, (member, band) in stubs.items():
+            ends.setdefault(net, []).append(stub(net, placed[group_name], member, band))
+    half = COLUMN // 2
+    spans = {net: (min(ys) - half, max(ys) + half) for net, ys in ends.items()}
     for a, b in PARTNERS:
-        union = (min(spans[(a, -1)][0], spans[(b, 1)][0]), max(spans[(a, -1)][1], spans[(b, 1)][1]))
-        # a pair that another pair fans out around also spans the fanned lines, so that the outer
-        # stubs, one above the middle on the left and one below it on the right, cross both spines
-        for role, lines in fanned.items():
-            if (a, role) in meet and meet[(a, role)] not in lines:
-                union = (min(union[0], min(lines) - reach), max(union[1], max(lines) + reach))
-        spans[(a, -1)] = spans[(b, 1)] = union
-    for (net, side), (low, high) in spans.items():
-        if net in BOTTOM_PORTS:
-            low = bottom
-        if net in TOP_PORTS:
-            high = top
-        x = spine_x[(net, side)]
-        wire(net, "metal2", x - SPINE // 2, low, x + SPINE // 2, high)
-        spans[(net, side)] = (low, high)
+        union = (min(spans[a][0], spans[b][0]), max(spans[a][1], spans[b][1]))
+        spans[a] = spans[b] = union
+    # the reset switches' band holds OUTN above P and OUTP below Q, so OUTP's stub crosses the column of
+    # Q; P's column runs on past OUTN's stub, so that each output's stub crosses its partner's neighbour
+    crossed = [y for net, x, y0, y1 in leaving if net in ("OUTN", "OUTP") and y0 > pmos.ring[1]]
+    for net in ("P", "Q"):
+        spans[net] = (spans[net][0], max([spans[net][1]] + [y + half for y in crossed]))
+    for net in BOTTOM_PORTS:
+        if net in spans:
+            spans[net] = (bottom, spans[net][1])
+    for net in TOP_PORTS:
+        spans[net] = (spans[net][0], top)
+    for net, (low, high) in spans.items():
+        wire(net, "metal3", column_x[net] - half, low, column_x[net] + half, high)
 
-    # trunks, each lifted from its taps' tracks at the axis; the via's metal2 pad is kept flush with
-    # the track's top edge, away from the next track up
-    for net in TRUNK:
-        highest = bottom
-        for role, pin, band in TAPS[net]:
-            cell = placed[role]
-            track = _track(cell, pin, band)
-            pad = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
-            if not cell.x + track.x0 <= -pad < pad <= cell.x + track.x1:
-                raise ValueError(f"track of {pin} of {role} does not pass the axis, where {net} is lifted")
-            track_y = cell.y + track.y1 - tech.VIA2 // 2
-            stack(net, "metal2", "metal3", 0, track_y)
-            highest = max(highest, track_y)
-        wire(net, "metal3", -STUB // 2, bottom, STUB // 2, highest + STUB // 2)
-        spans[(net, 0)] = (bottom, highest + STUB // 2)
+    column_vias()
 
-    # ports on the spines' ends, in the order of the .subckt line
+    # the clock on the axis, from the bottom edge to the reset switches' gates
+    highest = bottom
+    pad = tech.VIA2 // 2 + tech.VIA2_M2_ONE_SIDE
+    for group_name, member, band in CLOCK:
+        cell = placed[group_name]
+        track = _track(cell, member, "CLK", band)
+        if not track.x0 <= -pad < pad <= track.x1:
+            raise ValueError(f"the clock track of {member} does not pass the axis")
+        # the via's metal2 pad is wider than the track, so it is kept flush with the track's edge that
+        # faces another track, and overhangs towards the row
+        turned = member in TURNED
+        y = cell.y + (track.y0 + tech.VIA2 // 2 if turned else track.y1 - tech.VIA2 // 2)
+        stack("CLK", "metal2", "metal3", 0, y)
+        highest = max(highest, y)
+    wire("CLK", "metal3", -half, bottom, half, highest + half)
+    spans["CLK"] = (bottom, highest + half)
+
+    # ports in the order of the .subckt line
     for pin in PINS:
-        if pin.name in TRUNK:
-            low, _ = spans[(pin.name, 0)]
-            layout.add_port(pin.name, "metal3", -STUB // 2, low, STUB // 2, low + STUB, pin.direction, "signal")
+        if pin.name == "CLK":
+            layout.add_port(pin.name, "metal3", -half, bottom, half, bottom + 2 * half, pin.direction)
             continue
-        side = 1 if pin.name in ("INN", "OUTP") else -1
-        x = spine_x[(pin.name, side)]
-        low, high = spans[(pin.name, side)]
-        y0 = high - SPINE if pin.name in TOP_PORTS else low
-        use = {"VDD": "power", "VSS": "ground"}.get(pin.name, "signal")
-        layout.add_port(pin.name, "metal2", x - SPINE // 2, y0, x + SPINE // 2, y0 + SPINE, pin.direction, use)
+        if pin.name in ("VDD", "VSS"):
+            ring = pmos.ring if pin.name == "VDD" else nmos.ring
+            y0 = ring[3] - tech.RING_WIDTH if pin.name == "VDD" else ring[1]
+            x0 = -tech.VIA1 // 2
+            pads.setdefault(pin.name, []).append(layout.add("metal1", x0, y0, x0 + tech.VIA1, y0 + tech.RING_WIDTH))
+            layout.add_port(pin.name, "metal1", x0, y0, x0 + tech.VIA1, y0 + tech.RING_WIDTH, pin.direction,
+                            "power" if pin.name == "VDD" else "ground")
+            continue
+        x = column_x[pin.name]
+        low, high = spans[pin.name]
+        y0 = high - COLUMN if pin.name in TOP_PORTS else low
+        layout.add_port(pin.name, "metal3", x - half, y0, x + half, y0 + COLUMN, pin.direction)
     return BlockLayout(layout, placed, wires, pads)
-
-
-def crowded(stubs):
-    """Pairs of stubs of different nets on one side of one sub-cell that are closer than metal3 allows.
-
-    Each stub is (net, side, role, x, y) with y its centre line; returns (net, other, role, distance).
-    """
-    least = STUB + tech.M3_SPACE
-    found = []
-    for index, (net, side, role, _, y) in enumerate(stubs):
-        for other, other_side, other_role, _, other_y in stubs[index + 1:]:
-            if other != net and other_side == side and other_role == role and abs(other_y - y) < least:
-                found.append((net, other, role, abs(other_y - y)))
-    return found
 
 
 ROUTE_LAYERS = {"metal2": "metal3", "metal3": "metal2"}
@@ -510,28 +391,33 @@ def crossings(wires, net):
     return found
 
 
-def write_layout(cells, out: Path, name=NAME):
-    """Write the block's Tcl, .mag and GDS; the sub-cells' .mag must already be in out/mag."""
+def write_layout(grouped, out: Path, name=NAME):
+    """Write the block's Tcl, .mag and GDS; the groups' .mag must already be in out/mag."""
     from .. import views
 
-    problems = views.write_layout(draw(cells, name).layout, Path(out))
+    problems = views.write_layout(draw(grouped, name).layout, Path(out))
     if problems:
         raise RuntimeError("; ".join(problems))
 
 
-def write_views(cells, out: Path, name=NAME):
-    """Write the block's layout, symbol, schematic and netlist; returns the netlist."""
-    write_layout(cells, out, name)
-    return write(cells, out, name)
+def write_views(grouped, out: Path, name=NAME):
+    """Write the block's layout, symbol, schematic and netlist from its two groups; returns the netlist."""
+    write_layout(grouped, out, name)
+    return write_instances(group_instances(grouped), out, name)
 
 
 def write(cells, out: Path, name=NAME):
-    """Write the block's symbol and schematic beside its sub-cells' and netlist it; returns the netlist."""
+    """Write a schematic of the core's sub-cells beside their views and netlist it, for a study; returns the netlist."""
+    return write_instances(instances(cells), out, name)
+
+
+def write_instances(placed, out: Path, name=NAME):
+    """Write the block's symbol and a schematic of the given instances, and netlist it; returns the netlist."""
     out = Path(out)
     directory = out / "xschem"
     directory.mkdir(parents=True, exist_ok=True)
     (directory / f"{name}.sym").write_text(schematic.symbol_text(name, PINS, note=NOTE))
-    (directory / f"{name}.sch").write_text(schematic.block_schematic_text(name, PINS, instances(cells), NOTE))
+    (directory / f"{name}.sch").write_text(schematic.block_schematic_text(name, PINS, placed, NOTE))
     # the block is simulated from this netlist, so it takes the simulation format, whose mult
     # scales each device's mismatch by its fingers (the LVS format's m alone does not)
     return schematic.netlist(name, directory, out / "netlist", lvs=False)

@@ -106,8 +106,8 @@ class Primitive:
         if self.inner is None:
             inner = (bbox[0] - clearance, bbox[1] - clearance, bbox[2] + clearance, bbox[3] + clearance)
         else:
-            inner = tuple(tech.on_grid(v, "ring inner box") for v in self.inner)
-        well = None if self.well is None else tuple(tech.on_grid(v, "well") for v in self.well)
+            inner = tuple(parameters.on_grid(v, "ring inner box") for v in self.inner)
+        well = None if self.well is None else tuple(parameters.on_grid(v, "well") for v in self.well)
         ring = GuardRing(self.ring_kind, inner, self.body, well_net=self.well_net, well=well)
         ring.check_encloses(bbox, clearance)
         ring.draw(layout)

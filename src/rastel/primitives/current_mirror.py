@@ -135,7 +135,7 @@ class CurrentMirror(Primitive):
                 for i in range(len(ratios))}
         self.ratios = ratios
         self.pattern = pattern
-        self.row = FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"),
+        self.row = FingerRow(device_type, parameters.on_grid(w, "w"), parameters.on_grid(l, "l"),
                              [slot[letter] for letter in pattern], self.body, dummies)
         self.rows = [self.row]
         self.inner = inner

@@ -45,7 +45,7 @@ class DeviceArray(Primitive):
                 raise ParameterError(f"device {device['name']} is wired to the deep n-well's net {self.well_net}")
         slots = [Slot(d["name"], d["fingers"], d["g"], d["s"], d["d"], d["flip"]) for d in devices]
         self.specs = devices
-        self.row = FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"), slots, self.body, dummies)
+        self.row = FingerRow(device_type, parameters.on_grid(w, "w"), parameters.on_grid(l, "l"), slots, self.body, dummies)
         self.rows = [self.row]
         self.inner = inner
         self.well = well

@@ -50,7 +50,7 @@ class DiffPair(Primitive):
         }
         patterns = [pattern] if rows == 1 else [pattern, mirrored(pattern)]
         self.rows = [
-            FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"), [slot[c] for c in p], self.body, dummies)
+            FingerRow(device_type, parameters.on_grid(w, "w"), parameters.on_grid(l, "l"), [slot[c] for c in p], self.body, dummies)
             for p in patterns
         ]
         self.inner = inner
@@ -65,21 +65,23 @@ class DiffPair(Primitive):
         if len(self.rows) == 1:
             return RowStack(self.rows, [[n["da"], n["db"], n["s"]]], [[n["ga"], n["gb"], body]], body,
                             common_reach=[n["da"], n["db"]])
-        # the second row's bands are the first's with A and B swapped, so that the stack turned half
-        # a turn is its own image with the partners swapped; the source lies nearest each row, where
-        # its many strips cross nothing, and the drains two and five pitches beyond it, B's nearer in
-        # the first row, which balances the comparator's P and Q best
-        sd = [n["s"], None, n["db"], None, None, n["da"]]
-        gates = [n["ga"], body, n["gb"]]
+        # the rows face each other with their diffusions, and each row's drain tracks lie nearest it,
+        # the row's own side first, so that every drain strip crosses at most one partner's track; the
+        # stack turned half a turn is its own image with the partners swapped, and both rows' source
+        # strips meet on the middle line; the body track lies outermost in each gate band, where it
+        # keeps the inputs from the rows beside the pair
+        sd = [n["da"], n["db"], n["s"]]
+        gates = [n["ga"], n["gb"], body]
         swap = {n["da"]: n["db"], n["db"]: n["da"], n["ga"]: n["gb"], n["gb"]: n["ga"]}
         return RowStack(
             self.rows,
             [sd, [swap.get(net, net) for net in sd]],
             [gates, [swap.get(net, net) for net in gates]],
             body,
-            jumpers_left=[n["da"], n["ga"], n["s"]],
-            jumpers_right=[n["db"], n["gb"], n["s"]],
+            jumpers_left=[n["da"], n["ga"]],
+            jumpers_right=[n["db"], n["gb"]],
             exits={n["da"]: "left", n["ga"]: "left", n["db"]: "right", n["gb"]: "right"},
+            facing="diffusion",
         )
 
     def devices(self):

@@ -169,7 +169,7 @@ class GuardedDevice(Primitive):
         self.take_ring(kind, device_type)
         nets = {"d": "D", "g": "G", "s": "S", **(nets or {})}
         self.nets = nets
-        self.row = FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"),
+        self.row = FingerRow(device_type, parameters.on_grid(w, "w"), parameters.on_grid(l, "l"),
                              [Slot("M", fingers, nets["g"], nets["s"], nets["d"])],
                              dummy_gate=self.body, dummies=dummies)
         self.inner = inner

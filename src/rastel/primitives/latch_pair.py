@@ -31,7 +31,7 @@ class LatchPair(Primitive):
             "B": Slot("B", per_slot, n["da"], n["sb"], n["db"]),
         }
         self.pattern = pattern
-        self.rows = [FingerRow(device_type, tech.on_grid(w, "w"), tech.on_grid(l, "l"), [slot[c] for c in pattern],
+        self.rows = [FingerRow(device_type, parameters.on_grid(w, "w"), parameters.on_grid(l, "l"), [slot[c] for c in pattern],
                                self.body, dummies)]
         self.inner = inner
 

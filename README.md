@@ -1,6 +1,6 @@
 # rastel
 
-rastel draws parameterised SKY130 analog primitives (dummy-flanked device arrays, current mirrors, differential pairs, cross-coupled latch pairs, and guard rings of p-tap, n-tap and deep n-well) as Magic Tcl, and writes an xschem symbol and schematic for each from the same parameters. Every primitive is painted by rastel's own code inside its own tap ring. No kit device generator or kit cell is used. The first release proves the library on a gated dynamic comparator that samples a SPAD quench node in time gates for lifetime counting.
+rastel draws parameterised SKY130 analog primitives (dummy-flanked device arrays, current mirrors, differential pairs, cross-coupled latch pairs, guard rings of p-tap, n-tap and deep n-well, and row groups that stack several primitives of one polarity in one shared ring) as Magic Tcl, and writes an xschem symbol and schematic for each from the same parameters. Every primitive is painted by rastel's own code inside its own tap ring, or inside the shared ring of a row group. No kit device generator or kit cell is used. The first release proves the library on a gated dynamic comparator that samples a SPAD quench node in time gates for lifetime counting.
 
 ## Getting started
 
@@ -49,7 +49,17 @@ This command writes every view of both cells into `build/`, under the same param
 rastel build --cells examples/cells.toml
 ```
 
-A wrong parameter, an unknown key or primitive, or a file that is not TOML stops the command with one line and status 1, before any file is written. From Python, `rastel.build(primitive, out)` writes every view of one primitive object and returns their paths.
+A wrong parameter, an unknown key or primitive, or a file that is not TOML stops the command with one line and status 1, before any file is written. From Python, `rastel.build(primitive, out)` writes every view of one primitive object and returns their paths. A row group, which a cells file cannot list, is made this way from primitive objects. This one stands a tail switch with its gates down under a two-row input pair in one p-tap ring, with the switch's drain and the pair's source on one net `TAIL`:
+
+```python
+import rastel
+
+tail = rastel.DeviceArray("stage_tail", "nfet_01v8_lvt", w=2.0, l=0.5,
+                          devices=[{"name": "T", "fingers": 4, "d": "TAIL", "g": "CLK", "s": "VSS"}])
+pair = rastel.DiffPair("stage_pair", "nfet_01v8_lvt", w=1.0, l=0.5, fingers=8, rows=2, nets={"s": "TAIL"})
+stage = rastel.RowGroup("input_stage", [tail, pair], turned=["stage_tail"])
+rastel.build(stage, "build")
+```
 
 The cells can be signed off for DRC, LVS and extraction in a configuration of the team's own, such as `signoff/team_cells.toml`:
 
@@ -79,7 +89,7 @@ schematic = "build/netlist/{cell}.spice"
 
 ## Signed-off cells
 
-Every cell below passes DRC, LVS and extraction by itself in `signoff run signoff/gated_comparator.toml`. Their sizes, finger orders and pictures are in `doc/primitives.md`.
+Every cell below is a cell of `signoff/gated_comparator.toml`, and `signoff run` checks each one by itself for DRC, LVS and extraction. Their sizes, finger orders and pictures are in `doc/primitives.md`.
 
 | Cell | Primitive | Contents |
 |---|---|---|
@@ -87,14 +97,16 @@ Every cell below passes DRC, LVS and extraction by itself in `signoff run signof
 | `guard_ring_dnw` | `DeviceArray`, dnw ring | two nfet_01v8_lvt of 2 fingers, 1/0.35 um each, in a p-well isolated by a deep n-well |
 | `device_array_n`, `device_array_p` | `DeviceArray` | three devices of 2, 4 and 2 fingers, 1/0.35 um each, two on one source and one on its own |
 | `current_mirror_n`, `current_mirror_p` | `CurrentMirror` | a 1:2 mirror of 2 fingers per unit, 1/1 um each, as B A B |
-| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt, 8 fingers of 2/0.35 um per side, ABBA over BAAB in two rows |
+| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt, 8 fingers of 3/0.35 um per side, ABBA over BAAB in two rows facing with their diffusions |
 | `latch_pair_n`, `latch_pair_p` | `LatchPair` | 2 fingers per side of 1/0.35 um (NMOS) and 0.42/0.35 um (PMOS), separate sources |
-| `tail_switch`, `reset_switches` | `DeviceArray` | the comparator's tail switch (4 x 2.5/0.35 um), its four reset switches and two equalising switches (0.63/0.35 um each) |
+| `tail_switch`, `reset_switches` | `DeviceArray` | the comparator's tail switch (7 x 2.5/0.35 um), its four reset switches and two equalising switches (0.84/0.35 um each) |
+| `gated_comparator_n`, `gated_comparator_p` | `RowGroup` | the comparator's two groups: the tail switch, the input pair and the NMOS latch pair in one p-tap ring, and the reset switches and the PMOS latch pair in one n-tap ring |
 | `guard_ring_ptap_w2`, `guard_ring_dnw_odd`, `device_array_n_long`, `current_mirror_n_1to4`, `current_mirror_p_1to1to2`, `diff_pair_n_single_row`, `diff_pair_p`, `latch_pair_p_w1`, `latch_pair_n_wide` | each primitive | further sizes, so that no primitive is signed off at one size only |
+| `row_group_n`, `row_group_p` | `RowGroup` | `current_mirror_n_1to4`, `device_array_n` (turned) and `latch_pair_n_wide` in one p-tap ring, and `current_mirror_p_1to1to2` under `diff_pair_p` in one n-tap ring |
 
 ## The gated comparator
 
-`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs; the reset row also shorts `P` to `Q` and `OUTN` to `OUTP` while `CLK` is low. `src/rastel/blocks/gated_comparator.py` writes its xschem schematic from the sub-cells' symbols and its layout from their `.mag`, placed with `getcell`, routed on metal2 and metal3, with `CLK` on one metal3 trunk along the axis. `make build` netlists it into `build/netlist/gated_comparator.spice` and writes `build/gds/gated_comparator.gds`, which passes drc, lvs and pex in sign-off. Its pins, sub-cells, floorplan, routes, extracted capacitances and the figures of its rows after extraction are in `doc/gated_comparator.md`. Its core and sizes (attempt `t_p10`) were settled by a topology study on schematic netlists that carry the layout's wiring allowance (`doc/sizing.md`), where it meets the delay, offset, noise and standby rows and misses energy. After extraction on the present floorplan every binding row is measured at all six corners: it meets the offset, noise, standby and gating rows and misses delay (404 ps to 759 ps against 600 ps) and energy (188 fJ to 229 fJ against 100 fJ) in a whole `signoff run` of 2026-12-21, and signoff's faults check catches the narrowed latch device. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The energy row is out of reach with the wiring allowance in every topology of the study. The rows still missed are on the pending list, each with its figure.
+`gated_comparator` is a StrongARM core of `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, with `CLK` on the tail and reset gates and the latch nodes as the outputs; the reset row also shorts `P` to `Q` and `OUTN` to `OUTP` while `CLK` is low. In the layout the NMOS cells stand in one row group (`gated_comparator_n`, one p-tap ring) and the PMOS cells in another (`gated_comparator_p`, one n-tap ring), each a `RowGroup` signed off alone. `src/rastel/blocks/gated_comparator.py` writes the block's xschem schematic from the two groups' symbols and its layout from their `.mag`, placed with `getcell` and joined on metal2 stubs and metal3 columns beside the rings, with `CLK` on one metal3 track along the axis. `make build` netlists it into `build/netlist/gated_comparator.spice` and writes `build/gds/gated_comparator.gds`, which passes drc, lvs and pex in sign-off. Its pins, groups, floorplan, routes, extracted capacitances and the figures of its rows after extraction are in `doc/gated_comparator.md`. Its core was settled by a topology study on schematic netlists that carry the layout's wiring allowance, and its tail and pair were widened on the extracted layout, which carries about three times that allowance (`doc/sizing.md`). After extraction every binding row is measured at all six corners, and all but energy are met; signoff's faults check catches the narrowed latch device. The testbenches are described in `doc/benches.md`, with the noise, gating and kickback benches and the behavioural SPAD in `doc/noise.md`, `doc/gating.md` and `doc/kickback.md`, the sizing study in `doc/sizing.md` and the cross-checks of each figure in `doc/cross_checks.md`. The energy row is out of reach with the wiring allowance in every topology of the study. The rows still missed are on the pending list, each with its figure.
 
 The parameters and ports of each primitive are in `doc/primitives.md`. The project's table of the plan review's findings is `doc/design_review.rst`.
 
@@ -110,7 +122,7 @@ The parameters and ports of each primitive are in `doc/primitives.md`. The proje
 | `scripts/setup` | the install step of `make setup` and CI |
 | `scripts/sizing.py` | runs one attempt of the sizing or topology study on its own netlist, with the wiring allowance lumped on its nodes |
 | `scripts/layout_png.py` | KLayout pictures of built layouts, run by `make pictures` into `doc/pictures` |
-| `scripts/balance.py` | the extracted capacitance of the comparator's matched nets, partner against partner; exits 1 on a difference over 0.1 fF |
+| `scripts/balance.py` | the extracted capacitance of the comparator's matched nets, partner against partner, and the wiring of each node against its allowance, read from values with or without SPICE scale factors. It exits 1 on a difference over 0.1 fF or a node over its allowance. |
 | `benches/` | the comparator's testbenches, `post.py` that reads their runs, the sizing attempts and the cross-check decks |
 | `doc/` | reference manual, testbenches, sizing study, cross-checks and review table |
 | `.ci/run` | CI: installs what it uses, runs `make test` and the whole sign-off, and prints `signoff/pending` |

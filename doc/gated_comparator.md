@@ -2,7 +2,7 @@
 
 `gated_comparator` compares the SPAD quench node on `INP` with the trip level on `INN` at each rising edge of the gate clock `CLK`. While `CLK` is low the comparator is reset and both outputs are high. After a rising edge `OUTN` falls if `INP` lies above `INN`, and otherwise `OUTP` falls, so `OUTP` high with `OUTN` low means that the node was above the trip level. A counter downstream takes the falling output before the falling clock edge.
 
-The core is a StrongARM latch built from five signed-off cells of the library: an NMOS tail switch, the input pair, the NMOS and PMOS cross-coupled pairs and the reset row. The reset row holds four PMOS switches that precharge the latch nodes and the input pair's drains to `VDD` while `CLK` is low, and two more that short `P` to `Q` and `OUTN` to `OUTP` at the same time, so that no difference is left over from the last decision. `CLK` drives the tail and reset gates directly, and the latch nodes are the outputs. The block has no clock buffer and no output stage, so with `CLK` low no PMOS device has the supply across it.
+The core is a StrongARM latch built from five signed-off cells of the library: an NMOS tail switch, the input pair, the NMOS and PMOS cross-coupled pairs and the reset row. The reset row holds four PMOS switches that precharge the latch nodes and the input pair's drains to `VDD` while `CLK` is low, and two more that short `P` to `Q` and `OUTN` to `OUTP` at the same time, so that no difference is left over from the last decision. `CLK` drives the tail and reset gates directly, and the latch nodes are the outputs. The block has no clock buffer and no output stage, so with `CLK` low no PMOS device has the supply across it. In the layout the five cells stand in two row groups, the NMOS cells in one p-tap ring (`gated_comparator_n`) and the PMOS cells in one n-tap ring (`gated_comparator_p`).
 
 ## Pins
 
@@ -22,15 +22,20 @@ The loads on `OUTP` and `OUTN` must match within 0.1 fF (see Load mismatch below
 
 ## Sub-cells
 
-The topology study of `doc/sizing.md` settled the sizes (attempt `t_p10`) on schematic netlists that carry the layout's wiring allowance. It kept the precharge of `P` and `Q`, because every core without it kept a memory of earlier decisions of up to tens of millivolts, and it widened the tail, the pair and the reset switches so that the delay limit is met with the allowance and `P` and `Q` are restored within every reset. Widths are per finger, and every device is 0.35 um long.
+The topology study of `doc/sizing.md` settled the core (attempt `t_p10`) on schematic netlists that carry the layout's wiring allowance. It kept the precharge of `P` and `Q`, because every core without it kept a memory of earlier decisions of up to tens of millivolts. The compact floorplan below still carries about three times the allowance on the matched nodes, so the tail, the pair and the reset switches were widened again on the extracted layout until the delay and settling rows were met at ss (Sizes on the extracted layout, in `doc/sizing.md`). Widths are per finger, and every device is 0.35 um long.
 
 | Role | Cell | Primitive | Device | W (um) | Fingers | Nets |
 |---|---|---|---|---|---|---|
-| tail switch | `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 2.5 | 4 | `TAIL`, `CLK`, `VSS` |
-| input pair | `diff_pair_n` | `DiffPair`, ABBA over BAAB | nfet_01v8_lvt | 2.0 | 8 a side | `INP`, `INN` to `P`, `Q` over `TAIL` |
+| tail switch | `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 2.5 | 7 | `TAIL`, `CLK`, `VSS` |
+| input pair | `diff_pair_n` | `DiffPair`, ABBA over BAAB | nfet_01v8_lvt | 3.0 | 8 a side | `INP`, `INN` to `P`, `Q` over `TAIL` |
 | NMOS latch pair | `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1.0 | 2 a side | `OUTN`, `OUTP` over `P`, `Q` |
 | PMOS latch pair | `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 0.42 | 2 a side | `OUTN`, `OUTP` from `VDD` |
-| reset row | `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.63 | 1 each | RP, RQ, RN, RO from `VDD` to `P`, `Q`, `OUTN`, `OUTP`, EPQ from `P` to `Q`, EOUT from `OUTN` to `OUTP`, gates on `CLK` |
+| reset row | `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.84 | 1 each | RP, RQ, RN, RO from `VDD` to `P`, `Q`, `OUTN`, `OUTP`, EPQ from `P` to `Q`, EOUT from `OUTN` to `OUTP`, gates on `CLK` |
+
+| Group | Ring | Members from the bottom up |
+|---|---|---|
+| `gated_comparator_n` | p-tap, `VSS` | `tail_switch` (turned, gates down), `diff_pair_n`, `latch_pair_n` |
+| `gated_comparator_p` | n-tap, `VDD` | `reset_switches`, `latch_pair_p` |
 
 ## Layout
 
@@ -38,38 +43,38 @@ The topology study of `doc/sizing.md` settled the sizes (attempt `t_p10`) on sch
 
 The picture is made from the built GDS by KLayout with `make pictures` (`scripts/layout_png.py`), as are those of the other cells.
 
-The layout of `gated_comparator` is drawn by `src/rastel/blocks/gated_comparator.py` from the same sub-cells as its schematic. `make build` writes `build/tcl/gated_comparator.tcl` after every sub-cell is built, and Magic saves `build/mag/gated_comparator.mag` and `build/gds/gated_comparator.gds`. The five sub-cells are placed with `getcell` from `build/mag`. The block's `.mag` holds them as cells, and its GDS holds their structures beside its own, which lets sign-off read the GDS alone. The top cell itself holds only the routes, their via stacks and the port labels.
+The layout of `gated_comparator` is drawn by `src/rastel/blocks/gated_comparator.py` from the same sub-cells as its schematic. The two groups are `RowGroup` cells of the library (`doc/primitives.md`), each signed off alone, and the five sub-cells in them are signed off alone as well, each in its own ring. `make build` writes `build/tcl/gated_comparator.tcl` after every cell is built, and Magic saves `build/mag/gated_comparator.mag` and `build/gds/gated_comparator.gds`. The two groups are placed with `getcell` from `build/mag`, and the top cell holds only the routes between them, their via stacks and the port labels. The block's schematic holds the two group symbols, and each group's schematic holds its members' devices, named after the member (`latch_pair_n_A`).
 
 ### Floorplan
 
-From the bottom up the block holds `tail_switch`, `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and `reset_switches`, each in its own ring, with 1.5 um between their outlines (over the 1.27 um n-well spacing of the two PMOS cells). Every sub-cell is drawn symmetric about its own centre and is centred on the vertical axis x = 0, which passes through the input pair's centroid. The placed origins are therefore mirror images about the axis. The block's size is given under Sign-off.
+The NMOS group stands at the bottom and the PMOS group 0.5 um above it (ring to ring, over the 0.13 um from a p-tap to an n-well). Both are centred on the vertical axis x = 0, which passes through the input pair's centroid, and every member row is centred on it. In the NMOS group the tail switch stands turned, with its gates down, so that its drain track faces the input pair's lower gate band, and the NMOS latch pair stands above the pair with its diffusion tracks facing down towards it. In the PMOS group the reset row stands at the bottom with its diffusion tracks facing the NMOS group, and the PMOS latch pair above it.
 
-The finger order of `reset_switches` is RP, EPQ, RQ, RN, EOUT, RO. With one finger each, RQ and RO start on their drains, the row ends on `VDD`, RQ and RN share their `VDD` source, and each node meets its partner drain to drain across its equalising switch (EPQ between `P` and `Q`, EOUT between `OUTN` and `OUTP`). `DeviceArray` finds these two pairs and orders the diffusion tracks below the row as `VDD`, `OUTN`, `P`, `Q`, `OUTP`, `VDD` from the row down, which reads the same from both ends with the partners swapped. The row itself is not its own mirror image (`P` and `Q` lie in its left half), so the sub-cell is balanced by the local mirror about each equalising switch and not by the block's axis.
+The input pair's two rows face each other with their diffusions (`DiffPair` in `doc/primitives.md`): the drain tracks of both rows lie between the rows, each row's own drains nearest it, and the source line `TAIL` in the middle, which both rows' source strips reach. Each drain strip crosses at most one partner's track, and the pair turned half a turn is its own image with `P` and `Q` exchanged. The body track lies outermost in each of the pair's gate bands, between the inputs and the tail switch below and the NMOS latch above.
 
-The outer column of every end dummy is tied by li to the dummy's own gate, on the body net, in every cell of the library. No dummy therefore has both terminals on a signal net. Magic's extraction gave such a dummy the whole diffusion of its net as its source area, besides the areas it gave every other device on the net, so that `P`, `Q` and `TAIL` carried twice their diffusion (3.36 um² against 1.69 um² drawn on `P`).
+Inside a group, a net of two members is joined by a metal1 column beside the member stacks, inside the ring: `TAIL` on both sides, `P` on the left and `Q` on the right in the NMOS group, `OUTN` on the left and `OUTP` on the right in the PMOS group. Partners' columns run over the union of their spans, the shorter one with a dummy length. No net runs around a ring.
+
+| Block | Width (um) | Height (um) | Area (um²) |
+|---|---|---|---|
+| `gated_comparator_n` | 11.39 | 25.60 | 291.6 |
+| `gated_comparator_p` | 8.23 | 12.72 | 104.7 |
+| `gated_comparator` | 13.92 | 39.84 | 554.6 |
+
+These are the bounding boxes of the shapes that rastel draws. Sign-off's `area` figure, read from the GDS, is given under Sign-off. The block misses the 300 um² of the plan, because every member keeps the metal2 track bands of its own stack, one band of two to five tracks on each side of a row, and the two groups are stacked, not placed side by side.
 
 ### Routes
 
-Routes run on metal2 spines and metal3 stubs, and `CLK` on one metal3 trunk. The spines are vertical, 0.28 um wide, in six columns on each side at a pitch of 0.7 um, beyond the via columns of the widest sub-cell. A sub-cell's metal2 track is carried out past its ring to a via column 0.5 um outside the ring on each side where the track leaves the cell, lifted to metal3 there, and taken by a horizontal stub to its spine. Each column holds one net on the left and its partner or itself on the right.
+The nets between the groups leave a ring on metal2, each as the continuation of one member's track through the ring to a metal3 column beside the rings, two columns on each side at a pitch of 0.63 um.
 
-| Column, from the sub-cells outwards | Left | Right |
-|---|---|---|
-| 1 | `P` | `Q` |
-| 2 | `OUTN` | `OUTP` |
-| 3 | `TAIL` | `TAIL` |
-| 4 | `INP` | `INN` |
-| 5 | `VSS` | `VSS` |
-| 6 | `VDD` | `VDD` |
+| Column, from the rings outwards | Left | Right | From | To |
+|---|---|---|---|---|
+| 1 | `P`, and `INP` below it | `Q`, and `INN` below it | the NMOS latch's source line (the pair's lower gate track for the inputs) | the reset row's `P` and `Q` tracks (the bottom edge for the inputs) |
+| 2 | `OUTN` | `OUTP` | the NMOS latch's drain line | the top edge, past the reset row's `OUTN` and `OUTP` tracks |
 
-Partner nets (`P` and `Q`, `OUTP` and `OUTN`, `INP` and `INN`) are drawn as mirror images wherever the sub-cells allow it. Where both partners leave one sub-cell (the input pair, both latch pairs and the reset switches), each track jogs the same length on metal2 to the middle of the two, so both stubs run on one line. The two spines of a pair span the union of their taps, where the shorter one carries a dummy length. Each pair has equal drawn lengths and equal numbers of crossings.
+The NMOS latch gives each pair of partners one line, `P` on its left and `Q` on its right, so their stubs are mirror images. The reset row's band holds `OUTN` above `P` and `OUTP` below `Q` (`doc/primitives.md`), so the stub of `OUTP` crosses the column of `Q` on its way out. The columns of `P` and `Q` therefore run on past the stub of `OUTN` as well, so that each output's stub crosses its partner's neighbour once, and each pair of partner columns spans the union of the two. A via's metal2 pad is wider than its stub, so it is kept flush with the stub's edge that faces another stub and overhangs on the free side. The outputs leave the PMOS group from the reset row and not from the PMOS latch above it, which the group already joins to them. A second stub from the PMOS latch to the top edge gave `OUTP` 0.11 fF more than `OUTN`, because the latch's drain tracks lie on two lines.
 
-In the reset switches both pairs have the same middle, 0.4 um between `P` and `Q` and 1.2 um between `OUTN` and `OUTP`. `P` and `Q` meet on the middle line, and `OUTN` and `OUTP` leave one stub pitch (0.63 um) above and below it, each on its own track's side, so `OUTN` is above `P` on the left and `OUTP` below `Q` on the right. The stubs on the two sides are therefore mirror images turned upside down about the middle line, and the spines of `P` and `Q` reach past both outer stubs, so that each is crossed by one of them.
+`CLK` runs on one metal3 track, 0.33 um wide, on the axis over both groups, from the block's bottom edge up to the reset row's gate track. It is lifted to the track from the tail switch's gate track and from the reset row's, each via flush with the track's edge away from the next track, and every pair of partners crosses it alike.
 
-`CLK` runs on one metal3 trunk, 0.33 um wide, on the axis over the sub-cells, from the block's bottom edge up to the `CLK` track of the reset switches. It is lifted to the trunk from the gate track of the tail switch and from that of the reset switches at the axis, where both tracks pass. It needs no spine, and every pair of partners crosses it alike. Until 2026-12-21 the clock had a spine on each side, stubs to the tail switch and a metal3 bar above the reset switches, which gave `CLK` 20.5 fF of wiring against 10.0 fF on the trunk.
-
-`VSS` joins the p-tap rings of the tail switch, the input pair and the NMOS latch pair, each on both sides, at the height of the ring farthest from the sub-cell's other stubs and clear of the ring's own vias. `VDD` joins the n-tap ring and both source tracks of the PMOS latch pair in the same way. The n-tap ring of the reset switches is tapped at the middle of its top side and strapped up on metal2 to a metal3 bar between the two `VDD` spines, 1.76 um above the sub-cell's outline, because a stub on its sides would lie closer to one partner than to the other.
-
-Every via of the routes is drawn by `via_stack` in `src/rastel/layout.py`, which joins any two of metal1, metal2 and metal3 and refuses one metal to itself or any other layer. Its rule values come from the kit's Magic technology file (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`).
+Every via stack between metal2 and metal3 has the kit's rule values from its Magic technology file (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`).
 
 | Rule | Value |
 |---|---|
@@ -81,54 +86,55 @@ Every via of the routes is drawn by `via_stack` in `src/rastel/layout.py`, which
 | least area of metal1, metal2, metal3 (met1.6, met2.6, met3.6) | 0.083, 0.0676, 0.24 um² |
 | metal3 width and spacing (met3.1, met3.2) | 0.3 um |
 
-A stub is 0.33 um high, and two stubs of different nets on one side of one sub-cell need 0.63 um between their centre lines. The drawing code refuses a floorplan that breaks this before anything is written.
-
 ### Ports
 
-The ports are labels in the top cell, numbered in the order of the `.subckt` line, on the metal2 spines' ends and, for `CLK`, on the trunk's end.
+The ports are labels in the top cell, numbered in the order of the `.subckt` line.
 
 | Port | Number | Place |
 |---|---|---|
-| `INP` | 1 | bottom, left spine of column 4 |
-| `INN` | 2 | bottom, right spine of column 4 |
-| `CLK` | 3 | bottom, on the axis, metal3 |
-| `OUTP` | 4 | top, right spine of column 2 |
-| `OUTN` | 5 | top, left spine of column 2 |
-| `VDD` | 6 | top, left spine of column 6 |
-| `VSS` | 7 | bottom, left spine of column 5 |
+| `INP` | 1 | bottom edge, left column 1, metal3 |
+| `INN` | 2 | bottom edge, right column 1, metal3 |
+| `CLK` | 3 | bottom edge, on the axis, metal3 |
+| `OUTP` | 4 | top edge, right column 2, metal3 |
+| `OUTN` | 5 | top edge, left column 2, metal3 |
+| `VDD` | 6 | the n-tap ring's top side, metal1 |
+| `VSS` | 7 | the p-tap ring's bottom side, metal1 |
+
+The plan has the inputs enter on metal2. Here they enter on metal3, because a metal2 wire from the bottom edge would cross the tail switch's metal2 tracks.
 
 ## Sign-off
 
-`signoff run signoff/gated_comparator.toml`, run whole on 2026-12-21 after `make build` on the sources of the change that settled attempt `t_p10`, passed drc, lvs and pex for all 22 items (the 21 library cells and `gated_comparator`), the rebuilt views and both faults, and ended `SIGNOFF OPEN` with the delay and energy rows on the pending list. The block's bounding box, the figure of the stretch row `area`, is 1071.3 um², on the first floorplan of five sub-cells each in its own ring. Every bench ran on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each and its six histories in the runs without mismatch. The figures are those of `build/signoff/gated_comparator/spec`, and the schematic column is the topology study's record of `t_p10`, whose netlist carries the wiring allowance (`build/study/t_p10.json`).
+`signoff run signoff/gated_comparator.toml`, run whole on 2026-12-21 after `make build` on the sources of the change that drew the compact floorplan (before its pending list dropped the `decision_delay` row, which the run asked to remove), passed drc, lvs and pex for all 26 items (the 25 library cells and `gated_comparator`), the rebuilt views and both faults, and failed only on the energy row and that stale pending row. The block's bounding box, the figure of the stretch row `area`, is 554.57 um². Every bench ran on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each and its six histories in the runs without mismatch. The figures are those of that run's `build/signoff/gated_comparator/spec`, and the schematic column is the topology study's record of `t_p10` with the wiring allowance (`build/study/t_p10.json`), whose tail and pair are narrower than the block's.
 
-| Row | Limit | Extracted | Schematic with the allowance | Status after extraction |
+| Row | Limit | Extracted | Schematic of `t_p10` with the allowance | Status after extraction |
 |---|---|---|---|---|
-| `offset_sigma` | 10 mV | 3.17 mV to 3.49 mV | 2.64 mV (ss -40 C), 2.72 mV (ff 85 C) | met |
+| `offset_sigma` | 10 mV | 2.58 mV to 3.14 mV | 2.64 mV (ss -40 C), 2.72 mV (ff 85 C) | met |
 | `offset_systematic` | ±2 mV | 0.125 mV at every corner, after every history | ±0.125 mV | met |
-| `noise_sigma` | 1 mV | 0.172 mV to 0.375 mV | 0.416 mV (tt 85 C), 0.357 mV (ff 85 C) | met |
-| `decision_delay` | 600 ps | 404 ps (ff -40 C) to 759 ps (ss -40 C) | 310 ps to 570 ps | missed at ss |
-| `energy` | 100 fJ | 188 fJ to 229 fJ (ff 85 C) | 154 fJ to 190 fJ | missed |
-| `standby_current` | 50 nA | 7.28 nA to 11.74 nA | 8.88 nA (ff 85 C) | met |
+| `noise_sigma` | 1 mV | 0.207 mV to 0.379 mV | 0.416 mV (tt 85 C), 0.357 mV (ff 85 C) | met |
+| `decision_delay` | 600 ps | 320 ps (ff -40 C) to 560 ps (ss -40 C) | 310 ps to 570 ps | met |
+| `decision_settled` | 1000 ps | 491 ps (ff -40 C) to 851 ps (ss 85 C) | 427 ps to 785 ps | met |
+| `energy` | 100 fJ | 246 fJ (ss -40 C) to 300 fJ (ff 85 C) | 154 fJ to 190 fJ | missed |
+| `standby_current` | 50 nA | 10.1 nA to 16.5 nA | 8.88 nA (ff 85 C) | met |
 | `gate_errors` | 0 | 0 at every corner | not run | met |
-| `kickback` (stretch) | none | 339 mV to 396 mV | 357 mV (tt -40 C) | measured |
-| `standby_current_high` (stretch) | none | 0.013 nA to 1517 nA | | measured |
+| `kickback` (stretch) | none | 427 mV to 496 mV | 357 mV (tt -40 C) | measured |
+| `standby_current_high` (stretch) | none | 0.013 nA to 1554 nA | | measured |
 
 | Corner | Delay (ps) | Settled (ps) | Energy (fJ) | Offset sigma (mV) | Noise sigma (mV) | Standby (nA) |
 |---|---|---|---|---|---|---|
-| tt -40 C | 536 | 767 | 195 | 3.21 | 0.172 | 7.58 |
-| tt 85 C | 525 | 828 | 220 | 3.42 | 0.359 | 11.40 |
-| ss -40 C | 759 | 1062 | 188 | 3.17 | 0.207 | 7.83 |
-| ss 85 C | 650 | 1003 | 211 | 3.35 | 0.300 | 11.74 |
-| ff -40 C | 404 | 593 | 200 | 3.23 | 0.243 | 7.28 |
-| ff 85 C | 436 | 706 | 229 | 3.49 | 0.375 | 11.11 |
+| tt -40 C | 411 | 611 | 254 | 2.66 | 0.210 | 10.6 |
+| tt 85 C | 431 | 716 | 288 | 3.03 | 0.328 | 15.9 |
+| ss -40 C | 560 | 805 | 246 | 2.58 | 0.211 | 11.1 |
+| ss 85 C | 524 | 851 | 279 | 2.88 | 0.331 | 16.5 |
+| ff -40 C | 320 | 491 | 262 | 2.70 | 0.207 | 10.1 |
+| ff 85 C | 362 | 621 | 300 | 3.14 | 0.379 | 15.4 |
 
-The delay and energy rows stay on the pending list with these figures. On this floorplan the block's wiring adds 13.2 fF to 13.7 fF on each of `P`, `Q`, `OUTP` and `OUTN` (Extracted capacitance below) against the 4 fF of the allowance, and the delay at ss and the settling at ss follow it: the losing output is below 0.12 V only 1062 ps after the edge at ss -40 C and 1003 ps at ss 85 C, against the 1000 ps that leaves a counter 1 ns. The compact floorplan is drawn to bring the wiring within the allowance. The energy row is out of reach with the allowance as well (`doc/sizing.md`).
+`decision_settled` is a row of the configuration beside the locked ones: the worst time over every cycle from the clock edge until the losing output is under 0.12 V, which must end 1 ns before the clock falls. The energy row stays on the pending list with these figures. The tail and pair that meet the delay with this floorplan's wiring spend 60 fJ to 110 fJ more than `t_p10` did with the allowance, and the energy row is out of reach with the allowance as well (`doc/sizing.md`). The kickback grew with the pair's width, from 357 mV to 496 mV at most.
 
-The previous core (attempt a7, tail 6 um and pair 8 um a side, reset switches of 0.42 um) gave 556 ps to 1341 ps and 132 fJ to 168 fJ on this floorplan after extraction (`build/checks/extracted/resize`, 2026-12-21), with offset sigma 4.80 mV to 4.92 mV, noise 0.231 mV to 0.402 mV and standby 4.34 nA to 6.95 nA.
+On the first floorplan of five sub-cells each in its own ring (1071.3 um²), the core of `t_p10` gave 404 ps to 759 ps, settled by 1062 ps at ss -40 C and spent 188 fJ to 229 fJ after extraction, in CI's whole run on a clean clone of commit 82842fc. On the compact floorplan the same core gave 379 ps to 707 ps, 1002 ps settled at ss -40 C and 178 fJ to 218 fJ (`signoff run --only pex,spec` on an earlier state of this floorplan, 2026-12-21, not kept), before the tail and the pair were widened.
 
-### What the layout's wiring cost and what was done about it
+### The first floorplan's wiring
 
-This section records the redrawing of the first layout, measured with the core of attempt a7. The first layout (commit 930694e) carried 18 fF to 19 fF of wiring on each matched net and 20.5 fF on `CLK`. On it, decisions at ss did not end within the evaluation, so `offset_sigma` and `noise_sigma` had no value at some corners, the decision bench none at three, and the narrowed-latch fault could not be judged. The waveforms of the decision bench showed a second cause: the four reset switches, at 0.42 um each, did not charge the losing output back within the 2 ns of reset (80 mV short at ss -40 C), so each decision started leaning toward the one before it. The changes below were made in turn and measured with the decision bench on the extracted netlist. The first row used the extracted netlist of 930694e with the gates of the two off dummies between the partners moved to `CLK`, which is what the equalising switches are.
+This section records the redrawing of the first floorplan, measured with the core of attempt a7. The first layout (commit 930694e) carried 18 fF to 19 fF of wiring on each matched net and 20.5 fF on `CLK`. On it, decisions at ss did not end within the evaluation, so `offset_sigma` and `noise_sigma` had no value at some corners, the decision bench none at three, and the narrowed-latch fault could not be judged. The waveforms of the decision bench showed a second cause: the four reset switches, at 0.42 um each, did not charge the losing output back within the 2 ns of reset (80 mV short at ss -40 C), so each decision started leaning toward the one before it. The changes below were made in turn and measured with the decision bench on the extracted netlist. The first row used the extracted netlist of 930694e with the gates of the two off dummies between the partners moved to `CLK`, which is what the equalising switches are.
 
 | Step | Delay ss -40 C / ss 85 C / tt -40 C / ff 85 C (ps) | Energy at the same corners (fJ) | Run |
 |---|---|---|---|
@@ -140,9 +146,9 @@ This section records the redrawing of the first layout, measured with the core o
 
 On the layout with the `CLK` trunk and tied end columns, every bench gave a value except the noise bench at ss -40 C, where 5 of 400 decisions ended with the outputs under 1 mV apart (4 are allowed), and at ss 85 C, where the input's gain reached only 90 within 1.5 ns. Trials on that extracted netlist with the devices' widths scaled in the netlist, not redrawn, gave 1500 ps at ss -40 C with the tail at 6 um, 1479 ps with the pair at 8 um a side and 1307 ps with both, for 13 fJ to 17 fJ more at ff 85 C, while doubling either latch pair's width gave no faster decision. The tail and pair were therefore widened (attempt a7 in `doc/sizing.md`). That cost 19 fJ at ff 85 C, which moves the missed energy row further from its limit, and was chosen because a comparator that cannot settle a decision within the evaluation at ss fails its function and not only its delay figure. The noise bench's referral runs were also lengthened to 1.85 ns after the edge (`doc/noise.md`).
 
-The sub-cells now give their matched nets the capacitances below, each extracted alone with `signoff extract signoff/gated_comparator.toml CELL` on 2026-12-21, in fF (totals, and the coupling between partners), against the first drawing. `diff_pair_n` is given at the present 1.0 um fingers in the block figures below and at 0.75 um here.
+After that redrawing the sub-cells gave their matched nets the capacitances below, each extracted alone with `signoff extract signoff/gated_comparator.toml CELL` on 2026-12-21, in fF (totals, and the coupling between partners), against the first drawing, with `diff_pair_n` at 0.75 um fingers and its rows facing with their gates.
 
-| Cell | Nets | Total, first drawing | Total, now | Partners, first drawing | Partners, now |
+| Cell | Nets | Total, first drawing | Total, redrawn | Partners, first drawing | Partners, redrawn |
 |---|---|---|---|---|---|
 | `diff_pair_n` | `DA`, `DB` | 8.02 | 4.68 | 2.45 | 0.52 |
 | `diff_pair_n` | `GA`, `GB` | 8.14 | 5.59 | 3.63 | 1.16 |
@@ -156,12 +162,10 @@ Partners within a cell differ by at most 0.011 fF. The reset switches changed le
 
 ## Load mismatch
 
-The offset bench was run on the extracted comparator with 0.1 fF added to `OUTP`, then to `OUTN` (`loadp` and `loadn` in `benches/offset.sp`), at every corner, each offset the worst over the search from the operating point and the six histories:
+The offset bench was run on the extracted comparator with 0.1 fF added to `OUTP`, then to `OUTN` (`loadp` and `loadn` in `benches/offset.sp`), at every corner, each offset the worst over the search from the operating point and the six histories, on 2026-12-21 on the sources of the compact floorplan with the settled sizes:
 
-    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadp=0,1e-16 -j 3 --out build/checks/load_mismatch3/outp
-    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadn=0,1e-16 -j 3 --out build/checks/load_mismatch3/outn
-
-on 2026-12-21, on the layout of the settled core `t_p10`, with the offset deck of that day before commit ceec908, which put a history's step input on `INP` alone instead of splitting it about `vref`. These runs were not repeated with the split input.
+    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadp=0,1e-16 -j 2 --out build/checks/load_mismatch4/outp
+    signoff sim signoff/gated_comparator.toml offset --corner tt_m40,tt_85,ss_m40,ss_85,ff_m40,ff_85 --samples 0 --at loadn=0,1e-16 -j 2 --out build/checks/load_mismatch4/outn
 
 | Corner | Equal loads (mV) | 0.1 fF on `OUTP` (mV) | 0.1 fF on `OUTN` (mV) |
 |---|---|---|---|
@@ -172,49 +176,56 @@ on 2026-12-21, on the layout of the settled core `t_p10`, with the offset deck o
 | ff -40 C | 0.125 | -0.125 | 0.125 |
 | ff 85 C | 0.125 | -0.125 | 0.375 |
 
-The clean offset with equal loads is within the 1.2 mV that the budget allows, and 0.1 fF on one output moves it by at most one step of the search (0.25 mV), down with the load on `OUTP` and up with it on `OUTN`, so every value stays inside ±2 mV. Every history read the same offset as the search from the operating point in these runs, except the armed history at ss -40 C with the load on `OUTP`, which read +0.125 mV against -0.125 mV. The same runs on the layout of attempt a7 (`build/checks/load_mismatch2`) gave the same values except 0.375 mV at ff -40 C with the load on `OUTN`.
+The clean offset with equal loads is within the 1.2 mV that the budget allows, and 0.1 fF on one output moves it by at most one step of the search (0.25 mV), down with the load on `OUTP` and up with it on `OUTN`, so every value stays inside ±2 mV. In every one of these runs each of the six histories read the same offset as the search from the operating point. The runs on the first floorplan with `t_p10` (`build/checks/load_mismatch3`, with the offset deck before commit ceec908) gave the same table.
 
 ## Narrowed-latch fault
 
-`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In CI's whole `signoff run` on a clean clone of commit ceec908 (2026-12-21) the faults check passed both faults in 81 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
+`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. The NMOS group draws its members from the same primitives, so the narrowed device stands in `gated_comparator_n` as well. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In the whole `signoff run` of 2026-12-21 on the sources of the compact floorplan the faults check passed both faults in 76 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
 
 | Corner | Clean (mV) | With the fault (mV) | Shift (mV) |
 |---|---|---|---|
-| tt -40 C | 0.125 | 3.625 | +3.50 |
-| tt 85 C | 0.125 | 12.875 | +12.75 |
-| ss -40 C | 0.125 | 3.375 | +3.25 |
-| ss 85 C | 0.125 | 13.625 | +13.50 |
-| ff -40 C | 0.125 | 3.625 | +3.50 |
-| ff 85 C | 0.125 | 12.625 | +12.50 |
+| tt -40 C | 0.125 | 6.125 | +6.00 |
+| tt 85 C | 0.125 | 19.125 | +19.00 |
+| ss -40 C | 0.125 | 5.375 | +5.25 |
+| ss 85 C | 0.125 | 19.875 | +19.75 |
+| ff -40 C | 0.125 | 6.625 | +6.50 |
+| ff 85 C | 0.125 | 19.125 | +19.00 |
 
-The whole run before that commit, whose offset deck put a history's step input on `INP` alone instead of splitting it about `vref`, gave 13.875, 14.875, 3.875 and 13.375 mV at tt 85 C, ss 85 C, ff -40 C and ff 85 C and the same values at the other two corners.
-
-The fault takes the offset past 2 mV at every corner, so `offset_systematic` fails with it and passes without it. On the schematic with the wiring allowance the same fault moved the offset of `t_p10` by only +0.25 mV to +0.75 mV at -40 C and +6.25 mV to +7.0 mV at 85 C (`doc/sizing.md`), so the layout's wiring on `P`, `Q` and the outputs enlarges the shift. With the core of a7 on this floorplan the shift was +0.5 mV to +7.0 mV, and the schematic study at the sizes of a6 gave -3.9 mV to -6.1 mV, of the other sign. Why the sign and the size of the shift change with the wiring was not looked into here. Run alone, the faults check takes much longer than in a whole run (720 s of wall time with a7 on 2026-12-21), because it then runs the whole specification on a clean copy as well as the offset on the faulty copy.
+The fault takes the offset past 2 mV at every corner, so `offset_systematic` fails with it and passes without it. On the first floorplan with `t_p10` the shift was +3.25 mV to +13.5 mV, and on the schematic of `t_p10` with the wiring allowance only +0.25 mV to +0.75 mV at -40 C and +6.25 mV to +7.0 mV at 85 C (`doc/sizing.md`). An earlier schematic study at the sizes of a6 gave -3.9 mV to -6.1 mV, of the other sign.
 
 ## Extracted capacitance
 
-`signoff extract signoff/gated_comparator.toml gated_comparator`, run on 2026-12-21, writes `build/extracted/gated_comparator.spice`, in which the nets inside the block are named in lower case (`p`, `q`, `tail`). `scripts/balance.py` reads its coupling capacitances (`Cw` lines) with the names in upper case and fails when a partner difference is over 0.1 fF. `tests/test_balance.py` builds and extracts the block and runs the script on it, so `make test` fails on such a difference. Its figures for the layout as drawn now (the settled core of attempt `t_p10`, extracted on 2026-12-21 with `signoff extract` in a scratch copy whose `build` was this checkout's) are below, in fF, partner beside partner.
+`signoff extract signoff/gated_comparator.toml gated_comparator`, run on 2026-12-21 on the sources of the compact floorplan, writes `build/extracted/gated_comparator.spice`, in which the nets inside the block are named in lower case (`p`, `q`, `tail`). `scripts/balance.py` reads its capacitors with the names in upper case and fails when a partner difference is over 0.1 fF or a node's wiring is over its allowance. `tests/test_balance.py` builds and extracts the block and runs the script on it: the partner differences must pass, and the allowance is a listed miss (`xfail`), because every node is over it. Its figures are below, in fF, partner beside partner.
 
 | Capacitance | Left net | Right net | Difference |
 |---|---|---|---|
-| `P`, `Q` to `VSS` | 4.232 | 4.152 | 0.081 |
-| `P`, `Q` to `CLK` | 0.324 | 0.327 | -0.003 |
-| `P` to `OUTN`, `Q` to `OUTP` | 3.037 | 3.029 | 0.008 |
-| `P` to `OUTP`, `Q` to `OUTN` | 0.129 | 0.152 | -0.023 |
-| `P`, `Q` to `TAIL` | 2.499 | 2.494 | 0.005 |
-| `P`, `Q` to `VDD` | 0.791 | 0.830 | -0.039 |
-| `P` to `INP`, `Q` to `INN` | 0.645 | 0.645 | 0.000 |
-| `P`, `Q` in total | 13.278 | 13.249 | 0.029 |
-| `OUTN`, `OUTP` to `VSS` | 4.167 | 4.142 | 0.025 |
-| `OUTN`, `OUTP` to `CLK` | 0.339 | 0.333 | 0.005 |
-| `OUTN`, `OUTP` to `VDD` | 4.932 | 4.907 | 0.025 |
-| `OUTN`, `OUTP` in total | 13.682 | 13.595 | 0.087 |
-| `P` to `Q` | 1.580 | | |
-| `OUTN` to `OUTP` | 1.055 | | |
-| `CLK` in total | 10.787 | | |
-| `TAIL` in total | 16.637 | | |
+| `P`, `Q` to `VSS` | 2.069 | 2.090 | 0.022 |
+| `P`, `Q` to `CLK` | 0.400 | 0.402 | 0.002 |
+| `P` to `OUTN`, `Q` to `OUTP` | 3.046 | 3.053 | 0.006 |
+| `P` to `OUTP`, `Q` to `OUTN` | 0.141 | 0.137 | 0.004 |
+| `P`, `Q` to `TAIL` | 2.961 | 2.935 | 0.026 |
+| `P`, `Q` to `VDD` | 0.634 | 0.640 | 0.006 |
+| `P` to `INP`, `Q` to `INN` | 1.174 | 1.151 | 0.023 |
+| `P`, `Q` in total | 12.404 | 12.388 | 0.016 |
+| `OUTN`, `OUTP` to `VSS` | 4.049 | 4.051 | 0.002 |
+| `OUTN`, `OUTP` to `CLK` | 0.287 | 0.282 | 0.005 |
+| `OUTN`, `OUTP` to `VDD` | 4.990 | 5.009 | 0.018 |
+| `OUTN`, `OUTP` in total | 13.629 | 13.654 | 0.025 |
+| `P` to `Q` | 1.901 | | |
+| `OUTN` to `OUTP` | 1.093 | | |
 
-Every difference is within 0.1 fF, with the least margin, 0.013 fF, on the totals of `OUTN` and `OUTP`, and 0.019 fF on `P` and `Q` to `VSS`. The difference to `VSS` follows which drain of the input pair lies on the outer track of its upper band, from which the block takes `P` and `Q`. The latch pairs give the right side's drain (`OUTP`) the farther of the two gate tracks, which offsets the block's own lean towards `OUTN`. With two 0.42 um fingers to each reset switch in place of one 0.63 um finger, the reset row was no longer its own mirror image, and `P` against `Q` to `VDD` differed by 1.2 fF, so the row keeps one finger to a switch.
+Every difference is within 0.1 fF, the largest 0.026 fF (`P` and `Q` to `TAIL`). The wiring of each node of the allowance, the node's total capacitance to every other net, is over the allowance on every node:
+
+| Node | Wiring (fF) | Allowance (fF) | First floorplan (fF) |
+|---|---|---|---|
+| `P` | 12.404 | 4 | 13.278 |
+| `Q` | 12.388 | 4 | 13.249 |
+| `OUTP` | 13.654 | 4 | 13.595 |
+| `OUTN` | 13.629 | 4 | 13.682 |
+| `CLK` | 9.560 | 5 | 10.787 |
+| `TAIL` | 15.188 | 2 | 16.637 |
+
+Most of it lies inside the cells themselves. Each cell extracted alone (`signoff extract signoff/gated_comparator.toml CELL`, 2026-12-21, at the settled sizes) carries, in fF: `diff_pair_n` 5.04 on each drain and 8.30 on its source, `latch_pair_n` 3.40 on each drain and 0.99 on each source, `latch_pair_p` 3.22 on each drain, `reset_switches` 2.16 on each of `P`, `Q`, `OUTN` and `OUTP` and 2.37 on `CLK`, and `tail_switch` 3.37 on its drain and 3.07 on its gate. So `P` carries 8.2 fF and each output 8.8 fF in the cells before any wire joins them, against the 4 fF that the allowance gives the whole node. The groups add their joining columns (`gated_comparator_n` alone: 7.41 fF on `P`, 3.25 fF on `OUTN`, 14.82 fF on `TAIL`; `gated_comparator_p` alone: 2.16 fF on `P`, 6.29 fF on `OUTN`), and the block its stubs and columns, about 2.8 fF on `P` and 4.1 fF on each output. Within a cell the largest parts are the couplings of each drain column's local interconnect and strap to its source neighbours (2.5 fF between the pair's drains and `TAIL` alone) and every track's fringe to the substrate or the n-well, about 0.08 fF per micrometre of metal1 or metal2. The allowance cannot be met while every member keeps one track for each of its nets across the whole row, which is the next step for these nets.
 
 ### Junction areas
 
@@ -222,14 +233,28 @@ Magic gives each extracted device its own `ad`, `as`, `pd` and `ps`. Summed over
 
 ### The balance script
 
-`python3 scripts/balance.py [NETLIST] [--cell CELL] [--nets A:B,...] [--compare A:B,...]` prints the capacitance of each compared net to `VSS`, to every other net and in total, then compares each net with its partner under the mirror map, which exchanges `P` with `Q`, `OUTP` with `OUTN` and `INP` with `INN` and maps every other net onto itself. So C(`P`,`OUTN`) is set against C(`Q`,`OUTP`). The netlist defaults to `build/extracted/gated_comparator.spice`, the mirror map to `P:Q,OUTP:OUTN,INP:INN` and the compared pairs to `P:Q,OUTP:OUTN`. A sub-cell is read with its own pairs, for example `--nets DA:DB,SA:SB` for `latch_pair_n`.
+`python3 scripts/balance.py [NETLIST] [--cell CELL] [--nets A:B,...] [--compare A:B,...] [--allowance NET=FF,...]` prints the capacitance of each compared net to `VSS`, to every other net and in total, then compares each net with its partner under the mirror map, which exchanges `P` with `Q`, `OUTP` with `OUTN` and `INP` with `INN` and maps every other net onto itself. So C(`P`,`OUTN`) is set against C(`Q`,`OUTP`). It ends with the wiring of each node of the allowance, which is the node's total capacitance to every other net, against that allowance. The netlist defaults to `build/extracted/gated_comparator.spice`, the mirror map to `P:Q,OUTP:OUTN,INP:INN` and the compared pairs to `P:Q,OUTP:OUTN`. A sub-cell is read with its own pairs and without the block's allowance, for example `--nets DA:DB,SA:SB --allowance none` for `latch_pair_n`.
+
+`--allowance` gives the most wiring capacitance of each named node as a list of items such as `P=4`, in fF. The default, `P=4,Q=4,OUTP=4,OUTN=4,CLK=5,TAIL=2`, is the wiring allowance that the topology study lumped on these nodes (`doc/sizing.md`). A node whose wiring equals its allowance passes. `--allowance none` judges no node, and the script then prints `wiring allowance: none judged (--allowance none)` in place of the table. Net names may be given in either case. The option is refused when an item is not a net and a plain number of fF (a scale factor such as `4f` is refused here), when a value is negative, when a net is named twice or is `VSS`, and when the cell has no such net.
+
+The allowance table lists the nodes in the order given, with these columns:
+
+| Column | Meaning |
+|---|---|
+| `node` | the net |
+| `wiring` | its total capacitance to every other net, in fF |
+| `allowance` | its allowance, in fF |
+| `margin` | the allowance less the wiring, in fF, negative when the node is over |
+| last | `over` when the wiring exceeds the allowance, empty otherwise |
 
 | Exit status | Meaning |
 |---|---|
-| 0 | every partner difference is at most 0.1 fF |
-| 1 | a difference exceeds 0.1 fF, and each one is named on standard error |
+| 0 | every partner difference is at most 0.1 fF, and every node of the allowance is within it |
+| 1 | a difference exceeds 0.1 fF or a node's wiring exceeds its allowance, and each one is named on standard error |
 | 2 | the netlist or an option cannot be read, and no figure is printed |
 
-A netlist is refused when it is missing or empty, lacks its `.subckt` or `.ends`, holds a line that is not a comment, device, capacitor or resistor, holds a capacitance that is not a positive finite number, or lacks a named net. Ground is always `VSS`, so the script does not read cells whose body is `VDD` alone. Values are read as plain numbers, so a value with a SPICE scale factor is refused too: the extracted netlists of `latch_pair_p` and `reset_switches` hold `Rsubstrate untied_substrate 0 1m`, which stops the script, and those two cells were read by a throwaway script that dropped that line. This is a listed limitation of the script.
+Values are read with the SPICE scale factors, in either case, as ngspice reads them. These are T, G, MEG, K, M (milli), MIL (25.4e-6), U, N, P, F and A. Only the element's own unit may follow the factor (F on a capacitor, OHM on a resistor, in either case), so `1pF` reads as 1e-12 and `10kohm` as 1e4. Note that F straight after the number is the femto factor, so `1e-12F` reads as 1e-27, as in ngspice. Other letters after a value (`2.5x`, `1pFarad`), which ngspice ignores, are refused, and so is the other element's unit (`2.5ohm` on a capacitor). The substrate ties that signoff's extraction writes, such as `Rsubstrate untied_substrate 0 1m` in `latch_pair_p` and `reset_switches`, are therefore read. A resistor to node 0 joins no two nets. With resistance extraction Magic splits a net into nodes named after it (`P__1`), joined to it by wire resistors, and the script counts their capacitance as that of the net.
+
+A netlist is refused when it is missing, empty or not text, lacks its `.subckt` or `.ends`, holds a line that is not a comment, device, capacitor or resistor, holds a capacitance or resistance that is not a positive finite number, holds a resistor between two whole nets, or lacks a named net. It is refused as well when a compared net or a node of the allowance has no capacitance. Ground is always `VSS`, so the script does not read cells whose body is `VDD` alone.
 
 The script's reading was compared once with a hand sum. `tests/cases/balance/wires.tcl` draws two metal2 wires over the substrate, `P` of 20 um by 0.28 um and `Q` of 10 um by 0.28 um, 4.72 um apart, with a `VSS` tap, and `signoff extract` wrote `tests/fixtures/balance/wires.spice` from it on 2026-12-20. With the metal2 values of the kit's nominal extraction style (`sky130A.tech`, 17.5 aF/um² of area and 37.76 aF/um of edge), `P` should carry 0.098 fF + 1.532 fF = 1.630 fF and `Q` 0.049 fF + 0.776 fF = 0.825 fF. The script reads `P` at 1.499 fF to `VSS` plus 0.100 fF to `Q`, 1.598 fF in total, and `Q` at 0.794 fF in total, 2 % and 4 % under the hand sums, because the coupling between the wires takes part of each one's edge capacitance. `tests/test_balance.py` holds the comparison, which a factor of 2 or a wrong unit would fail.

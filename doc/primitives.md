@@ -1,10 +1,10 @@
 # rastel primitives
 
-rastel draws analog primitives for SKY130 from their parameters. Each primitive writes three views from one set of parameters: a Magic Tcl script that paints the layout and saves it as `.mag` and `.gds`, an xschem symbol, and an xschem schematic. The SPICE netlist that sign-off compares with the layout is written by xschem from the schematic, never from the layout. Every transistor primitive is drawn inside its own tap ring, which also ties the body of its devices.
+rastel draws analog primitives for SKY130 from their parameters. Each primitive writes three views from one set of parameters: a Magic Tcl script that paints the layout and saves it as `.mag` and `.gds`, an xschem symbol, and an xschem schematic. The SPICE netlist that sign-off compares with the layout is written by xschem from the schematic, never from the layout. Every transistor primitive is drawn inside its own tap ring, which also ties the body of its devices. A `RowGroup` stacks the rows of several primitives of one polarity inside one shared ring instead.
 
 ## Drawing model
 
-All geometry is held in integer nanometres on the 5 nm grid. Primitive parameters are given in micrometres and rounded to the grid. A rectangle that is empty or off the grid is refused when it is created. The layout is written as Magic `box` and `paint` commands on the layer types of the kit's Magic technology file. Each port is a label on metal, numbered with `port make` in the order of the schematic's `.subckt` line.
+All geometry is held in integer nanometres on the 5 nm grid. Primitive parameters are given in micrometres, and a length off the grid is refused. A rectangle that is empty or off the grid is refused when it is created. The layout is written as Magic `box` and `paint` commands on the layer types of the kit's Magic technology file. Each port is a label on metal, numbered with `port make` in the order of the schematic's `.subckt` line.
 
 ### Finger rows
 
@@ -14,18 +14,20 @@ The fingers are grouped in slots. A slot is a run of fingers of one device whose
 
 ### Stacks and tracks
 
-A stack holds one row with its gates pointing up, or two rows with their gates facing each other. The second row is mirrored about a horizontal axis. The metal2 tracks lie in bands, numbered from the bottom:
+A stack holds one row with its gates pointing up, or two rows that face each other with their gates or, when `facing` is `diffusion`, with their diffusions. The metal2 tracks lie in bands, numbered from the bottom:
 
-| Band | Holds |
-|---|---|
-| 0 | diffusion tracks of the first row, below it |
-| 1 | gate tracks of the first row, above it |
-| 2 | gate tracks of the second row, below it |
-| 3 | diffusion tracks of the second row, above it |
+| Band | Rows facing with their gates | Rows facing with their diffusions |
+|---|---|---|
+| 0 | diffusion tracks of the first row, below it | gate tracks of the first row, below it |
+| 1 | gate tracks of the first row, above it | diffusion tracks of the first row, above it |
+| 2 | gate tracks of the second row, below it | diffusion tracks of the second row, below it |
+| 3 | diffusion tracks of the second row, above it | gate tracks of the second row, above it |
 
-A metal2 track runs from its first via to its last, and on to the edge of the stack on each side where its net leaves the stack. A net leaves on both sides unless the stack's `exits` names one side for it, and the body net always leaves on both. Two nets can share one line of a band when each leaves on its own side and their tracks stay the metal2 spacing apart. An empty pitch can be left between two lines. A net with tracks in more than one band is joined by a metal1 jumper beside the rows, with a via1 onto each of its tracks. The jumpers of the stack's `full_height` nets all run over the tracks of every one of those nets, so that partners' jumpers are of one length. The body net has no jumper, because the ring joins its tracks.
+A single row takes bands 0 and 1 of the first column. With the gates facing, the second row is mirrored about a horizontal axis. With the diffusions facing, the first row is turned over so that its gates point down, and the second row points its gates up. Each row's diffusion order then runs from that row towards the other, and where both orders end on the same net, the two bands share that last line, which the strips of both rows reach.
 
-In a two-row pair the second row swaps A and B, so ABBA in the first row stands over BAAB in the second, and its bands are those of the first row with A and B swapped. The stack turned half a turn is therefore its own image with the partners swapped. The A nets leave the stack on the left, where their jumpers lie, and the B nets on the right. The source lies on the track nearest each row, where its many strips cross no other track. The drains lie two and five pitches beyond it, B's drain the nearer in the first row, and the gates of A and B lie on either side of the body track.
+A metal2 track runs from its first via to its last, and on to the edge of the stack on each side where its net leaves the stack. A net leaves on both sides unless the stack's `exits` names one side for it, and the body net always leaves on both. Two nets can share one line of a band when each leaves on its own side and their tracks stay the metal2 spacing apart. An empty pitch can be left between two lines. A net with tracks on more than one line in more than one band is joined by a metal1 jumper beside the rows, with a via1 onto each of its tracks. The jumpers of the stack's `full_height` nets all run over the tracks of every one of those nets, so that partners' jumpers are of one length. The body net has no jumper, because the ring joins its tracks.
+
+The two-row `DiffPair` faces its rows with their diffusions. Its second row swaps A and B, so ABBA in the lower row faces BAAB in the upper row. Five diffusion lines lie between the rows. Each row's two drain tracks lie nearest it, A's drain nearest the lower row and B's drain nearest the upper row, and the source takes the middle line, which the source strips of both rows reach without a jumper. From the bottom the lines carry `DA`, `DB`, `S`, `DA` and `DB`, so every drain strip crosses at most one track, that of its partner's drain. The gate bands lie outside the rows, `GA` nearest the lower row and `GB` nearest the upper row, each with the body track outermost, where it stands between the gate tracks and any row placed above or below the pair. The stack turned half a turn is therefore its own image with the partners swapped. The A nets leave the stack on the left, where their jumpers lie, and the B nets on the right.
 
 ### Rings and ports
 
@@ -52,6 +54,8 @@ Every argument of a primitive's constructor is checked for its type before the c
 | devices | `devices` | a list of tables of `name`, `fingers`, `d`, `g` and `s` | a string, a table, an empty list, a table lacking a key or holding another, a count or name of the wrong type |
 | ratios | `ratios` | a list of whole counts, or text of whole counts joined by colons (`1:2`) | fewer than two counts, a fraction, text of another form |
 | any | | | a keyword that the primitive does not take |
+
+The kinds of `RowGroup`'s own parameters are given in its section.
 
 A row that would be longer than 1000 um is refused before its fingers are laid out. Its length is counted from the slots' finger counts, the off dummies between slots whose borders differ and the end dummies, so that a mistyped count (ten million fingers, say) fails at once. The code makes these refusals of range as well:
 
@@ -86,8 +90,9 @@ A row that would be longer than 1000 um is refused before its fingers are laid o
 | rows of a stack | of different widths, or without a diffusion and a gate track order each | `RowStack` |
 | track orders | a diffusion or gate net of a row with no track | `RowStack` |
 | exits | a side other than `left`, `right` or `both` | `RowStack` |
+| facing | not `gates` or `diffusion`, or `diffusion` in a stack of one row | `RowStack` |
 | tracks | a track that leaves on one side only and has no via, or two tracks on one line closer than the metal2 spacing | `RowStack.draw` |
-| jumpers | a jumper whose net lies on fewer than two bands, or a net other than the body on two bands with no jumper | `RowStack.draw` |
+| jumpers | a jumper whose net lies on fewer than two bands, or a net other than the body with tracks on two bands and on more than one line but no jumper | `RowStack.draw` |
 | device nets | one device with different nets in two rows | `mos.merge_devices` |
 | pins | a pin with no track | `Primitive.layout` |
 
@@ -154,7 +159,7 @@ Every primitive takes its ring from its device type: `ntap` with body `VDD` for 
 
 ## DiffPair
 
-`DiffPair` draws two matched devices, A and B, interdigitated on one shared source. With two rows the second row is mirrored with A and B swapped, and metal1 jumpers join the source, the gates and the drains of the two rows. Each slot holds an even number of fingers, so every slot has the source at both ends and the only dummies are the end dummies. A PMOS pair is placed in an `ntap` ring with body `VDD`, and an NMOS pair in a `ptap` ring with body `VSS`.
+`DiffPair` draws two matched devices, A and B, interdigitated on one shared source. With two rows the rows face each other with their diffusions and the second row swaps A and B. Metal1 jumpers join the gates and the drains of the two rows, and the source lies on one line between the rows that both reach (Stacks and tracks above). Each slot holds an even number of fingers, so every slot has the source at both ends and the only dummies are the end dummies. A PMOS pair is placed in an `ntap` ring with body `VDD`, and an NMOS pair in a `ptap` ring with body `VSS`.
 
 | Parameter | Meaning | Unit | Default | Bound |
 |---|---|---|---|---|
@@ -259,6 +264,61 @@ A given `pattern` is checked instead: its letters must be the devices' (A for th
 
 The schematic lists the reference as `MREF` and the outputs as `MOUT1`, `MOUT2` and so on.
 
+## RowGroup
+
+`RowGroup` draws the rows of two or more primitives of one polarity inside one shared guard ring. Each member is drawn from its own stack without its ring, so a member's own `inner` box is not used. The members stand one above the other from the bottom up in the order given, each centred on the vertical axis x = 0, and the outlines of two neighbouring members' stacks are 0.3 um apart (`MEMBER_GAP`), which is over the poly, diffusion, li, metal1 and metal2 spacings. A member named in `turned` is mirrored about a horizontal axis, so a one-row member stands with its gates down. The ring is fitted around all the members with the usual 0.4 um clearance unless `inner` is given, and its kind follows the first member's device type unless `ring` names it.
+
+Each member of a catalogued group is a catalogued cell, signed off alone in its own ring under its own name, and the group is signed off as a cell of its own. `tests/test_row_group.py` checks that every such member draws the same shapes, devices and pins in the group as alone.
+
+### Nets
+
+A member's pins are nets of the group under their own names, unless `nets` gives other names for some pins of that member. Pins of one name in several members are one net of the group. The ring's nets (the body and, in a `dnw` ring, `VDNW`) keep their names, and every member's body must be the ring's net.
+
+A net of more than one member, other than the body, is joined by a metal1 column beside the stacks. A column is drawn on each side where every member that holds the net has a track of it that reaches the edge of its stack on that side, and `exits` can limit a net to one side. On that side, each member's track of the net that lies nearest the other members holding it (taken at the mean height of their tracks) is carried on metal2 out to the column and dropped onto it with a via1. The first column on each side stands 0.14 um beyond the outermost edge of the members' stacks, and each further one 0.4 um farther out, in the order in which the nets first appear. The body needs no column, because the ring joins its tracks. A member that has two pins on one signal net is refused, because the group would join only one of its tracks of that net.
+
+`partners` names pairs of nets whose columns are drawn to one length. Each column of a pair then runs over the span of both, so the shorter one carries a dummy length. The comparator's groups pair `P` with `Q` and `OUTN` with `OUTP`, and join `P` and `OUTN` on the left and `Q` and `OUTP` on the right.
+
+### Reach of the ring's taps
+
+A group can be tall enough that a diffusion in its middle lies out of reach of the ring. When the group's layout is drawn, every diffusion is measured from its point farthest from the ring to the nearest side of the box through the centres of the ring's tap contacts, since the latch-up rules measure from the centre of a tap contact. A diffusion farther than 15 um is refused, with a message that gives its position, its distance and the rule (LU.2 for a `ptap` ring, LU.3 for `ntap` and LU.2.1 for `dnw`) and says that the group is too large for one ring. The bound is held exactly, so a diffusion at 15 um is accepted and one at 15.005 um is refused.
+
+### Parameters and ports
+
+| Parameter | Meaning | Unit | Default | Bound |
+|---|---|---|---|---|
+| `name` | cell name | | required | letters, digits and underscores |
+| `members` | primitive objects, from the bottom up | | required | two or more, of one polarity, none of them a `RowGroup`, no name twice, each with its body on the ring's net |
+| `nets` | for some members, a table of pin = net | | every pin on its own name | members and pins that exist, net names of letters, digits and underscores, ring pins left on their nets |
+| `ring` | ring kind | | by the first member's polarity | as for `DeviceArray` |
+| `turned` | names of the members that stand mirrored, gates down | | none | member names |
+| `exits` | side on which each named net is joined: `left`, `right` or `both` | | `both` | a net of some member |
+| `partners` | pairs of nets whose columns are drawn to one length | | none | two different nets in each pair |
+| `inner` | ring inner box (x0, y0, x1, y1) | um | fitted | must hold every member with 0.4 um clearance |
+
+| Kind | Parameters | Accepted | Refused |
+|---|---|---|---|
+| members | `members` | a list of two or more rastel primitives | text, a table, a list of fewer than two, an item that is no primitive or is a group |
+| member names | `turned` | a list of strings | text, an item that is no string |
+| net maps | `nets` | a table from member names to tables of pin = net | a list, a member mapped to anything but a table, a net that is no name |
+| sides | `exits` | a table from nets to `left`, `right` or `both` | a list, any other side |
+| pairs | `partners` | a list of pairs of two different nets | text, an item that is not two strings, a pair of one net twice |
+
+The group also makes these refusals:
+
+| Refused when | Checked in |
+|---|---|
+| a member listed twice | `row_group.member_list` |
+| members of two polarities | `RowGroup` |
+| a ring that cannot tie the members' device type, or a member whose body is not the ring's net | `Primitive.take_ring`, `RowGroup` |
+| a name in `turned` or `nets` that is no member | `RowGroup` |
+| a pin in `nets` that its member does not have, a ring pin mapped to another net, or two pins of one member on one signal net | `RowGroup` |
+| a net in `exits` that no member has | `RowGroup` |
+| a member whose row width puts its centre off the 5 nm grid | `GroupStack.draw` |
+| a shared net that has no side that every member holding it reaches | `GroupStack.joins` |
+| a diffusion out of reach of the ring's taps, as above | `RowGroup.layout` |
+
+The ports are every net of the members in the order in which they first appear, member by member in the order of each member's pins, then the body and, with a `dnw` ring, `VDNW`. A net whose every pin is an input is an input, and every other net is `inout`. The schematic holds every member's devices and dummies, each named after its member (`diff_pair_n_A`, `latch_pair_n_DUMMY1`) and with its nets under the group's names.
+
 ## Finger row classes
 
 The primitives above are built from three classes in `mos.py`. They work in nanometres and have no ports of their own. The nets of their slots and the body net become the metal2 tracks that carry the primitive's ports.
@@ -297,16 +357,19 @@ The primitives above are built from three classes in `mos.py`. They work in nano
 | `full_height` | nets whose jumpers all span the tracks of every one of them | none | each net with a jumper |
 | `exits` | side on which each named net leaves the stack: `left`, `right` or `both` | `both` for every net | |
 | `common_reach` | nets whose strips and stubs all reach the farthest of their tracks in each band | none | |
+| `facing` | whether two rows face each other with their `gates` or their `diffusion` | `gates` | `diffusion` only with two rows |
 
 ## Signed-off cells
 
-The cells in `src/rastel/catalogue.py` are listed below, with the fingers of each device summed over its rows. The first ten carry the names that the plan fixes. `tail_switch` and `reset_switches` are the comparator's other sub-cells, and `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and these two are drawn at the sizes that `doc/sizing.md` settled (`COMPARATOR` in the catalogue). The others are further sizes of each primitive, so that every primitive is signed off at more than one size.
+The cells in `src/rastel/catalogue.py` are listed below, with the fingers of each device summed over its rows. The first ten carry the names that the plan fixes. `tail_switch` and `reset_switches` are the comparator's other sub-cells, and `diff_pair_n`, `latch_pair_n`, `latch_pair_p` and these two are drawn at the sizes that `doc/sizing.md` settled (`COMPARATOR` in the catalogue). `gated_comparator_n` and `gated_comparator_p` are the comparator's two groups, which the block places: the tail switch, the input pair and the NMOS latch pair in one p-tap ring, and the reset switches and the PMOS latch pair in one n-tap ring. `row_group_n` and `row_group_p` group other catalogued cells, so that `RowGroup` is signed off apart from the comparator as well. The others are further sizes of each primitive, so that every primitive is signed off at more than one size.
+
+A group's row gives the device type, W and L of its first member, and lists the devices of every member under the member's name, where the member's dummies appear as devices too. Its gate orders are those of its two lowest rows.
 
 | Cell | Primitive | Device | W per finger | L | Devices and fingers | Rows | Ring | Ports in order |
 |---|---|---|---|---|---|---|---|---|
 | `guard_ring_ptap` | `GuardedDevice` | nfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ptap | `D G S VSS` |
 | `guard_ring_ntap` | `GuardedDevice` | pfet_01v8_lvt | 1 um | 0.35 um | M 2 | 1 | ntap | `D G S VDD` |
-| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 2 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
+| `diff_pair_n` | `DiffPair` | nfet_01v8_lvt | 3 um | 0.35 um | A 8, B 8 | 2 | ptap | `GA GB DA DB S VSS` |
 | `latch_pair_n` | `LatchPair` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ptap | `DA DB SA SB VSS` |
 | `latch_pair_p` | `LatchPair` | pfet_01v8_lvt | 0.42 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
 | `guard_ring_dnw` | `DeviceArray` | nfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | dnw | `DA GA S DB GB VPW VDNW` |
@@ -314,8 +377,10 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 | `device_array_p` | `DeviceArray` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 4, C 2 | 1 | ntap | `DA GA S DB GB DC GC SC VDD` |
 | `current_mirror_n` | `CurrentMirror` | nfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ptap | `REF OUT1 S VSS` |
 | `current_mirror_p` | `CurrentMirror` | pfet_01v8_lvt | 1 um | 1 um | REF 2, OUT1 4 | 1 | ntap | `REF OUT1 S VDD` |
-| `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 2.5 um | 0.35 um | T 4 | 1 | ptap | `D G VSS` |
-| `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.63 um | 0.35 um | RP 1, EPQ 1, RQ 1, RN 1, EOUT 1, RO 1 | 1 | ntap | `P CLK Q OUTN OUTP VDD` |
+| `tail_switch` | `DeviceArray` | nfet_01v8_lvt | 2.5 um | 0.35 um | T 7 | 1 | ptap | `D G VSS` |
+| `reset_switches` | `DeviceArray` | pfet_01v8_lvt | 0.84 um | 0.35 um | RP 1, EPQ 1, RQ 1, RN 1, EOUT 1, RO 1 | 1 | ntap | `P CLK Q OUTN OUTP VDD` |
+| `gated_comparator_n` | `RowGroup` | nfet_01v8_lvt | 2.5 um | 0.35 um | tail_switch_T 7, tail_switch_DUMMY1 1, tail_switch_DUMMY2 1, diff_pair_n_A 8, diff_pair_n_B 8, diff_pair_n_DUMMY1 4, latch_pair_n_A 2, latch_pair_n_B 2, latch_pair_n_DUMMY1 1, latch_pair_n_DUMMY2 1, latch_pair_n_DUMMY3 1 | 4 | ptap | `TAIL CLK INP INN P Q OUTN OUTP VSS` |
+| `gated_comparator_p` | `RowGroup` | pfet_01v8_lvt | 0.84 um | 0.35 um | reset_switches_RP 1, reset_switches_EPQ 1, reset_switches_RQ 1, reset_switches_RN 1, reset_switches_EOUT 1, reset_switches_RO 1, reset_switches_DUMMY1 2, latch_pair_p_A 2, latch_pair_p_B 2, latch_pair_p_DUMMY1 1, latch_pair_p_DUMMY2 1, latch_pair_p_DUMMY3 1 | 2 | ntap | `P CLK Q OUTN OUTP VDD` |
 | `guard_ring_ptap_w2` | `GuardedDevice` | nfet_01v8_lvt | 2 um | 0.5 um | M 4 | 1 | ptap | `D G S VSS` |
 | `guard_ring_dnw_odd` | `DeviceArray` | nfet_01v8_lvt | 2 um | 0.5 um | A 1, B 3, C 2 | 1 | dnw | `DA GA S DB GB DC VPW VDNW` |
 | `device_array_n_long` | `DeviceArray` | nfet_01v8_lvt | 0.5 um | 1 um | A 1, B 3, C 2 | 1 | ptap | `DA GA S DB GB DC VSS` |
@@ -325,6 +390,8 @@ The cells in `src/rastel/catalogue.py` are listed below, with the fingers of eac
 | `diff_pair_p` | `DiffPair` | pfet_01v8_lvt | 1 um | 0.35 um | A 8, B 8 | 2 | ntap | `GA GB DA DB S VDD` |
 | `latch_pair_p_w1` | `LatchPair` | pfet_01v8_lvt | 1 um | 0.35 um | A 2, B 2 | 1 | ntap | `DA DB SA SB VDD` |
 | `latch_pair_n_wide` | `LatchPair` | nfet_01v8_lvt | 2 um | 0.35 um | A 4, B 4 | 1 | ptap | `DA DB SA SB VSS` |
+| `row_group_n` | `RowGroup` | nfet_01v8_lvt | 1 um | 1 um | current_mirror_n_1to4_REF 2, current_mirror_n_1to4_OUT1 8, current_mirror_n_1to4_DUMMY1 2, device_array_n_A 2, device_array_n_B 4, device_array_n_C 2, device_array_n_DUMMY1 1, device_array_n_DUMMY2 1, device_array_n_DUMMY3 1, latch_pair_n_wide_A 4, latch_pair_n_wide_B 4, latch_pair_n_wide_DUMMY1 2, latch_pair_n_wide_DUMMY2 2 | 3 | ptap | `IBIAS TAIL SRC XA GA XB GB DC GC OUTA OUTB VSS` |
+| `row_group_p` | `RowGroup` | pfet_01v8_lvt | 1 um | 1 um | current_mirror_p_1to1to2_REF 4, current_mirror_p_1to1to2_OUT1 4, current_mirror_p_1to1to2_OUT2 8, current_mirror_p_1to1to2_DUMMY1 2, diff_pair_p_A 8, diff_pair_p_B 8, diff_pair_p_DUMMY1 4 | 3 | ntap | `REF TAIL OUT2 S GA GB DA DB VDD` |
 
 The gates of each row follow in this order, where d is a dummy. `tests/test_manual.py` writes both tables from the catalogue and fails when a row differs from this page.
 
@@ -340,8 +407,10 @@ The gates of each row follow in this order, where d is a dummy. `tests/test_manu
 | `device_array_p` | d A A B B B B d C C d |  |
 | `current_mirror_n` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
 | `current_mirror_p` | d OUT1 OUT1 REF REF OUT1 OUT1 d |  |
-| `tail_switch` | d T T T T d |  |
+| `tail_switch` | d T T T T T T T d |  |
 | `reset_switches` | d RP EPQ RQ RN EOUT RO d |  |
+| `gated_comparator_n` | d T T T T T T T d | d A A B B B B A A d |
+| `gated_comparator_p` | d RP EPQ RQ RN EOUT RO d | d A A d B B d |
 | `guard_ring_ptap_w2` | d M M M M d |  |
 | `guard_ring_dnw_odd` | d A d B B B d C C d |  |
 | `device_array_n_long` | d d A d B B B d C C d d |  |
@@ -351,12 +420,21 @@ The gates of each row follow in this order, where d is a dummy. `tests/test_manu
 | `diff_pair_p` | d A A B B B B A A d | d B B A A A A B B d |
 | `latch_pair_p_w1` | d A A d B B d |  |
 | `latch_pair_n_wide` | d A A d B B B B d A A d |  |
+| `row_group_n` | d OUT1 OUT1 OUT1 OUT1 REF REF OUT1 OUT1 OUT1 OUT1 d | d A A B B B B d C C d |
+| `row_group_p` | d OUT2 OUT2 REF REF OUT1 OUT1 OUT2 OUT2 OUT2 OUT2 OUT1 OUT1 REF REF OUT2 OUT2 d | d A A B B B B A A d |
 
 CI runs `signoff run signoff/gated_comparator.toml`, which checks that every catalogued cell passes DRC, LVS and extraction by itself. The same configuration compares the committed views in `xschem/` with those in `build/xschem/`.
 
 ### Layouts
 
 Each picture was made by KLayout from the cell's built GDS, with the kit's layer colours, by `make pictures`, which runs `$PYTHON_EXE scripts/layout_png.py doc/pictures build/gds/*.gds` after `make build`. Every picture is 400 pixels wide.
+
+The pictures of `diff_pair_n`, `diff_pair_p`, `gated_comparator_n`, `gated_comparator_p`, `row_group_n` and `row_group_p` were made from a build into a scratch folder instead, by these two commands:
+
+```
+PYTHONPATH=src python3 -m rastel build row_group_n row_group_p gated_comparator diff_pair_n diff_pair_p -o /tmp/docbuild -j 4
+$PYTHON_EXE scripts/layout_png.py doc/pictures /tmp/docbuild/gds/row_group_n.gds /tmp/docbuild/gds/row_group_p.gds /tmp/docbuild/gds/gated_comparator_n.gds /tmp/docbuild/gds/gated_comparator_p.gds /tmp/docbuild/gds/diff_pair_n.gds /tmp/docbuild/gds/diff_pair_p.gds
+```
 
 ![guard_ring_ptap](pictures/guard_ring_ptap.png)
 
@@ -368,7 +446,7 @@ Each picture was made by KLayout from the cell's built GDS, with the kit's layer
 
 ![diff_pair_n](pictures/diff_pair_n.png)
 
-`diff_pair_n`
+`diff_pair_n`, from the scratch build above
 
 ![latch_pair_n](pictures/latch_pair_n.png)
 
@@ -406,6 +484,14 @@ Each picture was made by KLayout from the cell's built GDS, with the kit's layer
 
 `reset_switches`
 
+![gated_comparator_n](pictures/gated_comparator_n.png)
+
+`gated_comparator_n`, from the scratch build above
+
+![gated_comparator_p](pictures/gated_comparator_p.png)
+
+`gated_comparator_p`, from the scratch build above
+
 ![guard_ring_ptap_w2](pictures/guard_ring_ptap_w2.png)
 
 `guard_ring_ptap_w2`
@@ -432,7 +518,7 @@ Each picture was made by KLayout from the cell's built GDS, with the kit's layer
 
 ![diff_pair_p](pictures/diff_pair_p.png)
 
-`diff_pair_p`
+`diff_pair_p`, from the scratch build above
 
 ![latch_pair_p_w1](pictures/latch_pair_p_w1.png)
 
@@ -441,6 +527,14 @@ Each picture was made by KLayout from the cell's built GDS, with the kit's layer
 ![latch_pair_n_wide](pictures/latch_pair_n_wide.png)
 
 `latch_pair_n_wide`
+
+![row_group_n](pictures/row_group_n.png)
+
+`row_group_n`, from the scratch build above
+
+![row_group_p](pictures/row_group_p.png)
+
+`row_group_p`, from the scratch build above
 
 ## Building
 
@@ -481,6 +575,16 @@ views = rastel.build(pair, "build")
 
 A wrong parameter raises `ParameterError` before any file is written, and a tool that fails raises `rastel.BuildError`, whose `problems` lists each line.
 
+A `RowGroup` is made from primitive objects in the same way. This group stands a tail switch, turned with its gates down, under a two-row input pair in one p-tap ring, and joins the switch's drain to the pair's source as the net `TAIL`:
+
+```python
+tail = rastel.DeviceArray("stage_tail", "nfet_01v8_lvt", w=2.0, l=0.5,
+                          devices=[{"name": "T", "fingers": 4, "d": "TAIL", "g": "CLK", "s": "VSS"}])
+pair = rastel.DiffPair("stage_pair", "nfet_01v8_lvt", w=1.0, l=0.5, fingers=8, rows=2, nets={"s": "TAIL"})
+stage = rastel.RowGroup("input_stage", [tail, pair], turned=["stage_tail"])
+views = rastel.build(stage, "build")
+```
+
 A cells file is a TOML file of `[[cell]]` tables. Each table gives the cell's `name`, its `primitive` and any of that primitive's parameters by their constructor names. The primitive kinds are these:
 
 | `primitive` | Class | Parameters |
@@ -491,7 +595,7 @@ A cells file is a TOML file of `[[cell]]` tables. Each table gives the cell's `n
 | `device_array` | `DeviceArray` | `name`, `device_type`, `w`, `l`, `devices`, `dummies`, `ring`, `inner`, `well` |
 | `current_mirror` | `CurrentMirror` | `name`, `device_type`, `w`, `l`, `fingers`, `ratios`, `pattern`, `dummies`, `ring`, `nets`, `inner` |
 
-`rastel build --cells FILE [-o DIR] [-j N]` builds every cell of the file. Every cell is made and drawn in memory first, so a file with one wrong cell writes nothing. The command exits with status 1 and one line when the file is missing or is not TOML, holds a key other than `cell` at its top, lists no cell, gives a cell no name or no primitive, names an unknown primitive or an unknown parameter, lists a name twice, or gives a parameter of the wrong type or range. `examples/cells.toml` is such a file, and `tests/test_library_use.py` builds it.
+A cells file has no kind for `RowGroup`, whose members are primitive objects. `rastel build --cells FILE [-o DIR] [-j N]` builds every cell of the file. Every cell is made and drawn in memory first, so a file with one wrong cell writes nothing. The command exits with status 1 and one line when the file is missing or is not TOML, holds a key other than `cell` at its top, lists no cell, gives a cell no name or no primitive, names an unknown primitive or an unknown parameter, lists a name twice, or gives a parameter of the wrong type or range. `examples/cells.toml` is such a file, and `tests/test_library_use.py` builds it.
 
 ## The thick-oxide device
 

@@ -6,13 +6,37 @@ The comparator is a StrongARM core of five signed-off cells, with `CLK` on the t
 
 | Cell | Devices | W per finger / L (um) | Fingers | W in all |
 |---|---|---|---|---|
-| `tail_switch` | nfet_01v8_lvt | 2.5 / 0.35 | 4 | 10 um |
-| `diff_pair_n` | nfet_01v8_lvt, ABBA over BAAB | 2.0 / 0.35 | 8 per side | 16 um per side |
+| `tail_switch` | nfet_01v8_lvt | 2.5 / 0.35 | 7 | 17.5 um |
+| `diff_pair_n` | nfet_01v8_lvt, ABBA over BAAB | 3.0 / 0.35 | 8 per side | 24 um per side |
 | `latch_pair_n` | nfet_01v8_lvt | 1.0 / 0.35 | 2 per side | 2 um per side |
 | `latch_pair_p` | pfet_01v8_lvt | 0.42 / 0.35 | 2 per side | 0.84 um per side |
-| `reset_switches` | pfet_01v8_lvt | 0.63 / 0.35 | 1 each | 0.63 um each |
+| `reset_switches` | pfet_01v8_lvt | 0.84 / 0.35 | 1 each | 0.84 um each |
 
-These are attempt `t_p10` of `benches/sizing/attempts.toml` and the values of `COMPARATOR` in `src/rastel/catalogue.py`. The reset row holds the precharge switches of `P`, `Q`, `OUTN` and `OUTP` and the two equalising switches EPQ and EOUT, each one finger of 0.63/0.35. Two fingers of 0.42 um each would break the row's mirror symmetry, because an even finger count puts each node in the middle of its own switch, and the extracted partners then differed by up to 1.2 fF. The NMOS latch keeps the plan's 2/0.35 per side, so that the `shrink_latch_device` fault has a device to narrow.
+These are the values of `COMPARATOR` in `src/rastel/catalogue.py`. The topology study below settled the core and the sizes of attempt `t_p10` (tail 4 × 2.5, pair 8 × 2.0 per side, reset switches 0.63) with a lumped wiring allowance of 4 fF per matched node. The compact floorplan still carries 12 fF to 14 fF on each matched node after extraction, and `t_p10` took 707 ps at ss -40 C there, so the tail, the pair and the reset switches were widened on the extracted layout (Sizes on the extracted layout, below). The reset row holds the precharge switches of `P`, `Q`, `OUTN` and `OUTP` and the two equalising switches EPQ and EOUT, each one finger. Two fingers each would break the row's mirror symmetry, because an even finger count puts each node in the middle of its own switch, and the extracted partners then differed by up to 1.2 fF. The NMOS latch keeps the plan's 2/0.35 per side, so that the `shrink_latch_device` fault has a device to narrow.
+
+## Sizes on the extracted layout
+
+Each attempt below was built with `make build`'s code on a copy of the tree, extracted with `signoff extract signoff/gated_comparator.toml gated_comparator` and run with `signoff sim signoff/gated_comparator.toml decision --corner ss_m40,ss_85,ff_85` on the extracted netlist, on 2026-12-21 (runs in `/tmp/sz_runs` and `/tmp/at_*`, not kept). Attempts b and c were drawn with an earlier state of the compact floorplan (the pair's body track in the middle of its gate bands, and a second output stub from the PMOS latch), whose wiring differed from the final one by less than 0.7 fF per node; a00 is `t_p10` on it. The NMOS latch is 2 × 1.0 in every attempt but b01, b02 and b05. Figures are delay / settled (ps) at ss -40 C and ss 85 C, and energy (fJ) at ff 85 C.
+
+| Attempt | Tail | Pair per side | Reset | ss -40 C | ss 85 C | Energy ff 85 C |
+|---|---|---|---|---|---|---|
+| a00 (`t_p10`) | 4 × 2.5 | 8 × 2.0 | 0.63 | 714 / 1017 | 618 / 978 | 218.5 |
+| b01 (NMOS latch 2 × 2.0) | 4 × 2.5 | 8 × 2.0 | 0.63 | 752 / 1077 | 612 / 948 | 234.1 |
+| b03 | 6 × 2.5 | 8 × 2.0 | 0.63 | 655 / 951 | 558 / 932 | 245.0 |
+| b04 | 4 × 2.5 | 16 × 2.0 | 0.63 | 684 / 943 | 646 / 975 | 281.0 |
+| b06 | 4 × 2.5 | 8 × 2.0 | 0.42 | 707 / 1016 | 614 / 991 | 210.9 |
+| b08 | 4 × 2.5 | 8 × 3.0 | 0.63 | 638 / 894 | 608 / 934 | 249.7 |
+| c_t6_p30 | 6 × 2.5 | 8 × 3.0 | 0.42 | 569 / 827 | 537 / 893 | 267.9 |
+| c_t7_p30 | 7 × 2.5 | 8 × 3.0 | 0.42 | 550 / 807 | 517 / 894 | 282.4 |
+| e_t6_p30 | 6 × 2.5 | 8 × 3.0 | 0.63 | 571 / 821 | 537 / 877 | 277.6 |
+| e_t7_p30 | 7 × 2.5 | 8 × 3.0 | 0.63 | 552 / 801 | 517 / 864 | 292.0 |
+| final floorplan, 0.63 | 7 × 2.5 | 8 × 3.0 | 0.63 | 557 / 811 | 523 / 866 | 292.7 |
+| final floorplan, 0.84 (settled) | 7 × 2.5 | 8 × 3.0 | 0.84 | 560 / 803 | 523 / 849 | 300.0 |
+| final floorplan, 1.0 | 7 × 2.5 | 8 × 3.0 | 1.0 | 562 / 798 | 524 / 838 | 306.7 |
+
+The delay at ss -40 C follows the tail and the pair: the first phase, in which the pair discharges `P` and `Q` from `VDD` through the tail, is the longer one with 12 fF of wiring on each of them. Doubling the NMOS latch's width (b01, b02) or narrowing it (b05) made no decision faster at ss -40 C, and a wider reset row costs a few picoseconds. Every widening that gains delay costs energy at ff 85 C, which is already out of reach.
+
+With the final floorplan and 0.63 um reset switches, the offset without mismatch read +2.125 mV at ss -40 C and +1.625 mV at ss 85 C after the armed history (four gates with `INP` at 1.2 V), against +0.125 mV from the operating point (`/tmp/run_t7p30`, offset bench with `--samples 0`): the precharge switches no longer restore the wider pair's drains within one reset. With 0.84 um every history read +0.125 mV at ss -40 C, ss 85 C and ff 85 C (`/tmp/at_084/run`), and so did 1.0 um, which is slower and spends more. The settled sizes are therefore tail 7 × 2.5, pair 8 × 3.0 per side and reset switches of 0.84 um.
 
 ## Method
 
