@@ -48,3 +48,13 @@ def sizing(repository):
 def script(repository):
     """Loads a script of the project by its path from the repository's root."""
     return lambda path, name: load_script(repository / path, name)
+
+
+def refused_in_one_line(make, message):
+    """The constructor raises ParameterError with the message, on one line."""
+    from rastel import ParameterError
+
+    with pytest.raises(ParameterError) as caught:
+        make()
+    assert message in str(caught.value)
+    assert "\n" not in str(caught.value)

@@ -1,6 +1,7 @@
 from functools import partial
 
 import pytest
+from conftest import refused_in_one_line
 
 from rastel import parameters, tech
 from rastel.catalogue import CELLS, cell
@@ -63,10 +64,7 @@ REFUSED = {
 
 @pytest.mark.parametrize("make, message", REFUSED.values(), ids=list(REFUSED))
 def test_refusal_is_one_line(make, message):
-    with pytest.raises(ParameterError) as caught:
-        make()
-    assert message in str(caught.value)
-    assert "\n" not in str(caught.value)
+    refused_in_one_line(make, message)
 
 
 # deep n-well boxes

@@ -288,15 +288,17 @@ def test_unreadable_netlist_fails(balance, cases, tmp_path, old, new, message):
                        [("P", "Q"), ("OUTP", "OUTN")], balance.read_allowance(balance.ALLOWANCE, "--allowance"))
 
 
-def test_net_with_no_capacitance_fails(repository, cases, tmp_path):
+# a compared net (OUTN) and a net that only the allowance names (CLK)
+@pytest.mark.parametrize("net", ["OUTN", "CLK"])
+def test_net_with_no_capacitance_fails(repository, cases, tmp_path, net):
     path = tmp_path / "gated_comparator.spice"
     text = "".join(line + "\n" for line in (cases / "balanced.spice").read_text().splitlines()
-                   if not (line.startswith("Cw") and " OUTN " in line))
+                   if not (line.startswith("Cw") and f" {net} " in line))
     path.write_text(text)
     run = comparator(repository, path)
     assert run.returncode == 2
     assert run.stdout == ""
-    assert "no capacitance on OUTN in gated_comparator" in run.stderr
+    assert f"no capacitance on {net} in gated_comparator" in run.stderr
 
 
 def test_continuation_lines_are_joined(balance, cases, tmp_path):
@@ -481,17 +483,6 @@ def test_net_of_the_allowance_missing_fails(repository, cases, tmp_path):
     assert "no net CLKB in gated_comparator" in given.stderr
 
 
-def test_allowed_net_with_no_capacitance_fails(repository, cases, tmp_path):
-    path = tmp_path / "gated_comparator.spice"
-    text = "".join(line + "\n" for line in (cases / "balanced.spice").read_text().splitlines()
-                   if not (line.startswith("Cw") and " CLK " in line))
-    path.write_text(text)
-    run = comparator(repository, path)
-    assert run.returncode == 2
-    assert run.stdout == ""
-    assert "no capacitance on CLK in gated_comparator" in run.stderr
-
-
 @pytest.mark.parametrize("allowance, message", [
     ("", "'' is not a net and its allowance in fF, as P=4"),
     ("P", "'P' is not a net and its allowance in fF, as P=4"),
@@ -582,14 +573,29 @@ def test_real_resistance_extraction_reads_as_the_capacitance_one(repository, lat
     assert rc.stdout.splitlines()[1:] == c.stdout.splitlines()[1:]
 
 
-def test_extracted_library_cells_are_read(repository, balance):
+@pytest.fixture(scope="module")
+def library_extractions(repository, tmp_path_factory):
+    """Every library cell of the configuration, built and extracted by signoff in a copy of the project."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    assert shutil.which("signoff"), "signoff is not on PATH"
     cells = tomllib.loads((repository / "signoff" / "gated_comparator.toml").read_text())["library"]["cells"]
-    paths = {cell: repository / "build" / "extracted" / f"{cell}.spice" for cell in cells}
-    present = {cell: path for cell, path in paths.items() if path.is_file()}
-    if not present:
-        pytest.skip("build/extracted holds no library-cell netlist: `signoff extract signoff/gated_comparator.toml "
-                    "CELL` writes them, and the test step of CI does not run it")
-    for cell, path in present.items():
+    copy = tmp_path_factory.mktemp("extract_library")
+    shutil.copytree(repository / "signoff", copy / "signoff")
+    assert build(cells, copy / "build", jobs=4) == []
+
+    def extract(cell):
+        run = subprocess.run(["signoff", "extract", "signoff/gated_comparator.toml", cell], cwd=copy,
+                             capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0, cell + ": " + run.stdout + run.stderr
+        return cell, copy / "build" / "extracted" / f"{cell}.spice"
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        return dict(pool.map(extract, cells))
+
+
+def test_extracted_library_cells_are_read(balance, library_extractions):
+    for cell, path in library_extractions.items():
         nets, coupling = balance.read_netlist(path, cell)
         lines = path.read_text().splitlines()
         ports = next(line.split()[2:] for line in lines if line.lower().startswith(".subckt "))
@@ -598,6 +604,11 @@ def test_extracted_library_cells_are_read(repository, balance):
         assert 0 < sum(coupling.values()) <= written, cell
         if "__" not in path.read_text():
             assert sum(coupling.values()) == written, cell
+
+
+def test_library_extractions_hold_the_kit_scale_factor(library_extractions):
+    # the substrate ties of the cells in an n-well read "1m", which the script once refused
+    assert any(" 1m" in path.read_text() for path in library_extractions.values())
 
 
 @pytest.fixture(scope="module")
