@@ -104,13 +104,13 @@ The plan has the inputs enter on metal2. Here they enter on metal3, because a me
 
 ## Sign-off
 
-`signoff run signoff/gated_comparator.toml`, run whole on 2026-12-21 after `make build` on the sources of the change that drew the compact floorplan (before its pending list dropped the `decision_delay` row, which the run asked to remove), passed drc, lvs and pex for all 26 items (the 25 library cells and `gated_comparator`), the rebuilt views and both faults, and failed only on the energy row and that stale pending row. The block's bounding box, the figure of the stretch row `area`, is 554.57 um². Every bench ran on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each and its six histories in the runs without mismatch. The figures are those of that run's `build/signoff/gated_comparator/spec`, and the schematic column is the topology study's record of `t_p10` with the wiring allowance (`build/study/t_p10.json`), whose tail and pair are narrower than the block's.
+CI's whole `signoff run signoff/gated_comparator.toml` on a clean clone of commit 0cd27fb (2026-12-21) passed drc, lvs and pex for all 26 items (the 25 library cells and `gated_comparator`), the rebuilt views and both faults, and ended `SIGNOFF OPEN` with the energy row on the pending list. A whole run on the same sources in the working tree before it gave the same figures but for the noise rows, whose `trnoise` differs from run to run (0.207 mV to 0.379 mV there). The block's bounding box, the figure of the stretch row `area`, is 554.57 um². Every bench ran on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each and its six histories in the runs without mismatch. The figures are those of that run's `build/signoff/gated_comparator/spec`, and the schematic column is the topology study's record of `t_p10` with the wiring allowance (`build/study/t_p10.json`), whose tail and pair are narrower than the block's.
 
 | Row | Limit | Extracted | Schematic of `t_p10` with the allowance | Status after extraction |
 |---|---|---|---|---|
 | `offset_sigma` | 10 mV | 2.58 mV to 3.14 mV | 2.64 mV (ss -40 C), 2.72 mV (ff 85 C) | met |
 | `offset_systematic` | ±2 mV | 0.125 mV at every corner, after every history | ±0.125 mV | met |
-| `noise_sigma` | 1 mV | 0.207 mV to 0.379 mV | 0.416 mV (tt 85 C), 0.357 mV (ff 85 C) | met |
+| `noise_sigma` | 1 mV | 0.204 mV to 0.387 mV | 0.416 mV (tt 85 C), 0.357 mV (ff 85 C) | met |
 | `decision_delay` | 600 ps | 320 ps (ff -40 C) to 560 ps (ss -40 C) | 310 ps to 570 ps | met |
 | `decision_settled` | 1000 ps | 491 ps (ff -40 C) to 851 ps (ss 85 C) | 427 ps to 785 ps | met |
 | `energy` | 100 fJ | 246 fJ (ss -40 C) to 300 fJ (ff 85 C) | 154 fJ to 190 fJ | missed |
@@ -121,12 +121,12 @@ The plan has the inputs enter on metal2. Here they enter on metal3, because a me
 
 | Corner | Delay (ps) | Settled (ps) | Energy (fJ) | Offset sigma (mV) | Noise sigma (mV) | Standby (nA) |
 |---|---|---|---|---|---|---|
-| tt -40 C | 411 | 611 | 254 | 2.66 | 0.210 | 10.6 |
-| tt 85 C | 431 | 716 | 288 | 3.03 | 0.328 | 15.9 |
-| ss -40 C | 560 | 805 | 246 | 2.58 | 0.211 | 11.1 |
-| ss 85 C | 524 | 851 | 279 | 2.88 | 0.331 | 16.5 |
-| ff -40 C | 320 | 491 | 262 | 2.70 | 0.207 | 10.1 |
-| ff 85 C | 362 | 621 | 300 | 3.14 | 0.379 | 15.4 |
+| tt -40 C | 411 | 611 | 254 | 2.66 | 0.217 | 10.6 |
+| tt 85 C | 431 | 716 | 288 | 3.03 | 0.387 | 15.9 |
+| ss -40 C | 560 | 805 | 246 | 2.58 | 0.204 | 11.1 |
+| ss 85 C | 524 | 851 | 279 | 2.88 | 0.340 | 16.5 |
+| ff -40 C | 320 | 491 | 262 | 2.70 | 0.242 | 10.1 |
+| ff 85 C | 362 | 621 | 300 | 3.14 | 0.368 | 15.4 |
 
 `decision_settled` is a row of the configuration beside the locked ones: the worst time over every cycle from the clock edge until the losing output is under 0.12 V, which must end 1 ns before the clock falls. The energy row stays on the pending list with these figures. The tail and pair that meet the delay with this floorplan's wiring spend 60 fJ to 110 fJ more than `t_p10` did with the allowance, and the energy row is out of reach with the allowance as well (`doc/sizing.md`). The kickback grew with the pair's width, from 357 mV to 496 mV at most.
 
@@ -180,7 +180,7 @@ The clean offset with equal loads is within the 1.2 mV that the budget allows, a
 
 ## Narrowed-latch fault
 
-`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. The NMOS group draws its members from the same primitives, so the narrowed device stands in `gated_comparator_n` as well. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In the whole `signoff run` of 2026-12-21 on the sources of the compact floorplan the faults check passed both faults in 76 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
+`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. The NMOS group draws its members from the same primitives, so the narrowed device stands in `gated_comparator_n` as well. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In CI's whole `signoff run` on a clean clone of commit 0cd27fb (2026-12-21) the faults check passed both faults in 85 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
 
 | Corner | Clean (mV) | With the fault (mV) | Shift (mV) |
 |---|---|---|---|
@@ -191,7 +191,23 @@ The clean offset with equal loads is within the 1.2 mV that the budget allows, a
 | ff -40 C | 0.125 | 6.625 | +6.50 |
 | ff 85 C | 0.125 | 19.125 | +19.00 |
 
-The fault takes the offset past 2 mV at every corner, so `offset_systematic` fails with it and passes without it. On the first floorplan with `t_p10` the shift was +3.25 mV to +13.5 mV, and on the schematic of `t_p10` with the wiring allowance only +0.25 mV to +0.75 mV at -40 C and +6.25 mV to +7.0 mV at 85 C (`doc/sizing.md`). An earlier schematic study at the sizes of a6 gave -3.9 mV to -6.1 mV, of the other sign.
+The patch narrows the channel only, so in the extracted netlist both fingers of the device read w=0.42 while their junction areas stay those of the 1 um columns, and the wiring of `OUTP` rises by 0.043 fF. The fault takes the offset past 2 mV at every corner, so `offset_systematic` fails with it and passes without it. On the first floorplan with `t_p10` the shift was +3.25 mV to +13.5 mV, and on the schematic of `t_p10` with the wiring allowance only +0.25 mV to +0.75 mV at -40 C and +6.25 mV to +7.0 mV at 85 C (`doc/sizing.md`). An earlier schematic study at the sizes of a6 gave -3.9 mV to -6.1 mV, of the other sign.
+
+### The shift by a hand count
+
+A positive `offset_mv` means that `INP` must lie above `INN` before `OUTN` falls, so anything that weakens the pull-down of `OUTN` or helps that of `OUTP` moves it positive. The narrowing does two things, with opposite signs. The figures below were made at ss 85 C and ss -40 C on the extracted netlists of a clean copy and of a copy with the patch applied, with a copy of the offset deck that searches from the operating point in 12 steps (±0.016 mV) and can add elements inside the block (runs in `/tmp/hc_fine` and `/tmp/hc_wave`, 2026-12-21, not kept). On those netlists it read +0.047 mV clean and +18.67 mV and +5.27 mV with the fault, so the shift is +18.62 mV at ss 85 C and +5.22 mV at ss -40 C.
+
+The drive. `P` and `Q` have fallen to a few millivolts about 0.5 ns after the edge, and the outputs then sit near 0.60 V while the cross-coupled pairs regenerate. Half of the latch at that bias is an inverter that drives `OUTN`, its NMOS being the narrowed device with its source at 3 mV and its pull-up the two 0.42 um PMOS fingers. Narrowing the NMOS raises that inverter's trip point by 34.0 mV at ss 85 C and by 12.5 mV at ss -40 C (one inverter in the kit's model), which holds `OUTN` higher and lets `OUTP` fall, a positive shift. The narrowed finger carries 0.39 to 0.60 of the wide finger's current at 85 C and 0.42 to 0.62 at -40 C over the decision, more near threshold, so the loss of drive is smaller at -40 C. A device of the full width whose current was scaled to the narrowed finger's (mobility 0.32 and 0.31 of the model's and a 30 mV lower threshold, within 5.5 % of its current at every point of the trip waveform) gave the drive alone: +30.1 mV at ss 85 C and +11.3 mV at ss -40 C, 0.9 of the trip-point shift at both corners.
+
+The capacitance. Over its two fingers the narrowing removes 1.2 fF to 2.1 fF of gate-to-source capacitance between `OUTP` and `P`, 0.30 fF of gate-to-drain overlap between `OUTP` and `OUTN` and 0.2 fF to 0.4 fF of gate-to-body capacitance from `OUTP`, by the model at the early, middle and late biases of the decision. Capacitors added to the clean netlist one at a time move the offset by +7.03 mV/fF between `OUTP` and `P` at ss 85 C (+4.50 mV/fF at -40 C), by +2.47 mV/fF on `P` to ground, by -1.94 mV/fF on `OUTP` and +1.97 mV/fF on `OUTN`, and not at all between the outputs. The coupling between `OUTP` and `P` dominates: as `P` falls by over 1 V early in the evaluation it drags `OUTP` down. Removing it moves the offset negative, by -7.7 mV to -14.5 mV at ss 85 C and -2.8 mV to -9.4 mV at ss -40 C for the capacitances of the three biases. The shift less the drive alone leaves -11.5 mV and -6.0 mV, which 1.64 fF and 1.34 fF of that coupling account for, between the early and the late bias, because the device is partly off while `P` falls.
+
+| Corner | Drive alone (mV) | Capacitance, by the sensitivities (mV) | Sum (mV) | Shift measured (mV) |
+|---|---|---|---|---|
+| ss 85 C | +30.1 | -7.7 to -14.5 | +15.6 to +22.4 | +18.6 |
+| ss -40 C | +11.3 | -2.8 to -9.4 | +1.9 to +8.5 | +5.2 |
+
+Why the wiring sets the sign and the size. With the same capacitance taken off or added to ground on `P`, `Q`, `OUTP` and `OUTN`, the drive part stays within 1.5 mV across a fivefold range of wiring (+29.8 mV to +30.9 mV at ss 85 C), because it is a ratio of two pull-down currents into equal loads. The capacitance part is the charge that the fall of `P` couples into `OUTP`, divided by what `OUTP` carries, so it shrinks as the wiring grows: with each node at the 4 fF of the allowance it is -21.5 mV at ss 85 C and -11.0 mV at ss -40 C, and the shift is +9.0 mV and +1.3 mV, the pattern of the schematic study with the allowance. At -40 C the drive part is a third of its value at 85 C while the coupling keeps about two thirds, so there the two nearly cancel, and which one wins depends on the sizes and the wiring. The first layout's shift of 0.5 mV to 1 mV at -40 C, of the other sign to the schematic's, is such a near cancellation, with the coupling part slightly the larger; the a6 study's -3.9 mV to -6.1 mV is the same with the coupling clearly the larger. Neither of those layouts or netlists was run again here, so their two parts were not measured.
+
 
 ## Extracted capacitance
 
