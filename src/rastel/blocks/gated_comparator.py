@@ -142,9 +142,10 @@ GROUP_EXITS = {"gated_comparator_n": {"P": "left", "Q": "right"},
                "gated_comparator_p": {"OUTN": "left", "OUTP": "right"}}
 GROUP_GAP = 500  # between the two rings' outer edges, over the 0.13 um from a p-tap to an n-well
 COLUMN = tech.VIA2 + 2 * tech.VIA2_M3_ENCLOSE  # a metal3 column, as wide as its via's pad
-COLUMN_GAP = 300  # from the wider ring's outer edge to the first column beside it
+# the outer column's outer edge lies this far inside the wider ring's outer edge, so that both columns
+# run over that ring and its clearance, where the groups hold no metal3 and only the body tracks' metal2
+COLUMN_INSET = 10
 COLUMN_PITCH = COLUMN + tech.M3_SPACE
-PORT_REACH = 600  # past the rings, where the ports end
 
 # nets that leave a group's ring on metal2 to a metal3 column beside the rings, each from one member's
 # track (member, band), on its own side; the outputs' columns run on from the reset switches to the
@@ -243,12 +244,12 @@ def draw(grouped, name=NAME) -> BlockLayout:
         pads.setdefault(net, []).extend(via_stack(layout, bottom, top, x, y, along))
 
     nmos, pmos = placed["gated_comparator_n"], placed["gated_comparator_p"]
-    bottom = nmos.ring[1] - PORT_REACH
-    top = pmos.ring[3] + PORT_REACH
+    bottom = nmos.ring[1]
+    top = pmos.ring[3]
     edge = max(-min(p.ring[0] for p in placed.values()), max(p.ring[2] for p in placed.values()))
     column_x = {}
     for index, (left, right) in enumerate(COLUMNS):
-        x = edge + COLUMN_GAP + index * COLUMN_PITCH + COLUMN // 2
+        x = edge - COLUMN_INSET - (len(COLUMNS) - 1 - index) * COLUMN_PITCH - COLUMN // 2
         for net in left:
             column_x[net] = -x
         for net in right:
@@ -267,8 +268,14 @@ def draw(grouped, name=NAME) -> BlockLayout:
         leaving.append((net, x, y0, y1))
         return (y0 + y1) // 2
 
+    # the body tracks, which each ring carries across its whole width on metal2
+    body_lines = [(cell.ring[0], cell.ring[2], cell.y + t.y0, cell.y + t.y1)
+                  for cell in placed.values() for tracks in cell.tracks.values() for t in tracks
+                  if t.net == cell.group.body]
+
     def column_vias():
-        """A via2 at each stub's column, its metal2 pad flush with the stub's edge that faces another stub.
+        """A via2 at each stub's column, its metal2 pad flush with the stub's edge that faces another stub
+        or a body track.
 
         The pad is wider than the stub; the metal3 pad is as wide as the column, which holds its area.
         """
@@ -277,15 +284,16 @@ def draw(grouped, name=NAME) -> BlockLayout:
         for net, x, y0, y1 in leaving:
             centre = (y0 + y1) // 2
             crowded = {"up": False, "down": False}
-            for other, ox, oy0, oy1 in leaving:
-                if other == net or (ox < 0) != (x < 0) or abs(ox) < abs(x):
-                    continue
+            others = [(oy0, oy1) for other, ox, oy0, oy1 in leaving
+                      if other != net and (ox < 0) == (x < 0) and abs(ox) >= abs(x)]
+            others += [(oy0, oy1) for bx0, bx1, oy0, oy1 in body_lines if bx0 < x + reach and x - reach < bx1]
+            for oy0, oy1 in others:
                 if 0 <= oy0 - y1 < tech.M2_SPACE + overhang:
                     crowded["up"] = True
                 if 0 <= y0 - oy1 < tech.M2_SPACE + overhang:
                     crowded["down"] = True
             if crowded["up"] and crowded["down"]:
-                raise ValueError(f"the stub of {net} has other stubs too near on both sides for its via")
+                raise ValueError(f"the stub of {net} has other metal2 too near on both sides for its via")
             shift = -overhang if crowded["up"] else overhang if crowded["down"] else 0
             y = centre + shift
             h = tech.VIA2 // 2

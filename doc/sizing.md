@@ -16,7 +16,7 @@ These are the values of `COMPARATOR` in `src/rastel/catalogue.py`. The topology 
 
 ## Sizes on the extracted layout
 
-Each attempt below was built with `make build`'s code on a copy of the tree, extracted with `signoff extract signoff/gated_comparator.toml gated_comparator` and run with `signoff sim signoff/gated_comparator.toml decision --corner ss_m40,ss_85,ff_85` on the extracted netlist, on 2026-12-21 (runs in `/tmp/sz_runs` and `/tmp/at_*`, not kept). Every attempt but the three rows named final floorplan was drawn with an earlier state of the compact floorplan (the pair's body track in the middle of its gate bands, and a second output stub from the PMOS latch), whose wiring differed from the final one by less than 0.7 fF per node; a00 is `t_p10` on it. The NMOS latch is 2 × 1.0 in every attempt but b01, b02 and b05. Figures are delay / settled (ps) at ss -40 C and ss 85 C, and energy (fJ) at ff 85 C.
+Each attempt below was built with `make build`'s code on a copy of the tree, extracted with `signoff extract signoff/gated_comparator.toml gated_comparator` and run with `signoff sim signoff/gated_comparator.toml decision --corner ss_m40,ss_85,ff_85` on the extracted netlist, on 2026-12-21 (runs in `/tmp/sz_runs` and `/tmp/at_*`, not kept). The rows named final floorplan were drawn with the metal3 columns beside the rings (commit 0cd27fb), and the last of them with the columns over the NMOS ring as now (whole `signoff run` of 2026-12-21). Every other attempt was drawn with an earlier state of the compact floorplan (the pair's body track in the middle of its gate bands, and a second output stub from the PMOS latch), whose wiring differed from the final one by less than 0.7 fF per node; a00 is `t_p10` on it. The NMOS latch is 2 × 1.0 in every attempt but b01, b02 and b05. Figures are delay / settled (ps) at ss -40 C and ss 85 C, and energy (fJ) at ff 85 C.
 
 | Attempt | Tail | Pair per side | Reset | ss -40 C | ss 85 C | Energy ff 85 C |
 |---|---|---|---|---|---|---|
@@ -34,6 +34,7 @@ Each attempt below was built with `make build`'s code on a copy of the tree, ext
 | l_t16_p275_r070 | 4 × 4.0 | 8 × 2.75 | 0.70 | 569 / 822 | 525 / 871 | 277.0 |
 | final floorplan, 0.63 | 7 × 2.5 | 8 × 3.0 | 0.63 | 557 / 811 | 523 / 866 | 292.7 |
 | final floorplan, 0.84 (settled) | 7 × 2.5 | 8 × 3.0 | 0.84 | 560 / 803 | 523 / 849 | 300.0 |
+| final floorplan, columns over the ring (settled) | 7 × 2.5 | 8 × 3.0 | 0.84 | 556 / 795 | 520 / 841 | 299.3 |
 | final floorplan, 1.0 | 7 × 2.5 | 8 × 3.0 | 1.0 | 562 / 798 | 524 / 838 | 306.7 |
 
 The delay at ss -40 C follows the tail and the pair: the first phase, in which the pair discharges `P` and `Q` from `VDD` through the tail, is the longer one with 12 fF of wiring on each of them. Doubling the NMOS latch's width (b01, b02) or narrowing it (b05) made no decision faster at ss -40 C, and a wider reset row costs a few picoseconds. Every widening that gains delay costs energy at ff 85 C, which is already out of reach. In the worst cycle at ss -40 C, the first after the 1 us stop, `P` and `Q` reached 0.6 V at 305 ps and the losing output 0.6 V at 714 ps with `t_p10`, and at 244 ps and 566 ps with k_t155x2_p275_r070, so both phases shrink alike: the input pair, near threshold at -40 C, sets the pace for both, and `TAIL` starts that cycle at 0.41 V against 0.27 V in steady alternation (probes of the helper's sweep, `/tmp/sz_runs/probe_*`, not kept). Sixteen pair fingers a side (i_t16_p16x14, 16 × 1.4) were slower, 664 ps, because the wider rows carry 15.4 fF of wiring on `P`. The reset switches bound the pair's width: at 0.42 um the reset of a 24 um pair did not finish within 2 ns at ss 85 C (`P` and `Q` still at 0.65 V to 0.81 V at the next edge in c_t6_p30_r042, and a wrong decision with an 8 × 4.0 pair), and at 0.63 um the armed history's offset grew with the pair (0.625 mV at 8 × 2.5, 1.125 mV at 8 × 2.75, 1.875 mV at 8 × 3.0 and 4.625 mV at 8 × 3.5 with a 15 um to 20 um tail).
