@@ -177,4 +177,4 @@ The first layout missed the delay and energy rows after extraction, and the plan
      - The first layout's losing output reached 0.02 V only as the clock fell, and the decision bench checked only that the output fell before the clock did.
      - medium
      - The decision bench prints the time until the losing output is below 0.12 V for every cycle, sign and corner, it must end at least 1 ns before the clock falls, and the gating bench counts an unsettled decision as an error.
-     - ``benches/decision.sp`` and ``benches/post.py`` print ``settled_ps``, the worst over the five cycles, with a cycle that has not settled when the clock falls read as the whole evaluation and named on standard error; ``tests/test_decision_settle.py`` holds a case just past 0.12 V. The settled core settles by 785 ps at ss, -40 C with the allowance, and by 1062 ps and 1003 ps at ss, -40 C and ss, 85 C after extraction on the first floorplan, over the 1000 ps bound there. The row ``decision_settled`` (``settled_ps`` at most 1000 ps at every corner) is in ``signoff/gated_comparator.toml``, and the comparator of the compact floorplan meets it after extraction at every corner (795 ps at ss, -40 C and 841 ps at ss, 85 C in a whole ``signoff run`` of 2026-12-21 on the floorplan with the columns over the ring, and 805 ps and 851 ps in CI's run of commit 0cd27fb with the columns beside the rings). A count of unsettled decisions in the gating bench was written and run on the extracted comparator and is not in the project: it counted 24 errors at tt, 85 C and 20 at ss, -40 C, all where the SPAD fires 60 ps to 120 ps after the gate edge. There the node falls through the trip level during the evaluation, the input device of the side that has begun to fall turns off, and the falling output stops between 0.13 V and 0.56 V, because its only path to ground runs through that device. Since ``gate_errors`` has no row on the pending list, the count enters only with a change to the core that gives the falling output a path of its own.
+     - ``benches/decision.sp`` and ``benches/post.py`` print ``settled_ps``, the worst over the five cycles, with a cycle that has not settled when the clock falls read as the whole evaluation and named on standard error; ``tests/test_decision_settle.py`` holds a case just past 0.12 V. The settled core settles by 785 ps at ss, -40 C with the allowance, and by 1062 ps and 1003 ps at ss, -40 C and ss, 85 C after extraction on the first floorplan, over the 1000 ps bound there. The row ``decision_settled`` (``settled_ps`` at most 1000 ps at every corner) is in ``signoff/gated_comparator.toml``, and the comparator of the compact floorplan meets it after extraction at every corner (795 ps at ss, -40 C and 841 ps at ss, 85 C in CI's whole run on a clean clone of commit 5579720, and 805 ps and 851 ps in CI's run of commit 0cd27fb with the columns beside the rings). A count of unsettled decisions in the gating bench was written and run on the extracted comparator and is not in the project: it counted 24 errors at tt, 85 C and 20 at ss, -40 C, all where the SPAD fires 60 ps to 120 ps after the gate edge. There the node falls through the trip level during the evaluation, the input device of the side that has begun to fall turns off, and the falling output stops between 0.13 V and 0.56 V, because its only path to ground runs through that device. Since ``gate_errors`` has no row on the pending list, the count enters only with a change to the core that gives the falling output a path of its own.

@@ -104,13 +104,13 @@ The plan has the inputs enter on metal2. Here they enter on metal3, because a me
 
 ## Sign-off
 
-A whole `signoff run signoff/gated_comparator.toml` of 2026-12-21 on the sources of the change that moved the columns over the ring, in the working tree, passed drc, lvs and pex for all 26 items (the 25 library cells and `gated_comparator`), the rebuilt views and both faults, and ended `SIGNOFF OPEN` with the energy row on the pending list. The block's bounding box, the figure of the stretch row `area`, is 452.15 um². Every bench ran on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each and its six histories in the runs without mismatch. The figures are those of that run's `build/signoff/gated_comparator/spec`, and the schematic column is the topology study's record of `t_p10` with the wiring allowance (`build/study/t_p10.json`), whose tail and pair are narrower than the block's.
+CI's whole `signoff run signoff/gated_comparator.toml` on a clean clone of commit 5579720 (2026-12-21) passed drc, lvs and pex for all 26 items (the 25 library cells and `gated_comparator`), the rebuilt views and both faults, and ended `SIGNOFF OPEN` with the energy row on the pending list. A whole run on the same sources in the working tree before it gave the same figures but for the noise rows, whose `trnoise` differs from run to run (0.180 mV to 0.398 mV there). The block's bounding box, the figure of the stretch row `area`, is 452.15 um². Every bench ran on the netlist that sign-off extracts from the layout, at all six corners, with the offset bench's 40 mismatch samples at each and its six histories in the runs without mismatch. The figures are those of that run's `build/signoff/gated_comparator/spec`, and the schematic column is the topology study's record of `t_p10` with the wiring allowance (`build/study/t_p10.json`), whose tail and pair are narrower than the block's.
 
 | Row | Limit | Extracted | Schematic of `t_p10` with the allowance | Status after extraction |
 |---|---|---|---|---|
 | `offset_sigma` | 10 mV | 2.57 mV to 3.13 mV | 2.64 mV (ss -40 C), 2.72 mV (ff 85 C) | met |
 | `offset_systematic` | ±2 mV | 0.125 mV at every corner, after every history | ±0.125 mV | met |
-| `noise_sigma` | 1 mV | 0.180 mV to 0.398 mV | 0.416 mV (tt 85 C), 0.357 mV (ff 85 C) | met |
+| `noise_sigma` | 1 mV | 0.210 mV to 0.386 mV | 0.416 mV (tt 85 C), 0.357 mV (ff 85 C) | met |
 | `decision_delay` | 600 ps | 317 ps (ff -40 C) to 556 ps (ss -40 C) | 310 ps to 570 ps | met |
 | `decision_settled` | 1000 ps | 485 ps (ff -40 C) to 841 ps (ss 85 C) | 427 ps to 785 ps | met |
 | `energy` | 100 fJ | 246 fJ (ss -40 C) to 299 fJ (ff 85 C) | 154 fJ to 190 fJ | missed |
@@ -121,14 +121,14 @@ A whole `signoff run signoff/gated_comparator.toml` of 2026-12-21 on the sources
 
 | Corner | Delay (ps) | Settled (ps) | Energy (fJ) | Offset sigma (mV) | Noise sigma (mV) | Standby (nA) |
 |---|---|---|---|---|---|---|
-| tt -40 C | 408 | 603 | 254 | 2.64 | 0.215 | 10.6 |
-| tt 85 C | 428 | 707 | 288 | 3.01 | 0.398 | 15.9 |
-| ss -40 C | 556 | 795 | 246 | 2.57 | 0.180 | 11.1 |
-| ss 85 C | 520 | 841 | 278 | 2.89 | 0.320 | 16.5 |
-| ff -40 C | 317 | 485 | 261 | 2.72 | 0.229 | 10.1 |
-| ff 85 C | 360 | 614 | 299 | 3.13 | 0.366 | 15.5 |
+| tt -40 C | 408 | 603 | 254 | 2.64 | 0.216 | 10.6 |
+| tt 85 C | 428 | 707 | 288 | 3.01 | 0.384 | 15.9 |
+| ss -40 C | 556 | 795 | 246 | 2.57 | 0.210 | 11.1 |
+| ss 85 C | 520 | 841 | 278 | 2.89 | 0.351 | 16.5 |
+| ff -40 C | 317 | 485 | 261 | 2.72 | 0.251 | 10.1 |
+| ff 85 C | 360 | 614 | 299 | 3.13 | 0.386 | 15.5 |
 
-`decision_settled` is a row of the configuration beside the locked ones: the worst time over every cycle from the clock edge until the losing output is under 0.12 V, which must end 1 ns before the clock falls. The energy row stays on the pending list with these figures. The tail and pair that meet the delay with this floorplan's wiring spend 60 fJ to 110 fJ more than `t_p10` did with the allowance, and the energy row is out of reach with the allowance as well (`doc/sizing.md`). The kickback grew with the pair's width, from 357 mV to 497 mV at most. With the metal3 columns beside the rings (CI's run of commit 0cd27fb) every figure was within 4 ps, 1 fJ and 0.02 mV of these, and the area 554.57 um².
+`decision_settled` is a row of the configuration beside the locked ones: the worst time over every cycle from the clock edge until the losing output is under 0.12 V, which must end 1 ns before the clock falls. The energy row stays on the pending list with these figures. The tail and pair that meet the delay with this floorplan's wiring spend 60 fJ to 110 fJ more than `t_p10` did with the allowance, and the energy row is out of reach with the allowance as well (`doc/sizing.md`). The kickback grew with the pair's width, from 357 mV to 497 mV at most. With the metal3 columns beside the rings (CI's run of commit 0cd27fb) every figure but the noise and the kickback was within 4.1 ps of delay, 10.3 ps of settling, 1 fJ and 0.02 mV of these, and the area was 554.57 um².
 
 On the first floorplan of five sub-cells each in its own ring (1071.3 um²), the core of `t_p10` gave 404 ps to 759 ps, settled by 1062 ps at ss -40 C and spent 188 fJ to 229 fJ after extraction, in CI's whole run on a clean clone of commit 82842fc. On the compact floorplan the same core gave 379 ps to 707 ps, 1002 ps settled at ss -40 C and 178 fJ to 218 fJ (`signoff run --only pex,spec` on an earlier state of this floorplan, 2026-12-21, not kept), before the tail and the pair were widened.
 
@@ -180,7 +180,7 @@ The clean offset with equal loads is within the 1.2 mV that the budget allows, a
 
 ## Narrowed-latch fault
 
-`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. The NMOS group draws its members from the same primitives, so the narrowed device stands in `gated_comparator_n` as well. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In the same whole run the faults check passed both faults in 89 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
+`tests/faults/shrink_latch_device.patch` narrows device A of `latch_pair_n` (drain `OUTN`, source `P`) from 1 um to 0.42 um per finger, in the layout and the schematic alike. The NMOS group draws its members from the same primitives, so the narrowed device stands in `gated_comparator_n` as well. It is in the configuration as `[[fault]] shrink_latch_device` with `fails = "spec:offset_systematic"`. In CI's whole run of commit 5579720 the faults check passed both faults in 85 s, and the offsets of the extracted comparator, each the worst over the search from the operating point and the six histories, were these:
 
 | Corner | Clean (mV) | With the fault (mV) | Shift (mV) |
 |---|---|---|---|

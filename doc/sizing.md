@@ -16,7 +16,7 @@ These are the values of `COMPARATOR` in `src/rastel/catalogue.py`. The topology 
 
 ## Sizes on the extracted layout
 
-Each attempt below was built with `make build`'s code on a copy of the tree, extracted with `signoff extract signoff/gated_comparator.toml gated_comparator` and run with `signoff sim signoff/gated_comparator.toml decision --corner ss_m40,ss_85,ff_85` on the extracted netlist, on 2026-12-21 (runs in `/tmp/sz_runs` and `/tmp/at_*`, not kept). The rows named final floorplan were drawn with the metal3 columns beside the rings (commit 0cd27fb), and the last of them with the columns over the NMOS ring as now (whole `signoff run` of 2026-12-21). Every other attempt was drawn with an earlier state of the compact floorplan (the pair's body track in the middle of its gate bands, and a second output stub from the PMOS latch), whose wiring differed from the final one by less than 0.7 fF per node; a00 is `t_p10` on it. The NMOS latch is 2 × 1.0 in every attempt but b01, b02 and b05. Figures are delay / settled (ps) at ss -40 C and ss 85 C, and energy (fJ) at ff 85 C.
+Each attempt below was built with `make build`'s code on a copy of the tree, extracted with `signoff extract signoff/gated_comparator.toml gated_comparator` and run with `signoff sim signoff/gated_comparator.toml decision --corner ss_m40,ss_85,ff_85` on the extracted netlist, on 2026-12-21 (runs in `/tmp/sz_runs` and `/tmp/at_*`, not kept). The rows named final floorplan were drawn with the metal3 columns beside the rings (commit 0cd27fb), and the last of them with the columns over the NMOS ring as now (CI's whole run on a clean clone of commit 5579720). Every other attempt was drawn with an earlier state of the compact floorplan (the pair's body track in the middle of its gate bands, and a second output stub from the PMOS latch), whose wiring differed from the final one by less than 0.7 fF per node; a00 is `t_p10` on it. The NMOS latch is 2 × 1.0 in every attempt but b01, b02 and b05. Figures are delay / settled (ps) at ss -40 C and ss 85 C, and energy (fJ) at ff 85 C.
 
 | Attempt | Tail | Pair per side | Reset | ss -40 C | ss 85 C | Energy ff 85 C |
 |---|---|---|---|---|---|---|
