@@ -196,6 +196,15 @@ def read_netlist(path: Path, cell: str):
 
 # options
 
+def once_and_not_ground(named, option, what):
+    """Refuse a net named twice in one option, and the ground, which has no partner or allowance."""
+    twice = sorted({name for name in named if named.count(name) > 1})
+    if twice:
+        raise BalanceError(f"{option}: {', '.join(twice)} named twice")
+    if GROUND in named:
+        raise BalanceError(f"{option}: the ground {GROUND} has no {what}")
+
+
 def read_pairs(text, option):
     pairs = []
     for item in text.split(","):
@@ -203,12 +212,7 @@ def read_pairs(text, option):
         if len(names) != 2 or not all(names) or names[0] == names[1]:
             raise BalanceError(f"{option}: {item!r} is not a pair of two nets, as P:Q")
         pairs.append(tuple(names))
-    named = [name for pair in pairs for name in pair]
-    twice = sorted({name for name in named if named.count(name) > 1})
-    if twice:
-        raise BalanceError(f"{option}: {', '.join(twice)} named twice")
-    if GROUND in named:
-        raise BalanceError(f"{option}: the ground {GROUND} has no partner")
+    once_and_not_ground([name for pair in pairs for name in pair], option, "partner")
     return pairs
 
 
@@ -227,12 +231,7 @@ def read_allowance(text, option):
         if value.startswith("-"):
             raise BalanceError(f"{option}: {name} has the negative allowance {value} fF")
         items.append((name, Decimal(value) * FEMTO))
-    named = [name for name, _ in items]
-    twice = sorted({name for name in named if named.count(name) > 1})
-    if twice:
-        raise BalanceError(f"{option}: {', '.join(twice)} named twice")
-    if GROUND in named:
-        raise BalanceError(f"{option}: the ground {GROUND} has no allowance")
+    once_and_not_ground([name for name, _ in items], option, "allowance")
     return dict(items)
 
 

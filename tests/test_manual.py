@@ -6,7 +6,7 @@ def table_rows():
     cells, gates = [], []
     for name in CELLS:
         primitive = cell(name)
-        rows = getattr(primitive, "rows", None) or [primitive.row]
+        rows = primitive.rows
         first = rows[0]
         ports = " ".join(pin.name for pin in primitive.pins())
         own = [d for d in primitive.devices() if not d.name.startswith("DUMMY")]

@@ -12,7 +12,7 @@ from rastel.primitives.device_array import DeviceArray
 from rastel.primitives.diff_pair import DiffPair
 from rastel.primitives.guard_ring import GuardedDevice, grown
 from rastel.primitives.latch_pair import LatchPair
-from rastel.primitives.row_group import MEMBER_GAP, RowGroup, member_rows
+from rastel.primitives.row_group import MEMBER_GAP, RowGroup
 from rastel.views import prepare
 
 LATCH_UP = 15_000  # LU.2, from any diffusion to the centre of the nearest tap contact
@@ -232,7 +232,7 @@ def test_each_row_centred_on_axis(name):
     drawn = Drawn(cell(name))
     for member in drawn.group.members:
         diffusion = [r for r in drawn.diffusion(member.name) if r.layer in {k.diff for k in tech.DEVICES.values()}]
-        assert len(diffusion) == len(member_rows(member))
+        assert len(diffusion) == len(member.rows)
         for rect in diffusion:
             assert rect.x0 == -rect.x1, (member.name, rect)
 

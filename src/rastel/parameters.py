@@ -181,3 +181,58 @@ def ratios(value, name):
     if min(counts) < 1:
         raise ParameterError(f"{name} {':'.join(map(str, counts))} holds a count under 1")
     return counts
+
+
+def net_maps(value, name):
+    """For some members, a map from their own pin names to the group's nets."""
+    if value is None:
+        return {}
+    if not isinstance(value, dict):
+        raise ParameterError(f"{name} {value!r} must map member names to tables of pin = net")
+    for member, pins in value.items():
+        if not isinstance(pins, dict):
+            raise ParameterError(f"{name} {member} {pins!r} must be a table of pin = net")
+        for pin, net in pins.items():
+            if not isinstance(pin, str) or not isinstance(net, str) or not NAME.match(net):
+                raise ParameterError(f"{name} {member} {pin} = {net!r} must name a net of letters, digits and underscores")
+    return {member: dict(pins) for member, pins in value.items()}
+
+
+
+def side_map(value, name):
+    """For some nets, the side of the stacks on which they are joined: left, right or both."""
+    if value is None:
+        return {}
+    if not isinstance(value, dict):
+        raise ParameterError(f"{name} {value!r} must map nets to left, right or both")
+    for net, side in value.items():
+        if side not in ("left", "right", "both"):
+            raise ParameterError(f"{name} {net} = {side!r} is not left, right or both")
+    return dict(value)
+
+
+
+def pair_list(value, name):
+    """Pairs of nets whose joining columns are drawn to one length."""
+    if value is None:
+        return []
+    if isinstance(value, (str, bytes)) or not isinstance(value, (list, tuple)):
+        raise ParameterError(f"{name} {value!r} must be a list of pairs of nets")
+    for pair in value:
+        if isinstance(pair, (str, bytes)) or not isinstance(pair, (list, tuple)) or len(pair) != 2 \
+                or not all(isinstance(net, str) for net in pair) or pair[0] == pair[1]:
+            raise ParameterError(f"{name} {pair!r} must be two different nets")
+    return [tuple(pair) for pair in value]
+
+
+
+def name_list(value, name):
+    if value is None:
+        return []
+    if isinstance(value, (str, bytes)) or not isinstance(value, (list, tuple)):
+        raise ParameterError(f"{name} {value!r} must be a list of member names")
+    for item in value:
+        if not isinstance(item, str):
+            raise ParameterError(f"{name} {item!r} must be a member name")
+    return list(value)
+

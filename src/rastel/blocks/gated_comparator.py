@@ -147,7 +147,7 @@ COLUMN = tech.VIA2 + 2 * tech.VIA2_M3_ENCLOSE  # a metal3 column, as wide as its
 COLUMN_INSET = 10
 COLUMN_PITCH = COLUMN + tech.M3_SPACE
 
-# nets that leave a group's ring on metal2 to a metal3 column beside the rings, each from one member's
+# nets that leave a group on metal2 to a metal3 column over the NMOS ring, each from one member's
 # track (member, band), on its own side; the outputs' columns run on from the reset switches to the
 # top edge, past the PMOS latch, which the PMOS group joins to them inside its ring
 STUBS = {
@@ -156,7 +156,7 @@ STUBS = {
     "gated_comparator_p": {"P": ("reset_switches", 0), "Q": ("reset_switches", 0),
                            "OUTN": ("reset_switches", 0), "OUTP": ("reset_switches", 0)},
 }
-# the columns beside the rings, from the rings outwards, each with its nets on the left and the right;
+# the columns, from the axis outwards, each with its nets on the left and the right;
 # the inputs share the inner column with P and Q, below them
 COLUMNS = ((("P", "INP"), ("Q", "INN")), (("OUTN",), ("OUTP",)))
 PARTNERS = (("P", "Q"), ("OUTN", "OUTP"), ("INP", "INN"))
@@ -173,7 +173,7 @@ def groups(cells, prefix=""):
     found = {}
     for name, (_, roles) in GROUPS.items():
         members = [cells[role] for role in roles]
-        nets = {cells[role].name: {pin: net for pin, net in WIRING[role][1].items()} for role in roles}
+        nets = {cells[role].name: dict(WIRING[role][1]) for role in roles}
         turned = [cells[role].name for role in roles if role in TURNED]
         exits = GROUP_EXITS[name]
         found[name] = RowGroup(prefix + name, members, nets=nets, turned=turned, exits=exits,
@@ -224,7 +224,7 @@ def _track(placed, member, net, band):
 
 
 def draw(grouped, name=NAME) -> BlockLayout:
-    """The NMOS group with the PMOS group above it, both on the axis x = 0, joined beside the rings."""
+    """The NMOS group with the PMOS group above it, both on the axis x = 0, joined on metal3 columns."""
     layout = Layout(name)
     placed = {}
     cursor = 0

@@ -172,6 +172,7 @@ class GuardedDevice(Primitive):
         self.row = FingerRow(device_type, parameters.on_grid(w, "w"), parameters.on_grid(l, "l"),
                              [Slot("M", fingers, nets["g"], nets["s"], nets["d"])],
                              dummy_gate=self.body, dummies=dummies)
+        self.rows = [self.row]
         self.inner = inner
 
     def pins(self):

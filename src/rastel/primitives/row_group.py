@@ -5,8 +5,8 @@ from dataclasses import replace
 from .. import tech
 from ..errors import ParameterError
 from ..layout import Layout
-from ..mos import JUMPER_PITCH, Track
-from ..parameters import NAME
+from ..mos import JUMPER_PITCH
+from ..parameters import name_list, net_maps, pair_list, side_map
 from ..schematic import Pin
 from . import Primitive
 
@@ -32,66 +32,10 @@ def member_list(value, name):
     return list(value)
 
 
-def member_rows(member):
-    """A member's finger rows; a guarded device holds its one row alone."""
-    return member.rows if hasattr(member, "rows") else [member.row]
-
-
 def deepest(low, high, inner_low, inner_high):
     """The largest distance from a point of [low, high] to the nearer end of [inner_low, inner_high]."""
     point = max(low, min((inner_low + inner_high) // 2, high))
     return min(point - inner_low, inner_high - point)
-
-
-def net_maps(value, name):
-    """For some members, a map from their own pin names to the group's nets."""
-    if value is None:
-        return {}
-    if not isinstance(value, dict):
-        raise ParameterError(f"{name} {value!r} must map member names to tables of pin = net")
-    for member, pins in value.items():
-        if not isinstance(pins, dict):
-            raise ParameterError(f"{name} {member} {pins!r} must be a table of pin = net")
-        for pin, net in pins.items():
-            if not isinstance(pin, str) or not isinstance(net, str) or not NAME.match(net):
-                raise ParameterError(f"{name} {member} {pin} = {net!r} must name a net of letters, digits and underscores")
-    return {member: dict(pins) for member, pins in value.items()}
-
-
-def side_map(value, name):
-    """For some nets, the side of the stacks on which they are joined: left, right or both."""
-    if value is None:
-        return {}
-    if not isinstance(value, dict):
-        raise ParameterError(f"{name} {value!r} must map nets to left, right or both")
-    for net, side in value.items():
-        if side not in ("left", "right", "both"):
-            raise ParameterError(f"{name} {net} = {side!r} is not left, right or both")
-    return dict(value)
-
-
-def pair_list(value, name):
-    """Pairs of nets whose joining columns are drawn to one length."""
-    if value is None:
-        return []
-    if isinstance(value, (str, bytes)) or not isinstance(value, (list, tuple)):
-        raise ParameterError(f"{name} {value!r} must be a list of pairs of nets")
-    for pair in value:
-        if isinstance(pair, (str, bytes)) or not isinstance(pair, (list, tuple)) or len(pair) != 2 \
-                or not all(isinstance(net, str) for net in pair) or pair[0] == pair[1]:
-            raise ParameterError(f"{name} {pair!r} must be two different nets")
-    return [tuple(pair) for pair in value]
-
-
-def name_list(value, name):
-    if value is None:
-        return []
-    if isinstance(value, (str, bytes)) or not isinstance(value, (list, tuple)):
-        raise ParameterError(f"{name} {value!r} must be a list of member names")
-    for item in value:
-        if not isinstance(item, str):
-            raise ParameterError(f"{name} {item!r} must be a member name")
-    return list(value)
 
 
 class GroupStack:
@@ -118,7 +62,7 @@ class GroupStack:
             tracks, (x0, x1) = member.stack().draw(scratch)
             own = self.nets.get(member.name, {})
             tracks = [replace(t, net=own.get(t.net, t.net)) for t in tracks]
-            width = member_rows(member)[0].width()
+            width = member.rows[0].width()
             dx = -(width // 2)
             if dx % tech.GRID:
                 raise ParameterError(f"{member.name} is {width} nm wide, so its centre is off the {tech.GRID} nm grid")
@@ -140,16 +84,11 @@ class GroupStack:
         x_max = max(span[1] for _, _, span in placed)
         joins = self.joins()
         extra = tech.VIA1_EXTRA_ONE_SIDE
-        half = tech.VIA1 // 2
         columns = {"left": 0, "right": 0}
         edges = [x_min, x_max]
-        self.columns = {}
         # partners' columns run over the union of their spans, the shorter one with a dummy length
-        spans = {}
-        for net, sides in joins.items():
-            for side in sides:
-                chosen = self.chosen(net, side)
-                spans[(net, side)] = (min(t.y0 for t in chosen), max(t.y1 for t in chosen))
+        chosen = {(net, side): self.chosen(net, side) for net, sides in joins.items() for side in sides}
+        spans = {key: (min(t.y0 for t in tracks), max(t.y1 for t in tracks)) for key, tracks in chosen.items()}
         for a, b in self.partners:
             keys = [key for key in spans if key[0] in (a, b)]
             if keys:
@@ -166,9 +105,7 @@ class GroupStack:
                 else:
                     x0 = x_max + tech.M1_SPACE + index * JUMPER_PITCH
                     x1 = x0 + tech.VIA1
-                self.columns[(net, side)] = (x0, x1)
-                chosen = self.chosen(net, side)
-                for track in chosen:
+                for track in chosen[(net, side)]:
                     if side == "left":
                         layout.add("metal2", x0 - extra, track.y0, track.x0, track.y1)
                         track.x0 = x0 - extra
@@ -232,15 +169,16 @@ class RowGroup(Primitive):
 
     def __init__(self, name, members, nets=None, ring=None, turned=None, exits=None, partners=None, inner=None):
         super().__init__(name)
-        device_types = {member_rows(member)[0].device_type for member in members}
+        device_types = {member.rows[0].device_type for member in members}
         polarities = {tech.DEVICES[device_type].polarity for device_type in device_types}
         if len(polarities) > 1:
             raise ParameterError(f"members of one group must be of one polarity, not {', '.join(sorted(device_types))}")
-        self.take_ring(ring, member_rows(members[0])[0].device_type)
+        self.take_ring(ring, members[0].rows[0].device_type)
         for member in members:
             if member.body != self.body:
                 raise ParameterError(
                     f"member {member.name} has its body on {member.body}, which a {self.ring_kind} ring does not tie")
+        self.nets = nets
         names = {member.name for member in members}
         unknown = [item for item in list(turned) + list(nets) if item not in names]
         if unknown:
@@ -256,23 +194,22 @@ class RowGroup(Primitive):
             # on one signal net would stay apart in the layout
             seen = {}
             for pin in member.pins():
-                net = nets.get(member.name, {}).get(pin.name, pin.name)
+                net = self.net(member, pin.name)
                 if net in (self.body, self.well_net):
                     continue
                 if net in seen:
                     raise ParameterError(
                         f"nets: member {member.name} has pins {seen[net]} and {pin.name} on one net {net}")
                 seen[net] = pin.name
-        known = {nets.get(member.name, {}).get(pin.name, pin.name) for member in members for pin in member.pins()}
+        known = {self.net(member, pin.name) for member in members for pin in member.pins()}
         for net in exits:
             if net not in known:
                 raise ParameterError(f"exits: {net} is no net of any member")
-        self.nets = nets
         self.exits = exits
         self.partners = partners
         self.members = members
         self.turned = turned
-        self.rows = [row for member in members for row in member_rows(member)]
+        self.rows = [row for member in members for row in member.rows]
         self.inner = inner
 
     def stack(self):
