@@ -1,6 +1,6 @@
 # Gated comparator
 
-`gated_comparator` compares the SPAD quench node on `INP` with the trip level on `INN` at each rising edge of the gate clock `CLK`. While `CLK` is low the comparator is reset and both outputs are high. After a rising edge `OUTN` falls if `INP` lies above `INN`, and otherwise `OUTP` falls, so `OUTP` high with `OUTN` low means that the node was above the trip level. A counter downstream takes the falling output before the falling clock edge.
+`gated_comparator` compares the SPAD quench node on `INP` with the trip level on `INN` at each rising edge of the gate clock `CLK`. While `CLK` is low the comparator is reset and both outputs are high. After a rising edge `OUTN` falls if `INP` lies above `INN`, and otherwise `OUTP` falls, so `OUTP` high with `OUTN` low means that the node was above the trip level. This holds for inputs driven from low-impedance sources. On the floating quench node the kickback of each decision moves `INP` before the latch resolves, so a node somewhat above `INN` reads as fired. The level at which the decision turns over lies above `INN`, by an amount that depends on the SPAD's junction capacitance (`cj`) and on the impedance that drives `INN`. A counter downstream takes the falling output before the falling clock edge.
 
 The core is a StrongARM latch built from five signed-off cells of the library: an NMOS tail switch, the input pair, the NMOS and PMOS cross-coupled pairs and the reset row. The reset row holds four PMOS switches that precharge the latch nodes and the input pair's drains to `VDD` while `CLK` is low, and two more that short `P` to `Q` and `OUTN` to `OUTP` at the same time, so that no difference is left over from the last decision. `CLK` drives the tail and reset gates directly, and the latch nodes are the outputs. The block has no clock buffer and no output stage, so with `CLK` low no PMOS device has the supply across it. In the layout the five cells stand in two row groups, the NMOS cells in one p-tap ring (`gated_comparator_n`) and the PMOS cells in one n-tap ring (`gated_comparator_p`).
 
@@ -11,11 +11,11 @@ The pins are in the order of the `.subckt` line.
 | Pin | Direction | Description |
 |---|---|---|
 | `INP` | input | quench node of the SPAD, 0.2 V to 1.2 V |
-| `INN` | input | trip level, 0.7 V |
+| `INN` | input | trip level, 0.7 V, from a low-impedance source |
 | `CLK` | input | gate clock, high evaluates and low resets, idle low; drives the tail and reset gates |
 | `OUTP` | output | latch node, high in reset, falls when `INP` lies below `INN` |
 | `OUTN` | output | latch node, high in reset, falls when `INP` lies above `INN` |
-| `VDD` | supply | 1.2 V |
+| `VDD` | supply | 1.2 V. The rows are specified and met at 1.2 V. No supply tolerance is specified. |
 | `VSS` | ground | 0 V, also the substrate |
 
 The loads on `OUTP` and `OUTN` must match within 0.1 fF (see Load mismatch below).

@@ -41,6 +41,6 @@ The log of each corner is `build/checks/kickback/run/spec/kickback/CORNER/post.l
 
 Both cases peaked at the same instant in each corner. The decision pulls the node down in every case. The peak lies 21 ps to 31 ps after `CLK` falls through half supply, on the falling clock edge, and not within the evaluation. The armed case is the worst in every corner, and the held case reaches 47 % to 54 % of it. The armed gate stands higher, so the pair device forms more channel charge under it when `TAIL` falls. The armed level V0 lies 13 mV to 24 mV above `vdd`, because the rising `arm_b` couples the node up through the precharge PMOS.
 
-In the held case the node starts at the trip level, and the kick alone sets the decision. `OUTP` fell in every corner, so the comparator read `INP` below `INN`.
+In the held case the node starts at the trip level, and the kick alone sets the decision. `OUTP` fell in every corner, so the comparator read `INP` below `INN`. The level at which a floating quench node turns the decision over therefore lies above `INN` (`doc/gated_comparator.md`).
 
 The run ends before `INP` has returned to V0, so the bench does not measure what a decision leaves on the floating node once the reset is over. `doc/cross_checks_kickback.md` rebuilds `kickback_mv` from the charge that the input pair couples onto the node and splits it between the pair's gate-drain and gate-source capacitance.
